@@ -93,20 +93,21 @@ class Plan:
         low = max(self.core[1] + r["licon.14"], self.vss_li_top + r["li.3"] + r["li.5"])
         self.low_cut = (snap_up(low), _round(snap_up(low) + contact))
         self.low_li = (_round(self.low_cut[0] - r["li.5"]), _round(self.low_cut[1] + r["li.5"]))
-        self.high_cut = (_round(self.low_li[1] + r["li.3"] + r["li.5"]), 0.0)
-        self.high_cut = (self.high_cut[0], _round(self.high_cut[0] + contact))
-        self.high_li = (_round(self.high_cut[0] - r["li.5"]), _round(self.high_cut[1] + r["li.5"]))
         strap_half = max(contact / 2 + r["m1.4"], via / 2 + r["via.4a"])
         self.wwl_mid = _round((self.low_cut[0] + self.low_cut[1]) / 2)
         self.wwl_strap = (_round(self.wwl_mid - strap_half), _round(self.wwl_mid + strap_half))
 
-        # p strip and the top edge
-        self.p = (_round(self.high_cut[1] + r["licon.9"]), _round(self.high_cut[1] + r["licon.9"] + LATCH_P.w))
-        self.height = _round(self.p[1] + edge)
+        # p strip, with the QB gate's contact above it, and the top edge
+        self.p = (_round(self.low_cut[1] + r["licon.9"]), _round(self.low_cut[1] + r["licon.9"] + LATCH_P.w))
         self.p_cut = (snap_up((self.p[0] + self.p[1]) / 2 - contact / 2), 0.0)
         self.p_cut = (self.p_cut[0], _round(self.p_cut[0] + contact))
-        self.well = snap_up(max(self.core[1] + r["difftap.9"], (self.core[1] + self.p[0]) / 2))
+        self.high_cut = (_round(self.p[1] + r["licon.9"]), _round(self.p[1] + r["licon.9"] + contact))
+        self.high_li = (_round(self.high_cut[0] - r["li.5"]), _round(self.high_cut[1] + r["li.5"]))
+        self.height = _round(self.high_cut[1] + r["licon.8a"] + r["poly.2"] / 2)
+        self.well = snap_up(self.core[1] + r["difftap.9"])
         self.vdd = (_round(self.height - track), self.height)
+        if self.well > self.p[0] - r["difftap.8"]:
+            raise ValueError("bitcell plan: no room for the well edge between the n and p strips")
 
         if self.wblb[1] + space > self.wwl_strap[0]:
             raise ValueError("bitcell plan: write bitline tracks collide with the wordline strap")
@@ -170,8 +171,8 @@ def bitcell(kit="sky130", layout=None, name="rf_bitcell"):
 
     # poly: latch gates, QB gate in column 2 and Q gate in column 3
     n_l, p_l = LATCH_N.l / 2, LATCH_P.l / 2
-    sketch.box("poly", _round(g[1] - n_l), core_bottom, _round(g[1] + n_l), head_high[0])
-    sketch.box("poly", _round(g[1] - p_l), head_high[0], _round(g[1] + p_l), top)
+    sketch.box("poly", _round(g[1] - n_l), core_bottom, _round(g[1] + n_l), head_low[1])
+    sketch.box("poly", _round(g[1] - p_l), head_low[1], _round(g[1] + p_l), head_high[1])
     sketch.box("poly", _round(g[1] - half - r["licon.8"]), head_high[0], _round(g[1] + half + r["licon.8"]), head_high[1])
     sketch.box("poly", _round(g[2] - read_l), bottom, _round(g[2] + read_l), plan.bar[1])
     sketch.box("poly", _round(g[2] - n_l), plan.bar[0], _round(g[2] + n_l), head_low[0])
@@ -187,7 +188,10 @@ def bitcell(kit="sky130", layout=None, name="rf_bitcell"):
     _cut(sketch, g[1], *plan.high_cut)
     npc_x = (_round(g[0] - half - npc), _round(g[3] + half + npc))
     sketch.box("npc", npc_x[0], plan.rwl_cut[0] - npc, npc_x[1], plan.rwl_cut[1] + npc)
-    sketch.box("npc", npc_x[0], plan.low_cut[0] - npc, npc_x[1], plan.high_cut[1] + npc)
+    sketch.box("npc", npc_x[0], plan.low_cut[0] - npc, npc_x[1], plan.low_cut[1] + npc)
+
+    # The top npc runs to the edge and merges with the mirrored cell's, because two boxes would sit closer than npc.2
+    sketch.box("npc", _round(g[1] - half - npc), plan.high_cut[0] - npc, _round(g[1] + half + npc), height)
 
     # diffusion contacts: read strip
     rbla_cut = plan.rbla[0] + r["m1.4"]
@@ -229,18 +233,20 @@ def bitcell(kit="sky130", layout=None, name="rf_bitcell"):
     _cut(sketch, c[2], vss_mcon, _round(vss_mcon + plan.contact), "mcon")
 
     # li: supply from the p strip up to the rail
-    vdd_mcon = _round(plan.vdd[0] + r["m1.4"])
-    sketch.box("li", _round(c[2] - half), _round(plan.p_cut[0] - li5), _round(c[2] + half), _round(vdd_mcon + plan.contact))
-    _cut(sketch, c[2], vdd_mcon, _round(vdd_mcon + plan.contact), "mcon")
+    # The QB gate's li crosses above the supply contact, so metal 1 drops from the rail onto it
+    sketch.box("li", _round(c[2] - half), _round(plan.p_cut[0] - li5), _round(c[2] + half), _round(plan.p_cut[1] + li5))
+    _cut(sketch, c[2], *plan.p_cut, layer="mcon")
+    tab = half + r["m1.4"]
+    sketch.box("met1", _round(c[2] - tab), _round(plan.p_cut[0] - r["m1.5"]), _round(c[2] + tab), plan.vdd[1])
 
     # li: storage nodes and the cross-coupling
     node_low = _round(plan.core_cut[0] - li5)
     node_high = _round(plan.p_cut[1] + li5)
     sketch.box("li", _round(c[1] - half), node_low, _round(c[1] + half), node_high)
-    sketch.box("li", _round(c[3] - half), node_low, _round(c[3] + half), node_high)
+    sketch.box("li", _round(c[3] - half), node_low, _round(c[3] + half), plan.high_li[1])
     sketch.box("li", _round(c[1] - half), plan.low_li[0], _round(g[2] + half), plan.low_li[1])
     sketch.box("li", _round(g[1] - half), plan.high_li[0], _round(c[3] + half), plan.high_li[1])
-    node_y = _round((plan.low_li[1] + plan.high_li[0]) / 2)
+    node_y = snap_up((plan.low_li[1] + plan.p[0]) / 2)
     sketch.label("li", "Q", c[1], node_y)
     sketch.label("li", "QB", c[3], node_y)
 
