@@ -162,10 +162,11 @@ def bitcell(kit="sky130", layout=None, name="rf_bitcell"):
 
     # poly: write access gates with their heads above the core strip
     core_bottom = _round(plan.core[0] - r["poly.8"])
-    access_l = ACCESS_N.l / 2
     head_low = (_round(plan.low_cut[0] - r["licon.8a"]), _round(plan.low_cut[1] + r["licon.8a"]))
     head_high = (_round(plan.high_cut[0] - r["licon.8a"]), _round(plan.high_cut[1] + r["licon.8a"]))
-    for x in (g[0], g[3]):
+    access = {"Q": (g[0], ACCESS_N), "QB": (g[3], ACCESS_N)}
+    for x, size in access.values():
+        access_l = size.l / 2
         sketch.box("poly", _round(x - access_l), core_bottom, _round(x + access_l), head_low[1])
         sketch.box("poly", _round(x - half - r["licon.8"]), head_low[0], _round(x + half + r["licon.8"]), head_low[1])
 
