@@ -37,8 +37,8 @@ def _check(bottom, top, width, height):
         raise LayoutError(f"unknown stack bottom {bottom!r}: use one of {', '.join(BOTTOMS)}")
     if top not in LEVELS:
         raise LayoutError(f"unknown stack top {top!r}: use one of {', '.join(LEVELS)}")
-    start = LEVELS.index(bottom) + 1 if bottom in LEVELS else 0
-    if LEVELS.index(top) < start:
+    start = LEVELS.index(bottom) if bottom in LEVELS else 0
+    if LEVELS.index(top) < start or top == bottom:
         raise LayoutError(f"a stack runs upwards, and {top} is not above {bottom}")
     if width <= 0 or height <= 0:
         raise LayoutError(f"a stack needs a positive size, not {width} x {height} um")

@@ -1,0 +1,109 @@
+"""Tap cell tie check"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from rapidports import tech
+
+
+class TieError(ValueError):
+    pass
+
+
+def _region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def check_taps(path, supplies=("VDD", "VSS"), kit="sky130"):
+    """Problems of a tap cell: any gate, and any tap that does not reach the right rail label."""
+    rules = tech.load(kit)
+    path = Path(path)
+    if not path.exists():
+        raise TieError(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise TieError(f"{path} can't be read: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise TieError(f"{path} holds {len(tops)} top cells")
+    cell = tops[0]
+    layers = rules.LAYERS
+    shapes = {name: _region(layout, cell, layers[name]) for name in ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1")}
+    problems = []
+
+    # a tap cell holds no device
+    gates = shapes["poly"] & shapes["diff"]
+    if not gates.is_empty():
+        problems.append(f"{gates.count()} gates in a tap cell")
+
+    # connectivity from tap to metal 1
+    order = ["tap", "licon", "li", "mcon", "met1"]
+    nets = []
+    for polygon in shapes["met1"].each():
+        net = {"met1": db.Region(polygon)}
+        for lower, upper in zip(reversed(order[:-1]), reversed(order[1:])):
+            net[lower] = shapes[lower].interacting(net[upper])
+        nets.append(net)
+    label_layer = layout.find_layer(*rules.LABELS["met1"])
+    labels = []
+    if label_layer is not None:
+        for shape in cell.each_shape(label_layer):
+            if shape.is_text():
+                labels.append((shape.text.string, shape.text.trans.disp.to_p()))
+
+    def names(net):
+        found = set()
+        for text, point in labels:
+            if any(polygon.inside(point) for polygon in net["met1"].each()):
+                found.add(text)
+        return found
+
+    ntap = shapes["tap"] & shapes["nwell"]
+    ptap = shapes["tap"] - shapes["nwell"]
+    if ntap.is_empty():
+        problems.append("no n tap in the well")
+    if ptap.is_empty():
+        problems.append("no p tap")
+    supply, ground = supplies
+    for kind, taps, wanted in (("n tap", ntap, supply), ("p tap", ptap, ground)):
+        for polygon in taps.each():
+            piece = db.Region(polygon)
+            reached = set()
+            for net in nets:
+                if not (net["tap"] & piece).is_empty():
+                    reached |= names(net)
+            if wanted not in reached:
+                problems.append(f"the {kind} at {polygon.bbox().center().to_dtype(layout.dbu)} does not reach {wanted}")
+            if reached - {wanted}:
+                problems.append(f"the {kind} at {polygon.bbox().center().to_dtype(layout.dbu)} reaches {', '.join(sorted(reached - {wanted}))}")
+    for net in nets:
+        if {supply, ground} <= names(net):
+            problems.append(f"{supply} and {ground} are shorted")
+    return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check that a tap cell ties its taps to its rails")
+    parser.add_argument("gds", nargs="+", type=Path)
+    arguments = parser.parse_args(argv)
+    failed = False
+    for path in arguments.gds:
+        try:
+            problems = check_taps(path)
+        except TieError as error:
+            problems = [str(error)]
+        for problem in problems:
+            print(f"ties: {path}: {problem}")
+        print(f"ties: {path}: {'FAIL' if problems else 'pass'}")
+        failed |= bool(problems)
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
