@@ -36,8 +36,8 @@ def trip(swept, other, stored, complement, side):
     # Interpolate the bitline at the crossing
     after = lost[0]
     fraction = held[after - 1] / (held[after - 1] - held[after])
-    before, level = swept[ramp[after - 1]], swept[ramp[after]]
-    return before + fraction * (level - before), None
+    start, end = swept[ramp[after - 1]], swept[ramp[after]]
+    return start + fraction * (end - start), None
 
 
 def measure(folder):
