@@ -13,7 +13,7 @@ LEFS := $(CELLS:%=build/lef/%.lef) build/lef/rf_site.lef
 
 XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all venv gds netlist lef views test pytest signoff pending clean
+.PHONY: all venv gds netlist lef views test pytest check-ties signoff pending clean
 
 all: views
 
@@ -51,6 +51,10 @@ build/lef/%.lef: $(SOURCES) $(STAMP)
 pytest: $(STAMP)
 	$(VENV)/bin/pytest -q tests
 
+# Stands in for the tap's LVS, which signoff can't run on a cell with no device
+check-ties: build/gds/rf_tap.gds
+	$(PY) -m rapidports.layout.ties build/gds/rf_tap.gds
+
 # Each configuration runs in the background beside the others, and its wall and CPU time go to the log
 signoff: views
 	$(PY) -m rapidports.timed build/signoff-times.txt signoff/regfile.toml
@@ -59,7 +63,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: views pytest signoff pending
+test: views pytest check-ties signoff pending
 
 clean:
 	rm -rf build
