@@ -2,6 +2,8 @@ Retention of rf_bitcell at a lowered supply
 
 * Restore level
 * The row sets vdd to the lowered supply, so the nominal supply is fixed here.
+* The post script holds its own copy of this level and rejects a run whose
+* restored supply differs from it.
 .param vnom=1.8
 
 * Supply
@@ -27,19 +29,36 @@ spreset_qb xdut.qb set_qb preset 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
 .control
+set wr_vecnames
+set wr_singlescale
 tran 1n 2056u 0 1u
+set results = $curplot
 let margin_one = 1000*(v(xdut.q) - v(xdut.qb))
 let margin_zero = -margin_one
 
-* Read the stored values at the end of the hold and after the restore
+* Print the margins at the end of each hold and after each restore
 meas tran held_one_mv find margin_one at=1010u
 meas tran kept_one_mv find margin_one at=1025u
 meas tran held_zero_mv find margin_zero at=2040u
 meas tran kept_zero_mv find margin_zero at=2055u
 
-* Count the lost values
-let flips = (kept_one_mv lt 0) + (kept_zero_mv lt 0)
-print flips
+* Sample the restored cell
+meas tran one_supply find v(supply) at=1025u
+meas tran one_q find v(xdut.q) at=1025u
+meas tran one_qb find v(xdut.qb) at=1025u
+meas tran zero_supply find v(supply) at=2055u
+meas tran zero_q find v(xdut.q) at=2055u
+meas tran zero_qb find v(xdut.qb) at=2055u
+
+* Write one row for each stored value
+* The first vector of a new plot becomes its scale, so stored leads every row.
+* A failed measure leaves its vector undefined and wrdata then writes no file.
+setplot new
+compose stored values 1 0
+compose supply values {$results}.one_supply {$results}.zero_supply
+compose q values {$results}.one_q {$results}.zero_q
+compose qb values {$results}.one_qb {$results}.zero_qb
+wrdata restored.dat supply q qb
 .endc
 
 .end
