@@ -13,11 +13,18 @@ LEFS := $(CELLS:%=build/lef/%.lef) build/lef/rf_site.lef
 
 XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all venv gds netlist lef views test pytest check-ties signoff pending clean
+.PHONY: all venv gds netlist lef views primitives test pytest check-ties signoff pending clean
 
 all: views
 
-views: gds netlist lef
+views: gds netlist lef primitives
+
+# Primitives alone and as 4x4 arrays, with their schematics
+primitives: build/primitives/.stamp
+
+build/primitives/.stamp: $(SOURCES) $(wildcard spice/primitives/*.spice) $(STAMP)
+	$(PY) -m rapidports.layout.build build/primitives
+	touch $@
 
 venv: $(STAMP)
 
@@ -51,13 +58,16 @@ build/lef/%.lef: $(SOURCES) $(STAMP)
 pytest: $(STAMP)
 	$(VENV)/bin/pytest -q tests
 
-# Stands in for the tap's LVS, which signoff can't run on a cell with no device
-check-ties: build/gds/rf_tap.gds
+# Stands in for the LVS of cells with no device, which signoff can't run
+DEVICELESS := $(foreach cell,ptap_strip ntap_strip stack_m1 stack_m2 stack_m3,build/primitives/gds/$(cell).gds build/primitives/gds/$(cell)_4x4.gds)
+
+check-ties: build/gds/rf_tap.gds primitives
 	$(PY) -m rapidports.layout.ties build/gds/rf_tap.gds
+	$(PY) -m rapidports.layout.ties --wiring build/gds/rf_tap.gds $(DEVICELESS)
 
 # Each configuration runs in the background beside the others, and its wall and CPU time go to the log
 signoff: views
-	$(PY) -m rapidports.timed build/signoff-times.txt signoff/regfile.toml
+	$(PY) -m rapidports.timed build/signoff-times.txt signoff/regfile.toml signoff/primitives.toml
 
 pending:
 	@echo "== signoff/pending"

@@ -1,6 +1,6 @@
 """Tap strips"""
 
-from rapidports.layout.common import LayoutError, Sketch, new_layout, snap_down
+from rapidports.layout.common import LayoutError, Sketch, new_layout, snap_down, snap_up
 from rapidports.layout.via import cuts
 
 KINDS = {"n": ("nsdm", "VDD"), "p": ("psdm", "VSS")}
@@ -27,7 +27,9 @@ def tap(kind, length, strap=True, net=None, kit="sky130", layout=None, name=None
     sketch.box(implant, -grow, -grow, length + grow, height + grow)
     if kind == "n":
         well = rules["difftap.10"]
-        sketch.box("nwell", -well, -well, length + well, height + well)
+        grow_x = max(well, snap_up((rules["nwell.1"] - length) / 2))
+        grow_y = max(well, snap_up((rules["nwell.1"] - height) / 2))
+        sketch.box("nwell", -grow_x, -grow_y, length + grow_x, height + grow_y)
 
     # contacts and li1
     first, _, last, _ = cuts(sketch, "licon", "licon.1", "licon.2",
@@ -40,7 +42,11 @@ def tap(kind, length, strap=True, net=None, kit="sky130", layout=None, name=None
     # metal 1 strap
     if strap:
         x1, _, x2, _ = cuts(sketch, "mcon", "ct.1", "ct.2", li[0], li[1], li[2], li[3])
-        sketch.box("met1", x1 - rules["m1.5"], li[1] - rules["m1.4"], x2 + rules["m1.5"], li[3] + rules["m1.4"])
+        x1, x2 = round(x1 - rules["m1.5"], 4), round(x2 + rules["m1.5"], 4)
+        y1, y2 = round(li[1] - rules["m1.4"], 4), round(li[3] + rules["m1.4"], 4)
+        while (x2 - x1) * (y2 - y1) < rules["m1.6"] - 1e-9:
+            x1, x2 = round(x1 - 0.005, 4), round(x2 + 0.005, 4)
+        sketch.box("met1", x1, y1, x2, y2)
         top = "met1"
     sketch.label(top, net, snap_down(length / 2), snap_down(height / 2))
 

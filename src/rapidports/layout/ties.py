@@ -91,7 +91,10 @@ def check_taps(path, supplies=("VDD", "VSS"), kit="sky130"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check that a tap cell ties its taps to its rails")
     parser.add_argument("gds", nargs="+", type=Path)
-    arguments = parser.parse_args(argv)
+    parser.add_argument("--wiring", action="store_true", help="check the labels and wiring of cells with no device instead")
+    arguments, _ = parser.parse_known_args(argv)
+    if arguments.wiring:
+        return wiring_main([str(path) for path in arguments.gds])
     failed = False
     for path in arguments.gds:
         try:
@@ -101,6 +104,91 @@ def main(argv=None):
         for problem in problems:
             print(f"ties: {path}: {problem}")
         print(f"ties: {path}: {'FAIL' if problems else 'pass'}")
+        failed |= bool(problems)
+    sys.exit(1 if failed else 0)
+
+
+
+# Conductors from diffusion up to metal 3, and the cut that joins each pair
+STACK = [("tap", "licon", "li"), ("poly", "licon", "li"), ("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3")]
+
+
+def check_wiring(path, kit="sky130"):
+    """Problems of a cell with no device: labels of one name on several nets, nets that share
+    two names, and tap that reaches no label."""
+    rules = tech.load(kit)
+    path = Path(path)
+    if not path.exists():
+        raise TieError(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise TieError(f"{path} can't be read: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise TieError(f"{path} holds {len(tops)} top cells")
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, tops[0], []))
+    conductors = {}
+    for name in ("tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"):
+        number, datatype = rules.LAYERS[name]
+        conductors[name] = extractor.make_layer(layout.find_layer(number, datatype) if layout.find_layer(number, datatype) is not None
+                                                else layout.layer(number, datatype), name)
+    for name, layer in rules.LABELS.items():
+        if name in conductors:
+            text = extractor.make_text_layer(layout.layer(*layer), f"{name}_label")
+            extractor.connect(conductors[name], text)
+    for lower, cut, upper in STACK:
+        extractor.connect(conductors[lower])
+        extractor.connect(conductors[cut])
+        extractor.connect(conductors[upper])
+        extractor.connect(conductors[lower], conductors[cut])
+        extractor.connect(conductors[cut], conductors[upper])
+    extractor.extract_netlist()
+    netlist = extractor.netlist()
+    circuit = netlist.circuit_by_name(tops[0].name)
+    problems = []
+    names = {}
+    for net in circuit.each_net():
+        labelled = set(filter(None, net.name.split(",") if net.name else []))
+        for label in labelled:
+            names.setdefault(label, []).append(net)
+        if len(labelled) > 1:
+            problems.append(f"one net holds the labels {', '.join(sorted(labelled))}")
+        if not labelled:
+            pieces = db.Region()
+            for name in conductors:
+                pieces += extractor.shapes_of_net(net, conductors[name], True)
+            if not pieces.is_empty():
+                problems.append(f"the net at {pieces.bbox().center().to_dtype(layout.dbu)} reaches no label")
+
+    # p taps outside the well are joined by the substrate
+    well = db.Region(tops[0].begin_shapes_rec(layout.find_layer(*rules.LAYERS["nwell"]))) if layout.find_layer(*rules.LAYERS["nwell"]) is not None else db.Region()
+
+    def in_substrate(net):
+        return not (extractor.shapes_of_net(net, conductors["tap"], True) - well).is_empty()
+
+    for label, nets in names.items():
+        if len(nets) > 1 and not all(in_substrate(net) for net in nets):
+            problems.append(f"the labels {label} lie on {len(nets)} nets that are not joined")
+    if not names:
+        problems.append("no label names a net")
+    return problems
+
+
+def wiring_main(argv=None):
+    parser = argparse.ArgumentParser(description="Check the labels and wiring of cells with no device")
+    parser.add_argument("gds", nargs="+", type=Path)
+    arguments = parser.parse_args(argv)
+    failed = False
+    for path in arguments.gds:
+        try:
+            problems = check_wiring(path)
+        except TieError as error:
+            problems = [str(error)]
+        for problem in problems:
+            print(f"wiring: {path}: {problem}")
+        print(f"wiring: {path}: {'FAIL' if problems else 'pass'}")
         failed |= bool(problems)
     sys.exit(1 if failed else 0)
 
