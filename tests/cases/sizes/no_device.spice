@@ -1,0 +1,3 @@
+* no devices
+.subckt empty A
+.ends
