@@ -16,9 +16,11 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 | Command | Does |
 |---|---|
 | `make` | Builds the views that exist so far into build/: layouts (build/gds), netlists from the xschem schematics (build/netlist) and LEF abstracts of the row cells (build/lef) |
-| `make test` | Builds everything from source, runs pytest and `signoff run` on each configuration, and prints signoff/pending |
+| `make test` | Builds everything from source, runs pytest, the own checks and `signoff run` on signoff/regfile.toml and signoff/primitives.toml side by side, and prints signoff/pending |
 
-make creates a virtual environment in .venv and installs the package with its pinned packages (klayout, numpy, jinja2, spicelib and pytest), which all come from PyPI. The narrow targets `make gds`, `make netlist` and `make lef` rebuild one kind of view.
+Each signoff run writes its log to build/signoff-NAME.log, and its wall and CPU time go to the CI log and to build/signoff-times.txt.
+
+make creates a virtual environment in .venv and installs the package with its pinned packages (klayout, numpy, jinja2, spicelib and pytest), which all come from PyPI. The narrow targets `make gds`, `make netlist`, `make lef` and `make primitives` rebuild one kind of view. The layout primitives and their sign-off are described in docs/primitives.md.
 
 The last line of `signoff run` gives the verdict. Only a last line of `SIGNOFF PASS` means that a design is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, and such a design is not signed off.
 
@@ -51,4 +53,5 @@ The sizes are kept as named values at the top of src/rapidports/regfile/bitcell.
 | benches/ | ngspice testbenches |
 | signoff/ | Sign-off configurations, the locked limits and signoff/pending |
 | tests/ | pytest tests, with tests/cases for inputs the project writes and tests/faults for the planted faults |
-| docs/ | The design review table |
+| spice/ | Hand-written SPICE schematics of the primitive forms |
+| docs/ | The primitive guide (primitives.md) and the design review table (review.md) |
