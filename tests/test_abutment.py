@@ -296,3 +296,16 @@ def test_unknown_kit():
     print("unknown kit")
     with pytest.raises(common.LayoutError, match="unknown kit 'nokit'"):
         abutment.check(array(layout), kit="nokit")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: unlabelled metal that reaches a shared edge is not an edge port, "
+                   "so a short between the inner nets of two neighbours goes unreported")
+def test_unlabelled_metal_across_an_edge_is_reported():
+    layout = common.new_layout()
+    cell = probe(layout, name="stub")
+
+    # draw an inner wire with no label that runs onto the right edge
+    cell.shapes(layout.layer(*sky130.LAYERS["met1"])).insert(db.Box(WIDTH - 300, 300, WIDTH, 400))
+    top = array(layout, cells={(row, column): cell for row in range(ROWS) for column in range(COLUMNS)})
+    print("checking an array whose neighbours short inner wires across their edges")
+    assert abutment.check(top) != []
