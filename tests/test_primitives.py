@@ -108,3 +108,25 @@ def test_tap_strips():
 def test_off_grid_value_is_refused():
     with pytest.raises(common.LayoutError, match="grid"):
         common.nm(0.0012)
+
+
+def test_separate_gates_get_a_label_each():
+    cell = mos.mos("nfet", 0.42, 0.15, 3, shared_gate=False)
+    assert _labels(cell, "li") == ["G0", "G1", "G2"]
+    heads = db.Region(cell.begin_shapes_rec(_layer(cell, "poly"))).merged()
+    # three fingers stay three separate pieces of poly
+    assert heads.count() == 3
+
+
+def test_bottom_gate_end_turns_the_device_over():
+    top = mos.mos("pfet", 0.42, 0.18, 2)
+    bottom = mos.mos("pfet", 0.42, 0.18, 2, gate_end="bottom")
+    assert bottom.bbox().top == 420 - top.bbox().bottom
+    assert bottom.bbox().bottom == 420 - top.bbox().top
+
+
+def test_unknown_gate_end_is_refused():
+    layout = common.new_layout()
+    with pytest.raises(common.LayoutError, match="top or bottom"):
+        mos.mos("nfet", 0.42, 0.15, 1, gate_end="both", layout=layout)
+    assert layout.cells() == 0

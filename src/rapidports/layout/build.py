@@ -19,6 +19,8 @@ CELLS = {
     "nfet_tap_4f": (lambda layout, name: forms.tapped("nfet", 0.42, 0.15, 4, layout=layout, name=name), "B"),
     "pfet_tap_1f": (lambda layout, name: forms.tapped("pfet", 0.42, 0.18, 1, layout=layout, name=name), None),
     "pfet_tap_4f": (lambda layout, name: forms.tapped("pfet", 0.42, 0.18, 4, layout=layout, name=name), None),
+    "nfet_tap_split_2f": (lambda layout, name: forms.tapped("nfet", 0.42, 0.15, 2, shared_gate=False, layout=layout, name=name), "B"),
+    "pfet_tap_under_1f": (lambda layout, name: forms.tapped("pfet", 0.42, 0.18, 1, gate_end="bottom", layout=layout, name=name), None),
     "nfet_ring_2f": (lambda layout, name: forms.ringed("nfet", 0.84, 0.15, 2, layout=layout, name=name), "B"),
     "pfet_ring_2f": (lambda layout, name: forms.ringed("pfet", 0.84, 0.18, 2, layout=layout, name=name), None),
     "ptap_strip": (lambda layout, name: forms.padded(tap.tap("p", 2.0, layout=layout), name), "VSS"),

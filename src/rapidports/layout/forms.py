@@ -33,23 +33,26 @@ def _finish(sketch, child_names):
     return sketch.cell
 
 
-def tapped(kind, w, l, nf=1, kit="sky130", layout=None, name=None):
-    """A MOS device with a body tap strip below its drain strap."""
+def tapped(kind, w, l, nf=1, shared_gate=True, gate_end="top", kit="sky130", layout=None, name=None):
+    """A MOS device with a body tap strip below it."""
     mos.check_size(kind, w, l, nf, kit)
     layout = layout or new_layout()
     sketch = Sketch(layout, name or f"{kind}_tap_w{w:g}_l{l:g}_nf{nf}".replace(".", "p"), kit)
     rules = sketch.kit.RULES
-    device = mos.mos(kind, w, l, nf, kit=kit, layout=layout, name=f"{sketch.cell.name}_device")
+    device = mos.mos(kind, w, l, nf, shared_gate, gate_end, kit=kit, layout=layout, name=f"{sketch.cell.name}_device")
     _copy_into(sketch, device)
 
-    # body strip under the drain strap
+    # body strip under the device
     diff = db.Region(device.begin_shapes_rec(layout.layer(*sketch.kit.LAYERS["diff"]))).bbox()
-    metal = db.Region(device.begin_shapes_rec(layout.layer(*sketch.kit.LAYERS["met1"]))).bbox()
+    metal = db.Region()
+    for layer in ("poly", "li", "met1"):
+        metal += db.Region(device.begin_shapes_rec(layout.layer(*sketch.kit.LAYERS[layer])))
+    metal = metal.bbox()
     um = layout.dbu
     length = max(round(diff.width() * um, 4), rules["licon.1"] + 2 * rules["licon.7"])
     strip = tap.tap(BODY[kind], length, net="B", kit=kit, layout=layout, name=f"{sketch.cell.name}_body")
     strip_metal = db.Region(strip.begin_shapes_rec(layout.layer(*sketch.kit.LAYERS["met1"]))).bbox()
-    y = round(metal.bottom * um - rules["m1.2"] - strip_metal.top * um, 4)
+    y = round(metal.bottom * um - rules["li.3"] - strip_metal.top * um, 4)
     y = -snap_up(-y)
     _copy_into(sketch, strip, round(diff.left * um, 4), y)
 

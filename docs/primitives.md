@@ -26,6 +26,8 @@ device = mos.mos("nfet", 0.42, 0.15, nf=4, layout=layout)
 | D | metal 1 | Drains |
 | G | li1 | Gates |
 
+Two options change the gates. With `shared_gate=False` every finger keeps its own gate contact, labelled G0, G1 and so on, at two staggered heights so that neighbouring heads keep the poly spacing. With `gate_end="bottom"` the device is drawn upside down, with the gate contacts below the diffusion and the straps above it. Gate contacts on both ends are not drawn yet, so a long finger carries its gate resistance from one end.
+
 The netlist that Magic extracts holds one device per finger of width `w`, so the kit's total width is `nf` times `w`. A device alone has no body tie and fails the latch-up rules (LU.2, LU.3) in Magic's full rules. Use one of the forms below, or place the device within 15 um of a tap.
 
 `forms.tapped(kind, w, l, nf)` adds a tap strip below the drain strap (a p tap for an nfet and an n tap in the same well for a pfet), labelled B. `forms.ringed(kind, w, l, nf)` closes a guard ring around the device instead, also labelled B. Both forms draw their outline half an n-well space (0.635 um) outside every shape, so that copies abut in an array without any rule between neighbours.
@@ -82,4 +84,21 @@ From the shell, `python -m rapidports.layout.abutment FILE.gds TOP` prints the v
 
 ## Sign-off
 
-signoff/primitives.toml lists each primitive form and its 4x4 array, which `make primitives` writes into build/primitives from rapidports.layout.build. The schematics of the MOS forms are written by hand in spice/primitives, and the array schematics are generated from them. A spec row for each MOS cell compares the extracted finger width, length and finger count with the request (rapidports.measure.sizes).
+signoff/primitives.toml lists each primitive form and its 4x4 array (13 cells and 13 arrays), which `make primitives` writes into build/primitives from rapidports.layout.build. The schematics of the MOS forms are written by hand in spice/primitives, and the array schematics are generated from them. A spec row for each MOS cell compares the extracted finger width, length and finger count with the request (rapidports.measure.sizes).
+
+In `signoff run signoff/primitives.toml` at the commit that added the split-gate and bottom-gate forms, drc (KLayout's deck and Magic's full rules) and pex pass on all 26 cells, lvs passes on the 16 cells that hold devices, and the extracted sizes of all 16 match the request. The ten cells that hold no device (both tap strips and the three via stacks, alone and in arrays) stay open on lvs, because signoff fails an analog cell whose schematic holds no device. `make check-ties` checks their labels and wiring in its place.
+
+| Cell | Content | Area alone (um2) |
+|---|---|---|
+| nfet_tap_1f | nfet 0.42/0.15, one finger, body tap strip | 8.008 |
+| nfet_tap_4f | nfet 4 x 0.42/0.15, body tap strip | 12.620 |
+| nfet_tap_split_2f | nfet 2 x 0.42/0.15 with separate gates, body tap strip | 10.987 |
+| pfet_tap_1f | pfet 0.42/0.18, one finger, body tap strip | 8.973 |
+| pfet_tap_4f | pfet 4 x 0.42/0.18, body tap strip | 14.175 |
+| pfet_tap_under_1f | pfet 0.42/0.18 with its gate contact below, body tap strip | 8.925 |
+| nfet_ring_2f | nfet 2 x 0.84/0.15 in a p guard ring | 17.282 |
+| pfet_ring_2f | pfet 2 x 0.84/0.18 in an n guard ring | 19.190 |
+| ptap_strip, ntap_strip | Tap strips 2 um long | 6.371, 7.659 |
+| stack_m1, stack_m2, stack_m3 | poly to metal 1, li1 to metal 2, poly to metal 3 | 2.690, 2.448, 3.280 |
+
+The areas include the outline margin and come from the figures of that run (CELL.area_um2).
