@@ -10,7 +10,7 @@ This table follows every finding of the design review of the register file plan 
 | R2. Precharge fights the read stack at clk2 falling | The pattern bench's overlap and release-level figures, step 5 | Open |
 | R3. The pattern could not reach 128 compared bits | A test of the pattern file, step 5 | Open |
 | R4. The write trip swept one side only | benches/write_trip.sp sweeps WBL with Q = 1 and WBLB with QB = 1 and reports the smaller trip. tests/test_measure_write_trip.py holds unequal sides in both orders. One run with only the QB-side access length doubled (tests/cases/bitcell/access_qb_double_length.patch) is recorded below. | Covered |
-| R5. The CI budget was set in wall minutes on eight cores | make test logs the wall and CPU time of each signoff run (build/signoff-times.txt). `taskset -c 0,1 bash .ci/run` took 3 min 55 s and 6.7 CPU-minutes, recorded below. | Covered |
+| R5. The CI budget was set in wall minutes on eight cores | make test logs the wall and CPU time of each signoff run (build/signoff-times.txt). `taskset -c 0,1 bash .ci/run` took 4 min 12 s and 7.2 CPU-minutes, recorded below. | Covered |
 | R6. Liberty characterisation and its check cannot fit in CI | Liberty for tt, ss_hot and ff_cold only, step 6 | Open |
 | R7. Periphery pfets at 0.15 um length break the leakage budget | The bitcell pull-up is drawn at 0.42/0.18 (LATCH_P in src/rapidports/regfile/bitcell.py and xschem/rf_bitcell.sch). The periphery and the leakage bench come with steps 3 to 5. | Covered for the bitcell |
 | R8. The halved read stack either crashes or is too small to miss | Each read-stack nfet is one finger of 0.84 um. The fault patch and its access figure come with step 3. | Open |
@@ -66,4 +66,4 @@ The figure falls by 27 mV at tt and 12 mV at ss_hot. Note that most of the fall 
 
 ### CI time on two cores (R5)
 
-`taskset -c 0,1 bash .ci/run` on a clean clone of commit f986e08 with an empty HOME ended green in 3 min 55 s of wall time and 6.7 CPU-minutes (user and system time of the whole run, from /usr/bin/time). Within it, `signoff run signoff/regfile.toml` took 3.5 min of wall time and 6.0 CPU-minutes, and `signoff run signoff/primitives.toml` 0.3 min and 0.3 CPU-minutes, side by side.
+`taskset -c 0,1 bash .ci/run` on a clean clone of commit 5c21be8 with an empty HOME ended green in 4 min 12 s of wall time and 7.2 CPU-minutes (user and system time of the whole run, from /usr/bin/time). Within it, `signoff run signoff/regfile.toml` took 3.7 min of wall time and 6.4 CPU-minutes, and `signoff run signoff/primitives.toml` 0.3 min and 0.4 CPU-minutes, side by side. An earlier run at commit f986e08, before the split-gate and bottom-gate forms, took 3 min 55 s and 6.7 CPU-minutes.
