@@ -1,36 +1,18 @@
 """Write trip post script"""
 
-import os
-import subprocess
-import sys
-import tomllib
-from pathlib import Path
-
+import postrun
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "measure"
+CASES = postrun.CASES
+figures = postrun.figures
 
 
 def post(folder):
-    environment = os.environ | {"SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, "-m", "rapidports.measure.write_trip"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def figures(done):
-    assert done.returncode == 0, done.stderr
-    found = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.split()
-        assert equals == "="
-        found[name] = float(value)
-    return found
+    return postrun.post("rapidports.measure.write_trip", folder)
 
 
 def limit(figure):
-    rows = tomllib.loads((ROOT / "signoff" / "regfile.limits.toml").read_text())["spec"]
-    return next(row for row in rows if row["figure"] == figure)["min"]
+    return postrun.limit(figure, "min")
 
 
 def test_q_side_just_below_the_limit():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from rapidports.layout.common import LayoutError, boundary_box, kit_rules, nm
+from rapidports.layout.common import LayoutError, boundary_box, kit_rules, nm, read_gds
 
 @dataclass(frozen=True)
 class Violation:
@@ -345,13 +345,7 @@ def _read(path, top):
     path = Path(path)
     if top is None:
         raise LayoutError(f"name the top cell to check in {path}")
-    if not path.is_file():
-        raise LayoutError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"{path} can't be read: {error}") from None
+    layout = read_gds(path)
     cell = layout.cell(top)
     if cell is None:
         raise LayoutError(f"{path} holds no cell {top}")

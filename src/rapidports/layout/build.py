@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rapidports.layout import forms, tap, via
-from rapidports.layout.common import LayoutError, Sketch, new_layout
+from rapidports.layout.common import LayoutError, new_layout
 from rapidports.regfile.tiler import tile
 from rapidports.tech import sky130
 

@@ -1,6 +1,7 @@
 """Shapes, labels and argument checks shared by the primitives"""
 
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -91,3 +92,16 @@ def boundary_box(cell, kit="sky130"):
     if box.empty():
         raise LayoutError(f"cell {cell.name} has no outline")
     return box
+
+
+def read_gds(path, error=LayoutError):
+    """A layout read from a file, or error raised when the file is missing or unreadable."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no layout at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as failure:
+        raise error(f"{path} can't be read: {failure}") from None
+    return layout

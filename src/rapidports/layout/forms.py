@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from rapidports.layout import guard, mos, tap
-from rapidports.layout.common import LayoutError, Sketch, nm, new_layout, snap_up
+from rapidports.layout.common import Sketch, nm, new_layout, snap_up
 
 BODY = {"nfet": "p", "pfet": "n"}
 
@@ -78,8 +78,6 @@ def ringed(kind, w, l, nf=1, kit="sky130", layout=None, name=None):
     clear = snap_up(rules["difftap.3"] - rules["nsd.5a"])
     inner = (round(box.left * um - clear, 4), round(box.bottom * um - clear, 4),
              round(box.right * um + clear, 4), round(box.top * um + clear, 4))
-    if inner[2] - inner[0] <= 0:
-        raise LayoutError("a ring needs a box to enclose")
     guard.draw_ring(sketch, BODY[kind], *inner, net="B")
     return _finish(sketch, [device.name])
 

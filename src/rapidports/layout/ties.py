@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rapidports import tech
+from rapidports.layout.common import read_gds
 
 
 class TieError(ValueError):
@@ -18,20 +19,18 @@ def _region(layout, cell, layer):
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def check_taps(path, supplies=("VDD", "VSS"), kit="sky130"):
-    """Problems of a tap cell: any gate, and any tap that does not reach the right rail label."""
-    rules = tech.load(kit)
-    path = Path(path)
-    if not path.exists():
-        raise TieError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TieError(f"{path} can't be read: {error}") from None
+def _open(path):
+    layout = read_gds(path, TieError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise TieError(f"{path} holds {len(tops)} top cells")
+    return layout, tops
+
+
+def check_taps(path, supplies=("VDD", "VSS"), kit="sky130"):
+    """Problems of a tap cell: any gate, and any tap that does not reach the right rail label."""
+    rules = tech.load(kit)
+    layout, tops = _open(path)
     cell = tops[0]
     layers = rules.LAYERS
     shapes = {name: _region(layout, cell, layers[name]) for name in ("nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1")}
@@ -92,7 +91,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Check that a tap cell ties its taps to its rails")
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--wiring", action="store_true", help="check the labels and wiring of cells with no device instead")
-    arguments, _ = parser.parse_known_args(argv)
+    arguments = parser.parse_args(argv)
     if arguments.wiring:
         return wiring_main([str(path) for path in arguments.gds])
     failed = False
@@ -117,23 +116,11 @@ def check_wiring(path, kit="sky130"):
     """Problems of a cell with no device: labels of one name on several nets, nets that share
     two names, and tap that reaches no label."""
     rules = tech.load(kit)
-    path = Path(path)
-    if not path.exists():
-        raise TieError(f"no layout at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TieError(f"{path} can't be read: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise TieError(f"{path} holds {len(tops)} top cells")
+    layout, tops = _open(path)
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, tops[0], []))
     conductors = {}
     for name in ("tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3"):
-        number, datatype = rules.LAYERS[name]
-        conductors[name] = extractor.make_layer(layout.find_layer(number, datatype) if layout.find_layer(number, datatype) is not None
-                                                else layout.layer(number, datatype), name)
+        conductors[name] = extractor.make_layer(layout.layer(*rules.LAYERS[name]), name)
     for name, layer in rules.LABELS.items():
         if name in conductors:
             text = extractor.make_text_layer(layout.layer(*layer), f"{name}_label")
@@ -163,7 +150,7 @@ def check_wiring(path, kit="sky130"):
                 problems.append(f"the net at {pieces.bbox().center().to_dtype(layout.dbu)} reaches no label")
 
     # p taps outside the well are joined by the substrate
-    well = db.Region(tops[0].begin_shapes_rec(layout.find_layer(*rules.LAYERS["nwell"]))) if layout.find_layer(*rules.LAYERS["nwell"]) is not None else db.Region()
+    well = db.Region(tops[0].begin_shapes_rec(layout.layer(*rules.LAYERS["nwell"])))
 
     def in_substrate(net):
         return not (extractor.shapes_of_net(net, conductors["tap"], True) - well).is_empty()

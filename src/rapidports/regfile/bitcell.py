@@ -80,8 +80,8 @@ class Plan:
         self.wbl = (_round(self.rwl_pad[1] + space), _round(self.rwl_pad[1] + space + track))
         self.wblb = (_round(self.wbl[1] + space), _round(self.wbl[1] + space + track))
         head_top = self.rwl_cut[1] + r["licon.8"]
-        self.core = (_round(head_top + r["poly.2"] + r["poly.8"]), 0.0)
-        self.core = (self.core[0], _round(self.core[0] + max(LATCH_N.w, ACCESS_N.w)))
+        core_bottom = _round(head_top + r["poly.2"] + r["poly.8"])
+        self.core = (core_bottom, _round(core_bottom + max(LATCH_N.w, ACCESS_N.w)))
         self.bar = (_round(self.read[1] + r["poly.4"]), _round(self.read[1] + r["poly.4"] + r["poly.1a"]))
 
         # core contacts, centred in the core strip
@@ -99,8 +99,8 @@ class Plan:
 
         # p strip, with the QB gate's contact above it, and the top edge
         self.p = (_round(self.low_cut[1] + r["licon.9"]), _round(self.low_cut[1] + r["licon.9"] + LATCH_P.w))
-        self.p_cut = (snap_up((self.p[0] + self.p[1]) / 2 - contact / 2), 0.0)
-        self.p_cut = (self.p_cut[0], _round(self.p_cut[0] + contact))
+        p_cut = snap_up((self.p[0] + self.p[1]) / 2 - contact / 2)
+        self.p_cut = (p_cut, _round(p_cut + contact))
         self.high_cut = (_round(self.p[1] + r["licon.9"]), _round(self.p[1] + r["licon.9"] + contact))
         self.high_li = (_round(self.high_cut[0] - r["li.5"]), _round(self.high_cut[1] + r["li.5"]))
         self.height = _round(self.high_cut[1] + r["licon.8a"] + r["poly.2"] / 2)

@@ -2,7 +2,7 @@
 
 rapid-ports is a Python library of SKY130 layout primitives, drawn with klayout.db, and the register files that are built from it. The first block is an 8-word by 8-bit register file with two read ports and one write port (2R1W) on the 1.8 V nfet_01v8 and pfet_01v8 devices of sky130A. Its interface and two-phase clocking follow the register file of Design and Characterization of a CMOS 8-bit Microprocessor Data Path (sections Register File Description and Clock/Timing Description).
 
-The block is built one cell at a time. The cells drawn so far are listed below, and signoff/pending lists every cell, view, check and figure that is still open.
+The block is built one cell at a time. The cells drawn so far are listed below, with the sizes that `make gds` prints, and signoff/pending lists every cell, view, check and figure that is still open.
 
 | Cell | Content | Size |
 |---|---|---|
@@ -53,5 +53,5 @@ The sizes are kept as named values at the top of src/rapidports/regfile/bitcell.
 | benches/ | ngspice testbenches |
 | signoff/ | Sign-off configurations, the locked limits and signoff/pending |
 | tests/ | pytest tests, with tests/cases for inputs the project writes and tests/faults for the planted faults |
-| spice/ | Hand-written SPICE schematics of the primitive forms |
+| spice/ | SPICE schematics of the primitive forms |
 | docs/ | The primitive guide (primitives.md) and the design review table (review.md) |

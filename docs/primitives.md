@@ -84,7 +84,7 @@ From the shell, `python -m rapidports.layout.abutment FILE.gds TOP` prints the v
 
 ## Sign-off
 
-signoff/primitives.toml lists each primitive form and its 4x4 array (13 cells and 13 arrays), which `make primitives` writes into build/primitives from rapidports.layout.build. The schematics of the MOS forms are written by hand in spice/primitives, and the array schematics are generated from them. A spec row for each MOS cell compares the extracted finger width, length and finger count with the request (rapidports.measure.sizes).
+signoff/primitives.toml lists each primitive form and its 4x4 array (13 cells and 13 arrays), which `make primitives` writes into build/primitives from rapidports.layout.build. The schematics of the MOS forms are plain SPICE files in spice/primitives, written apart from the layout, and rapidports.layout.build generates the array schematics from them. A spec row for each MOS cell compares the extracted finger width, length and finger count with the request (rapidports.measure.sizes).
 
 In `signoff run signoff/primitives.toml` at commit 514b714, drc (KLayout's deck and Magic's full rules) and pex pass on all 26 cells, lvs passes on the 16 cells that hold devices, and the extracted sizes of all 16 match the request. The ten cells that hold no device (both tap strips and the three via stacks, alone and in arrays) stay open on lvs, because signoff fails an analog cell whose schematic holds no device. `make check-ties` checks their labels and wiring in its place.
 
