@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from rapidports.layout import abutment, common
-from rapidports.regfile import tiler
+from rapidports.layout import tiler
 from rapidports.regfile.bitcell import bitcell
 from rapidports.tech import sky130
 

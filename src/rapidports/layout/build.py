@@ -8,7 +8,7 @@ import klayout.db as db
 
 from rapidports.layout import forms, tap, via
 from rapidports.layout.common import LayoutError, new_layout
-from rapidports.regfile.tiler import tile
+from rapidports.layout.tiler import tile
 from rapidports.tech import sky130
 
 ROWS = COLUMNS = 4

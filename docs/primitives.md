@@ -68,7 +68,7 @@ A bad argument raises `common.LayoutError` with a message that names the limit, 
 
 ## Arrays and the abutment checker
 
-`regfile.tiler.tile(layout, cell, rows, columns)` places a rows x columns array with odd rows mirrored about x and odd columns mirrored about y, as the slices and words of a register file are. It then runs the abutment checker and raises a `LayoutError` that lists every violation, so a build stops on a bad array.
+`layout.tiler.tile(layout, cell, rows, columns)` places a rows x columns array with odd rows mirrored about x and odd columns mirrored about y, as the slices and words of a register file are. It then runs the abutment checker and raises a `LayoutError` that lists every violation, so a build stops on a bad array.
 
 The checker (`layout.abutment.check`) reads the placed instances, their outlines and their edge ports. An edge port is a label on the outline edge, or a label inside a metal shape that reaches the edge, taken where the label projects onto the edge. It reports these violations, each with the instance names (cell, row and column) and the place in um:
 
