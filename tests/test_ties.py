@@ -33,7 +33,7 @@ def test_swapped_rail_labels_fail(tmp_path):
         labels = _layout_labels(layout, cell)
         for shape in labels:
             text = shape.text
-            text.string = {"VDD": "VSS", "VSS": "VDD"}[text.string]
+            text.string = {"VDD": "VSS", "VSS": "VDD"}.get(text.string, text.string)
             shape.text = text
 
     problems = ties.check_taps(_write(tmp_path, swap))

@@ -54,3 +54,48 @@ def tile(layout, cell, rows, columns, mirror_rows=True, mirror_columns=True, nam
         lines = "\n".join(f"  {violation}" for violation in found)
         raise LayoutError(f"{name} fails the abutment check with {len(found)} violations:\n{lines}")
     return array
+
+
+def row(layout, members, name, site, kit="sky130"):
+    """Place cells side by side from the left, each (cell, mirrored) with mirrored flipping it about y.
+
+    Every outline must be a whole number of sites wide and all of one height. The row is
+    checked for abutment on the site grid before it is returned, as tile() does.
+    """
+    if not members:
+        raise LayoutError(f"{name} has no members")
+    if layout.has_cell(name):
+        raise LayoutError(f"the layout already holds a cell {name}")
+    rules = kit_rules(kit)
+    site_units = round(site * 1000)
+    outlines = []
+    for cell, _ in members:
+        if cell.layout() is not layout:
+            raise LayoutError(f"cell {cell.name} belongs to another layout")
+        outline = boundary_box(cell, kit)
+        if outline.width() % site_units:
+            raise LayoutError(f"{cell.name} is {outline.width() / 1000:.3f} um wide, not a whole number of {site} um sites")
+        outlines.append(outline)
+    height = outlines[0].height()
+    if any(outline.height() != height for outline in outlines):
+        raise LayoutError(f"the members of {name} differ in height")
+    strip = layout.create_cell(name)
+
+    # place the members
+    x = 0
+    for (cell, mirrored), outline in zip(members, outlines):
+        turn = db.Trans(db.Trans.M90 if mirrored else db.Trans.R0)
+        placed = turn * outline
+        corner = db.Vector(x - placed.left, -placed.bottom)
+        strip.insert(db.CellInstArray(cell.cell_index(), db.Trans(corner) * turn))
+        x += outline.width()
+
+    # draw the outline and check the abutment
+    boundary = layout.layer(*rules.LAYERS["boundary"])
+    strip.shapes(boundary).insert(db.Box(0, 0, x, height))
+    found = abutment.check(strip, pitch=(site, height / 1000), origin=(0.0, 0.0), kit=kit)
+    if found:
+        layout.delete_cell(strip.cell_index())
+        lines = "\n".join(f"  {violation}" for violation in found)
+        raise LayoutError(f"{name} fails the abutment check with {len(found)} violations:\n{lines}")
+    return strip

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from rapidports.layout.common import Sketch, kit_rules, new_layout, snap_up
+from rapidports.layout.logic import rail_contact
 
 
 @dataclass(frozen=True)
@@ -18,7 +19,7 @@ ACCESS_N = Size(0.42, 0.15)
 READ_N = Size(0.84, 0.15)
 
 PORTS = ["WBL", "WBLB", "RBLA", "RBLB", "WWL", "RWLA", "RWLB", "VDD", "VSS"]
-TAP_PORTS = ["VDD", "VSS"]
+TAP_PORTS = ["WBL", "WBLB", "RBLA", "RBLB", "VDD", "VSS"]
 SITE = "rf_site"
 
 
@@ -229,9 +230,8 @@ def bitcell(kit="sky130", layout=None, name="rf_bitcell"):
         _cut(sketch, x, mcon, _round(mcon + plan.contact), "mcon")
 
     # li: ground from both strips down to the rail
-    vss_mcon = r["m1.4"]
-    sketch.box("li", _round(c[2] - half), vss_mcon, _round(c[2] + half), plan.vss_li_top)
-    _cut(sketch, c[2], vss_mcon, _round(vss_mcon + plan.contact), "mcon")
+    vss_li = rail_contact(sketch, c[2], 0.0, -1)
+    sketch.box("li", _round(c[2] - half), vss_li, _round(c[2] + half), plan.vss_li_top)
 
     # li: supply from the p strip up to the rail
     # The QB gate's li crosses above the supply contact, so metal 1 drops from the rail onto it
@@ -283,24 +283,27 @@ def bitcell(kit="sky130", layout=None, name="rf_bitcell"):
     return sketch.cell
 
 
-def tap(kit="sky130", layout=None, name="rf_tap"):
-    layout = layout or new_layout()
-    sketch = Sketch(layout, name, kit)
+def draw_tap(sketch, plan, left=0.0):
+    """Draw a tap column two sites wide with its left edge at x = left, and return its width.
+
+    The column draws its taps, implants, well and the li1 and mcon down to both rails,
+    but no metal 1, so a cell that holds it draws its own rails and tracks across it.
+    """
     r = sketch.kit.RULES
-    plan = Plan(r, sketch.kit)
     width, height = plan.site_width * 2, plan.height
     half = plan.contact / 2
     edge_x = r["difftap.3"] / 2
     edge_y = r["difftap.3"] / 2
-    middle = snap_up(width / 2)
+    middle = _round(left + snap_up(width / 2))
+    right = _round(left + width)
 
     # implants and well, opposite to the bitcell's in each band
     # The implant edge sits one implant space above the bitcell's, because the two
     # edges meeting at one point would leave a corner-to-corner nsdm and psdm gap of zero.
     implant_edge = snap_up(plan.well + r["nsdm.1"])
-    sketch.box("psdm", 0.0, 0.0, width, implant_edge)
-    sketch.box("nsdm", 0.0, implant_edge, width, height)
-    sketch.box("nwell", 0.0, plan.well, width, height)
+    sketch.box("psdm", left, 0.0, right, implant_edge)
+    sketch.box("nsdm", left, implant_edge, right, height)
+    sketch.box("nwell", left, plan.well, right, height)
 
     # p tap to ground and n tap to supply
     enclosure = r["nsd.5a"]
@@ -311,7 +314,7 @@ def tap(kit="sky130", layout=None, name="rf_tap"):
     for net, (y1, y2) in bands.items():
         # The row's end taps have no well beyond them, so the n tap keeps its well enclosure inside the cell
         margin = edge_x if net == "VSS" else r["difftap.10"]
-        sketch.box("tap", margin, y1, _round(width - margin), y2)
+        sketch.box("tap", _round(left + margin), y1, _round(right - margin), y2)
         first = _round(y1 + r["licon.7"])
         count = int((y2 - r["licon.7"] - first - plan.contact) // (plan.contact + r["licon.2"])) + 1
         pitch = plan.contact + r["licon.2"]
@@ -322,17 +325,27 @@ def tap(kit="sky130", layout=None, name="rf_tap"):
             _cut(sketch, middle, y, _round(y + plan.contact))
         last = _round(start + (count - 1) * pitch + plan.contact)
         if net == "VSS":
-            mcon = r["m1.4"]
-            sketch.box("li", _round(middle - half), mcon, _round(middle + half), _round(last + r["li.5"]))
+            edge = rail_contact(sketch, middle, 0.0, -1)
+            sketch.box("li", _round(middle - half), edge, _round(middle + half), _round(last + r["li.5"]))
         else:
-            mcon = _round(plan.vdd[0] + r["m1.4"])
-            sketch.box("li", _round(middle - half), _round(start - r["li.5"]), _round(middle + half), _round(mcon + plan.contact))
-        _cut(sketch, middle, mcon, _round(mcon + plan.contact), "mcon")
+            edge = rail_contact(sketch, middle, height, 1)
+            sketch.box("li", _round(middle - half), _round(start - r["li.5"]), _round(middle + half), edge)
+    return width
 
-    # metal 1 rails
-    for net, (y1, y2) in {"VSS": (0.0, plan.rail), "VDD": plan.vdd}.items():
+
+def tap(kit="sky130", layout=None, name="rf_tap"):
+    layout = layout or new_layout()
+    sketch = Sketch(layout, name, kit)
+    r = sketch.kit.RULES
+    plan = Plan(r, sketch.kit)
+    width = draw_tap(sketch, plan)
+    middle = snap_up(width / 2)
+
+    # metal 1 rails, and the bitlines that run through the column
+    rows = {"VSS": (0.0, plan.rail), "RBLA": plan.rbla, "RBLB": plan.rblb, "WBL": plan.wbl, "WBLB": plan.wblb, "VDD": plan.vdd}
+    for net, (y1, y2) in rows.items():
         sketch.box("met1", 0.0, y1, width, y2)
         sketch.label("met1", net, middle, snap_up((y1 + y2) / 2))
 
-    sketch.outline(0.0, 0.0, width, height)
+    sketch.outline(0.0, 0.0, width, plan.height)
     return sketch.cell

@@ -4,11 +4,19 @@ import argparse
 import sys
 from pathlib import Path
 
-from rapidports.layout.common import LayoutError, new_layout
-from rapidports.regfile import bitcell
+from rapidports.layout.common import LayoutError, boundary_box, new_layout
+from rapidports.regfile import array, bitcell, ports
 from rapidports.views import lef
 
-CELLS = {"rf_bitcell": bitcell.bitcell, "rf_tap": bitcell.tap}
+CELLS = {
+    "rf_bitcell": bitcell.bitcell,
+    "rf_tap": bitcell.tap,
+    "rf_write_port": ports.write_port,
+    "rf_read_port_a": lambda layout: ports.read_port("A", layout=layout),
+    "rf_read_port_b": lambda layout: ports.read_port("B", layout=layout),
+    "rf_slice_8": lambda layout: array.slice_cell(8, layout),
+    "rf_array_8x8": lambda layout: array.array_cell(8, 8, layout),
+}
 PORTS = {"rf_bitcell": bitcell.PORTS, "rf_tap": bitcell.TAP_PORTS}
 DIRECTIONS = {"WWL": "INPUT", "RWLA": "INPUT", "RWLB": "INPUT"}
 
@@ -35,7 +43,7 @@ def main(argv=None):
         if arguments.view == "gds":
             for name in arguments.cells:
                 _, cell, path = write_gds(name, arguments.folder)
-                box = cell.bbox()
+                box = boundary_box(cell)
                 print(f"build: wrote {path} ({box.width() / 1000:.3f} x {box.height() / 1000:.3f} um)")
             return
         arguments.folder.mkdir(parents=True, exist_ok=True)

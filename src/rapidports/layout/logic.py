@@ -1,0 +1,463 @@
+"""CMOS logic rows on the site grid"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from rapidports.layout.common import LayoutError, snap_up
+from rapidports.layout.via import cuts
+
+SIDES = ("n", "p")
+
+
+def _round(value):
+    return round(value, 4)
+
+
+@dataclass
+class Frame:
+    """Heights of a logic row that abuts the bitcell, from its plan.
+
+    The n diffusion sits above the ground rail and the p diffusion below the supply rail,
+    with gate contacts in the channel between them. Metal 1 tracks keep the bitcell's
+    pitch, so wires that leave a cell edge line up with the bitcell's own tracks.
+    """
+
+    height: float
+    well: float
+    tracks: dict
+    n_band: tuple
+    p_band: tuple
+    pitch: float
+
+
+def frame(plan, rules):
+    track = _round(rules["ct.1"] + 2 * rules["m1.4"])
+    pitch = _round(track + rules["m1.2"])
+    tracks = {"vss": (0.0, plan.rail), "vdd": plan.vdd}
+    tracks["a"] = plan.rbla
+    tracks["b"] = plan.rblb
+    tracks["c"] = (_round(plan.rblb[1] + rules["m1.2"]), _round(plan.rblb[1] + rules["m1.2"] + track))
+    tracks["wbl"] = plan.wbl
+    tracks["wblb"] = plan.wblb
+    for index, name in enumerate(["e", "f", "g"]):
+        low = _round(plan.wblb[1] + rules["m1.2"] + index * pitch)
+        tracks[name] = (low, _round(low + track))
+    if tracks["g"][1] + rules["m1.2"] > plan.vdd[0]:
+        raise LayoutError("logic frame: the upper tracks run into the supply rail")
+
+    # Poly ends stay half a poly space inside the cell, so mirrored rows keep poly.2
+    edge = _round(rules["poly.2"] / 2 + rules["poly.8"])
+    contact = rules["licon.1"]
+    n_top = _round(_centre(tracks["c"]) - contact / 2 - rules["licon.14"])
+    p_bottom = max(_round(_centre(tracks["e"]) + contact / 2 + rules["licon.9"]), _round(plan.well + rules["difftap.8"]))
+    return Frame(plan.height, plan.well, tracks, (edge, n_top), (p_bottom, _round(plan.height - edge)), plan.site_width)
+
+
+def rail_contact(sketch, x, edge, outward):
+    """An mcon centred on a cell edge under its rail, and the y that its li1 must reach.
+
+    Rows mirror about their shared rails, so a contact inside the cell would sit closer
+    than ct.2 to its mirror image. Centred on the edge, the two coincide. The rail grows
+    a pad beyond the edge so that it encloses the mcon alone too. outward is -1 for the
+    bottom edge and +1 for the top.
+    """
+    rules = sketch.kit.RULES
+    half = rules["ct.1"] / 2
+    sketch.box("mcon", _round(x - half), _round(edge - half), _round(x + half), _round(edge + half))
+    pad_x = half + rules["m1.5"]
+    pad_y = half + rules["m1.4"]
+    sketch.box("met1", _round(x - pad_x), edge, _round(x + pad_x), _round(edge + outward * pad_y))
+    return _round(edge + outward * half)
+
+
+def _centre(band):
+    return _round((band[0] + band[1]) / 2)
+
+
+@dataclass
+class Gate:
+    net: str
+    length: float
+    width: float
+
+
+@dataclass
+class Column:
+    contacts: dict = field(default_factory=dict)
+    gates: dict = field(default_factory=dict)
+    heads: dict = field(default_factory=dict)
+    diffusion: dict = field(default_factory=dict)
+
+
+def _joined(column):
+    gates = column.gates
+    return len(gates) == 2 and gates["n"].net == gates["p"].net
+
+
+class Row:
+    """Devices on a grid of columns one site apart, wired in li1, metal 1 and metal 2.
+
+    Every column is either a diffusion contact, a gate or an uncontacted stretch of
+    diffusion, separately for the n and the p row. At one site apart a li1 strip fits in
+    every column, so each column carries its own vertical li1. Metal 1 runs along named
+    tracks and metal 2 up the columns.
+    """
+
+    def __init__(self, sketch, left, count, frame):
+        self.sketch = sketch
+        self.rules = sketch.kit.RULES
+        self.frame = frame
+        self.left = left
+        self.count = count
+        self.columns = [Column() for _ in range(count)]
+        self.width = _round((count + 1) * frame.pitch)
+        self.segments = []
+        self.mcons = set()
+        self.bridges = []
+        self.li = {}
+        self.metal = {}
+        self.nets = {}
+
+    def x(self, column):
+        if not 0 <= column < self.count:
+            raise LayoutError(f"column {column} is outside the row of {self.count}")
+        return _round(self.left + (column + 1) * self.frame.pitch)
+
+    def y(self, row):
+        return _centre(self.frame.tracks[row])
+
+    # device chains
+
+    def chain(self, side, start, pattern, width, length):
+        """Place a diffusion chain from column start: contacts and gates alternate.
+
+        Even entries are contact nets (None for diffusion left without a contact) and odd
+        entries are gate nets, or (net, width) for a gate of its own width. The chain
+        starts and ends on a contact, whose cuts fit the narrower of its two gates.
+        """
+        if side not in SIDES:
+            raise LayoutError(f"a chain lies in the n or p row, not {side!r}")
+        if len(pattern) % 2 == 0 or pattern[0] is None or pattern[-1] is None:
+            raise LayoutError(f"a chain starts and ends on a contact: {pattern}")
+        band = self.frame.n_band if side == "n" else self.frame.p_band
+        self._check_length(length)
+        widths = []
+        for offset in range(1, len(pattern), 2):
+            gate = pattern[offset]
+            net, own = gate if isinstance(gate, tuple) else (gate, width)
+            if net is None:
+                raise LayoutError(f"gate {offset} of {pattern} has no net")
+            if own > band[1] - band[0] + 1e-9:
+                raise LayoutError(f"{side} width {own} um does not fit the row's {band[1] - band[0]:.3f} um")
+            widths.append(own)
+            column = self.columns[self._index(start + offset)]
+            if side in column.gates or side in column.diffusion:
+                raise LayoutError(f"column {start + offset} already holds {side} diffusion")
+            column.gates[side] = Gate(net, length, own)
+            column.diffusion[side] = own
+            self.segments.append((side, own, start + offset - 1, start + offset + 1))
+        for offset in range(0, len(pattern), 2):
+            column = self.columns[self._index(start + offset)]
+            if side in column.diffusion:
+                raise LayoutError(f"column {start + offset} already holds {side} diffusion")
+            neighbours = [widths[index] for index in (offset // 2 - 1, offset // 2) if 0 <= index < len(widths)]
+            column.diffusion[side] = min(neighbours)
+            if pattern[offset] is not None:
+                column.contacts[side] = pattern[offset]
+
+    def _check_length(self, length):
+        room = self.frame.pitch - self.rules["licon.1"] / 2 - self.rules["licon.11"]
+        if length / 2 > room + 1e-9:
+            raise LayoutError(f"a gate of {length} um leaves less than licon.11 to its contacts")
+
+    def _index(self, column):
+        self.x(column)
+        return column
+
+    def head(self, column, row, side=None):
+        """Put the contact of the gate in a column on a track; side picks one of a split gate."""
+        entry = self.columns[self._index(column)]
+        if not entry.gates:
+            raise LayoutError(f"column {column} holds no gate")
+        if _joined(entry):
+            if side is not None:
+                raise LayoutError(f"the gate in column {column} joins both rows, so it has one contact")
+            entry.heads["g"] = row
+            return
+        if side is None and len(entry.gates) == 1:
+            side = next(iter(entry.gates))
+        if side not in entry.gates:
+            raise LayoutError(f"column {column} holds no {side} gate")
+        entry.heads[side] = row
+
+    # wiring
+
+    def add_li(self, column, low, high, net):
+        self.li.setdefault(column, []).append((_round(low), _round(high), net))
+
+    def add_metal(self, row, low, high, net):
+        self.metal.setdefault(row, []).append((_round(low), _round(high), net))
+
+    def contact_span(self, column, side):
+        """The li1 strip over the diffusion contacts of a column, as (low, high)."""
+        width = self.columns[column].diffusion[side]
+        low, high = self._diffusion_y(side, width)
+        cut_low, cut_high = self._cut_rows(low, high)
+        enclosure = self.rules["li.5"]
+        return _round(cut_low - enclosure), _round(cut_high + enclosure)
+
+    def _diffusion_y(self, side, width):
+        if side == "n":
+            low = self.frame.n_band[0]
+            return low, _round(low + width)
+        high = self.frame.p_band[1]
+        return _round(high - width), high
+
+    def _cut_rows(self, low, high):
+        contact = self.rules["licon.1"]
+        space = self.rules["licon.2"]
+        inner = self.rules["licon.5a"]
+        count = max(1, int((high - low - 2 * inner - contact + 1e-9) // (contact + space)) + 1)
+        span = count * contact + (count - 1) * space
+        bottom = snap_up((low + high - span) / 2)
+        return bottom, _round(bottom + span)
+
+    def head_span(self, column, side):
+        y = self.y(self.columns[column].heads[side])
+        half = self.rules["licon.1"] / 2 + self.rules["li.5"]
+        return _round(y - half), _round(y + half)
+
+    def terminal_span(self, column, kind):
+        """li1 already owned by a terminal: "n" or "p" contact, or "g", "gn" or "gp" gate head."""
+        if kind in SIDES:
+            return self.contact_span(column, kind)
+        heads = self.columns[column].heads
+        key = "g" if kind == "g" and "g" in heads else (kind[1:] or next(iter(heads), None))
+        if key not in heads:
+            raise LayoutError(f"column {column} has no gate contact for {kind!r}")
+        return self.head_span(column, key)
+
+    def connect(self, net, row, terminals, reach=None):
+        """Join terminals on a metal 1 track, with li1 from each terminal to the track.
+
+        terminals are (column, kind) pairs, kind as in terminal_span, or (column, None) for
+        a column whose li1 the caller draws. reach extends the track to "left" or "right"
+        (the row's edge) or to an x in um.
+        """
+        y = self.y(row)
+        half = self.rules["ct.1"] / 2
+        xs = []
+        for column, kind in terminals:
+            if kind is not None:
+                low, high = self.terminal_span(column, kind)
+                self.add_li(column, min(low, y - half), max(high, y + half), net)
+            else:
+                self.add_li(column, y - half, y + half, net)
+            self.mcon(column, row)
+            xs.append(self.x(column))
+        self.span(net, row, min(xs), max(xs), reach)
+
+    def span(self, net, row, x_low, x_high, reach=None):
+        """Draw metal 1 on a track between two column x positions, optionally to an edge."""
+        end = self.rules["ct.1"] / 2 + self.rules["m1.5"]
+        low, high = _round(x_low - end), _round(x_high + end)
+        if reach == "left":
+            low = self.left
+        elif reach == "right":
+            high = _round(self.left + self.width)
+        elif isinstance(reach, (int, float)):
+            low, high = min(low, reach), max(high, reach)
+        self.add_metal(row, low, high, net)
+        self.nets.setdefault(net, set()).add(row)
+
+    def tie(self, column):
+        """Join the n and p contacts of a column, which must carry one net, in li1."""
+        contacts = self.columns[column].contacts
+        if set(contacts) != set(SIDES) or contacts["n"] != contacts["p"]:
+            raise LayoutError(f"column {column} has no n and p contact of one net to tie")
+        self.add_li(column, self.contact_span(column, "n")[0], self.contact_span(column, "p")[1], contacts["n"])
+
+    def jumper(self, column, low_row, high_row, net):
+        """A vertical li1 strip in a column between two tracks, with mcon on both."""
+        half = self.rules["ct.1"] / 2
+        self.add_li(column, self.y(low_row) - half, self.y(high_row) + half, net)
+        self.mcon(column, low_row)
+        self.mcon(column, high_row)
+
+    def bridge(self, column, low, high, net):
+        """Join the li1 of a column to that of the next column with a horizontal strip.
+
+        Two columns one site apart can't share a metal 1 track, because their mcons would
+        sit closer than ct.2.
+        """
+        self.add_li(column, low, high, net)
+        self.add_li(column + 1, low, high, net)
+        self.bridges.append((column, _round(low), _round(high)))
+
+    def mcon(self, column, row):
+        if (column - 1, row) in self.mcons or (column + 1, row) in self.mcons:
+            raise LayoutError(f"mcon in column {column} on track {row} sits one site from another, closer than ct.2")
+        self.mcons.add((column, row))
+        x, y = self.x(column), self.y(row)
+        half = self.rules["ct.1"] / 2
+        self.sketch.box("mcon", _round(x - half), _round(y - half), _round(x + half), _round(y + half))
+
+    def supply(self, column, side):
+        """Tie a contact column to its rail, ground below the n row and supply above the p row."""
+        net = self.columns[column].contacts.get(side)
+        if net is None:
+            raise LayoutError(f"column {column} holds no {side} contact")
+        low, high = self.contact_span(column, side)
+        if side == "n":
+            self.add_li(column, rail_contact(self.sketch, self.x(column), 0.0, -1), high, net)
+        else:
+            self.add_li(column, low, rail_contact(self.sketch, self.x(column), self.frame.height, 1), net)
+
+    def line(self, column, net, row, label=None):
+        """A metal 2 line up the whole cell in a column, with a via onto metal 1 at a track."""
+        rules = self.rules
+        x, y = self.x(column), self.y(row)
+        via = rules["via.1a"] / 2
+        self.sketch.box("via", _round(x - via), _round(y - via), _round(x + via), _round(y + via))
+        half = via + rules["m2.4"]
+        self.sketch.box("met2", _round(x - half), 0.0, _round(x + half), self.frame.height)
+        self.sketch.label("met2", label or net, x, snap_up(self.frame.height / 2))
+
+        # widen the metal 1 under the via to its enclosure
+        pad_x = via + rules["via.5a"]
+        pad_y = via + rules["via.4a"]
+        self.add_metal(row, _round(x - pad_x), _round(x + pad_x), net)
+        self.sketch.box("met1", _round(x - pad_x), _round(y - pad_y), _round(x + pad_x), _round(y + pad_y))
+
+    # drawing
+
+    def draw(self):
+        self._draw_diffusion()
+        self._draw_poly()
+        self._check_li()
+        self._draw_li()
+        self._draw_metal()
+
+    def _draw_diffusion(self):
+        rules = self.rules
+        half = rules["licon.1"] / 2
+        end = half + rules["licon.5c"]
+        for side, width, first, last in self.segments:
+            low, high = self._diffusion_y(side, width)
+            self.sketch.box("diff", _round(self.x(first) - end), low, _round(self.x(last) + end), high)
+        for index, column in enumerate(self.columns):
+            x = self.x(index)
+            for side in column.contacts:
+                width = column.diffusion[side]
+                low, high = self._diffusion_y(side, width)
+                cut_low, cut_high = self._cut_rows(low, high)
+                cuts(self.sketch, "licon", "licon.1", "licon.2", _round(x - half), cut_low, _round(x + half), cut_high)
+
+        # implants over the whole row, n below the well edge and p above it
+        right = _round(self.left + self.width)
+        self.sketch.box("nsdm", self.left, 0.0, right, self.frame.well)
+        self.sketch.box("psdm", self.left, self.frame.well, right, self.frame.height)
+        self.sketch.box("nwell", self.left, self.frame.well, right, self.frame.height)
+
+    def _draw_poly(self):
+        rules = self.rules
+        overhang = rules["poly.8"]
+        contact = rules["licon.1"]
+        head_x = contact / 2 + rules["licon.8"]
+        head_y = contact / 2 + rules["licon.8a"]
+        npc = []
+        for index, column in enumerate(self.columns):
+            if not column.gates:
+                continue
+            x = self.x(index)
+            gates = column.gates
+            joined = _joined(column)
+            wanted = ["g"] if joined else list(gates)
+            missing = [side for side in wanted if side not in column.heads]
+            if missing:
+                raise LayoutError(f"gate {gates[next(iter(gates))].net} in column {index} has no contact ({missing[0]})")
+            heads = {side: self.y(row) for side, row in column.heads.items()}
+
+            # poly of each side, from its diffusion end to its head or across the channel
+            n_bottom = _round(self.frame.n_band[0] - overhang)
+            p_top = _round(self.frame.p_band[1] + overhang)
+            spans = {}
+            if joined:
+                spans["n"] = (n_bottom, _round(heads["g"] + head_y))
+                spans["p"] = (_round(heads["g"] - head_y), p_top)
+            else:
+                if "n" in gates:
+                    spans["n"] = (n_bottom, _round(heads["n"] + head_y))
+                if "p" in gates:
+                    spans["p"] = (_round(heads["p"] - head_y), p_top)
+                if "n" in spans and "p" in spans and spans["p"][0] - spans["n"][1] < rules["poly.2"] - 1e-9:
+                    raise LayoutError(f"split gate heads in column {index} sit closer than poly.2")
+            for side, (low, high) in spans.items():
+                half = gates[side].length / 2
+                self.sketch.box("poly", _round(x - half), low, _round(x + half), high)
+
+            # contacts, with their poly heads
+            for side, y in heads.items():
+                self.sketch.box("poly", _round(x - head_x), _round(y - head_y), _round(x + head_x), _round(y + head_y))
+                self.sketch.box("licon", _round(x - contact / 2), _round(y - contact / 2), _round(x + contact / 2), _round(y + contact / 2))
+                net = gates["n" if side == "g" else side].net
+                low, high = self.head_span(index, side)
+                self.add_li(index, low, high, net)
+                enclose = rules["licon.15"]
+                npc.append((_round(x - contact / 2 - enclose), _round(y - contact / 2 - enclose),
+                            _round(x + contact / 2 + enclose), _round(y + contact / 2 + enclose)))
+        self._draw_npc(npc)
+
+    def _draw_npc(self, boxes):
+        """Merge npc boxes that sit closer than npc.2 into one."""
+        space = round(self.rules["npc.2"] * 1000)
+        region = db.Region()
+        for x1, y1, x2, y2 in boxes:
+            region.insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+        grow = space // 2 + 1
+        closed = region.sized(grow).sized(-grow).merged() | region
+        for polygon in closed.merged().each():
+            self.sketch.cell.shapes(self.sketch.layer("npc")).insert(polygon)
+
+    def _check_li(self):
+        space = self.rules["li.3"]
+        for column, pieces in self.li.items():
+            pieces.sort()
+            merged = []
+            for low, high, net in pieces:
+                if merged and low - merged[-1][1] < space - 1e-9:
+                    if merged[-1][2] != net:
+                        raise LayoutError(f"li1 of {merged[-1][2]} and {net} collide in column {column} near y = {low} um")
+                    merged[-1] = (merged[-1][0], max(merged[-1][1], high), net)
+                else:
+                    merged.append((low, high, net))
+            self.li[column] = merged
+
+    def _draw_li(self):
+        half = self.rules["li.1"] / 2
+        for column, pieces in self.li.items():
+            x = self.x(column)
+            for low, high, _ in pieces:
+                if high - low < self.rules["li.1"]:
+                    middle = (low + high) / 2
+                    low, high = middle - half, middle + half
+                self.sketch.box("li", _round(x - half), _round(low), _round(x + half), _round(high))
+        for column, low, high in self.bridges:
+            self.sketch.box("li", self.x(column), low, self.x(column + 1), high)
+
+    def _draw_metal(self):
+        space = self.rules["m1.2"]
+        for row, pieces in self.metal.items():
+            pieces.sort()
+            merged = []
+            for low, high, net in pieces:
+                if merged and low - merged[-1][1] < space - 1e-9:
+                    if merged[-1][2] != net:
+                        raise LayoutError(f"metal 1 of {merged[-1][2]} and {net} collide on track {row} near x = {low} um")
+                    merged[-1] = (merged[-1][0], max(merged[-1][1], high), net)
+                else:
+                    merged.append((low, high, net))
+            y1, y2 = self.frame.tracks[row]
+            for low, high, _ in merged:
+                self.sketch.box("met1", low, y1, high, y2)

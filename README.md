@@ -20,7 +20,7 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 
 Each signoff run writes its log to build/signoff-NAME.log, and its wall and CPU time go to the CI log and to build/signoff-times.txt.
 
-make creates a virtual environment in .venv and installs the package with its pinned packages (klayout, numpy, jinja2, spicelib and pytest), which all come from PyPI. The narrow targets `make gds`, `make netlist`, `make lef` and `make primitives` rebuild one kind of view. The layout primitives and their sign-off are described in docs/primitives.md.
+make creates a virtual environment in .venv and installs the package with its pinned packages (klayout, numpy, jinja2, spicelib and pytest), which all come from PyPI. The narrow targets `make gds`, `make netlist`, `make lef` and `make primitives` rebuild one kind of view. The layout primitives and their sign-off are described in doc/primitives.md.
 
 The last line of `signoff run` gives the verdict. Only a last line of `SIGNOFF PASS` means that a design is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, and such a design is not signed off.
 
@@ -54,4 +54,4 @@ The sizes are kept as named values at the top of src/rapidports/regfile/bitcell.
 | signoff/ | Sign-off configurations, the locked limits and signoff/pending |
 | tests/ | pytest tests, with tests/cases for inputs the project writes and tests/faults for the planted faults |
 | spice/ | SPICE schematics of the primitive forms |
-| docs/ | The primitive guide (primitives.md) and the design review table (review.md) |
+| doc/ | The primitive guide (primitives.md), the design review table (design_review.rst) and the recorded runs (runs.rst) |
