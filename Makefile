@@ -4,16 +4,21 @@ PYTHON_VERSION ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
-CELLS := rf_bitcell rf_tap
+ROW_CELLS := rf_bitcell rf_tap
+CELLS := $(ROW_CELLS) rf_write_port rf_read_port_a rf_read_port_b rf_slice_8 rf_array_8x8
 SOURCES := $(shell find src -name '*.py')
+
+# The editable install names this checkout's src by its absolute path, so a copy of the
+# project (a planted fault) would import the original. A relative path puts its own first.
+export PYTHONPATH := src
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LEFS := $(CELLS:%=build/lef/%.lef) build/lef/rf_site.lef
+LEFS := $(ROW_CELLS:%=build/lef/%.lef) build/lef/rf_site.lef
 
 XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all venv gds netlist lef views primitives test pytest check-ties signoff pending clean
+.PHONY: all venv gds netlist lef views primitives test pytest check-ties check-layout signoff pending clean
 
 all: views
 
@@ -47,6 +52,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build/netlist -N $*.spice $< </dev/null
 	test -s $@
 
+# The generated slice and array schematics take in every leaf's drawing
+build/netlist/rf_slice_8.spice build/netlist/rf_array_8x8.spice: $(wildcard xschem/rf_*.sch xschem/rf_*.sym)
+
 lef: $(LEFS)
 
 build/lef/rf_site.lef: $(SOURCES) $(STAMP)
@@ -65,6 +73,10 @@ check-ties: build/gds/rf_tap.gds primitives
 	$(PY) -m rapidports.layout.ties build/gds/rf_tap.gds
 	$(PY) -m rapidports.layout.ties --wiring build/gds/rf_tap.gds $(DEVICELESS)
 
+# Latch-up taps of the slice stack, and taps inside every slice outline
+check-layout: build/gds/rf_array_8x8.gds build/gds/rf_slice_8.gds
+	$(PY) -m rapidports.layout.rules build/gds/rf_array_8x8.gds build/gds/rf_slice_8.gds
+
 # Each configuration runs in the background beside the others, and its wall and CPU time go to the log
 signoff: views
 	$(PY) -m rapidports.timed build/signoff-times.txt signoff/regfile.toml signoff/primitives.toml
@@ -73,7 +85,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: views pytest check-ties signoff pending
+test: views pytest check-ties check-layout signoff pending
 
 clean:
 	rm -rf build

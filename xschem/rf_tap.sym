@@ -7,15 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -40 60 -40 {}
-L 4 60 -40 60 40 {}
-L 4 60 40 -60 40 {}
-L 4 -60 40 -60 -40 {}
-L 4 0 -60 0 -40 {}
-L 4 0 40 0 60 {}
-B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
-B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 -100 -20 -80 -20 {}
+L 4 80 -20 100 -20 {}
+L 4 -100 20 -80 20 {}
+L 4 80 20 100 20 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=WBL dir=inout}
+B 5 97.5 -22.5 102.5 -17.5 {name=WBLB dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=RBLA dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=RBLB dir=inout}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
 T {@symname} 0 -6 0 0 0.2 0.2 {hcenter=true}
-T {@name} 65 -65 0 0 0.2 0.2 {}
-T {VDD} 0 -36 0 0 0.2 0.2 {hcenter=true}
-T {VSS} 0 22 0 0 0.2 0.2 {hcenter=true}
+T {@name} 80 -85 0 0 0.2 0.2 {}
+T {WBL} -75 -26 0 0 0.2 0.2 {}
+T {WBLB} 75 -26 0 1 0.2 0.2 {}
+T {RBLA} -75 14 0 0 0.2 0.2 {}
+T {RBLB} 75 14 0 1 0.2 0.2 {}
+T {VDD} 0 -56 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 0 44 0 0 0.2 0.2 {hcenter=true}

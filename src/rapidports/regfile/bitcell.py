@@ -18,6 +18,10 @@ LATCH_P = Size(0.42, 0.18)
 ACCESS_N = Size(0.42, 0.15)
 READ_N = Size(0.84, 0.15)
 
+# Height kept for the read stacks, which the rows above are placed from
+# A narrower read stack then changes no other part of the cell.
+READ_ROOM = 0.84
+
 PORTS = ["WBL", "WBLB", "RBLA", "RBLB", "WWL", "RWLA", "RWLB", "VDD", "VSS"]
 TAP_PORTS = ["WBL", "WBLB", "RBLA", "RBLB", "VDD", "VSS"]
 SITE = "rf_site"
@@ -67,12 +71,15 @@ class Plan:
         space = r["m1.2"]
         edge = _round(r["poly.8"] + r["poly.2"] / 2)
         self.rail = track
+        if READ_N.w > READ_ROOM + 1e-9:
+            raise ValueError(f"bitcell plan: a read stack of {READ_N.w} um is wider than its {READ_ROOM} um room")
         self.read = (edge, _round(edge + READ_N.w))
+        room = _round(edge + READ_ROOM)
         self.rbla = (_round(track + space), _round(2 * track + space))
         self.rblb = (_round(self.rbla[1] + space), _round(self.rbla[1] + space + track))
 
         # read wordline heads in the lower gap
-        self.rwl_cut = (_round(self.read[1] + r["licon.14"]), _round(self.read[1] + r["licon.14"] + contact))
+        self.rwl_cut = (_round(room + r["licon.14"]), _round(room + r["licon.14"] + contact))
         via = r["via.1a"]
         pad_half = via / 2 + r["via.4a"]
         self.rwl_mid = _round((self.rwl_cut[0] + self.rwl_cut[1]) / 2)
@@ -83,7 +90,7 @@ class Plan:
         head_top = self.rwl_cut[1] + r["licon.8"]
         core_bottom = _round(head_top + r["poly.2"] + r["poly.8"])
         self.core = (core_bottom, _round(core_bottom + max(LATCH_N.w, ACCESS_N.w)))
-        self.bar = (_round(self.read[1] + r["poly.4"]), _round(self.read[1] + r["poly.4"] + r["poly.1a"]))
+        self.bar = (_round(room + r["poly.4"]), _round(room + r["poly.4"] + r["poly.1a"]))
 
         # core contacts, centred in the core strip
         middle = (self.core[0] + self.core[1]) / 2

@@ -1,0 +1,28 @@
+Off current of single kit devices
+
+* Each device has its gate and source at the off level and its drain across the
+* whole supply, so its drain current is the leakage that an off device of that
+* size adds to the standby current.
+vdd vdd 0 {vdd}
+vnmos_d nd 0 {vdd}
+vpmos_d pd 0 0
+xn42 nd 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+vn70 nd70 0 {vdd}
+xn70 nd70 0 0 0 sky130_fd_pr__nfet_01v8 w=0.7 l=0.15
+vn84 nd84 0 {vdd}
+xn84 nd84 0 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+xp42 pd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18
+vp80 pd80 0 0
+xp80 pd80 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.18
+
+.control
+op
+let n42_na = -1e9 * i(vnmos_d)
+let n70_na = -1e9 * i(vn70)
+let n84_na = -1e9 * i(vn84)
+let p42_na = 1e9 * i(vpmos_d)
+let p80_na = 1e9 * i(vp80)
+print n42_na n70_na n84_na p42_na p80_na
+.endc
+
+.end
