@@ -54,21 +54,26 @@ def frame(plan, rules):
     return Frame(plan.height, plan.well, tracks, (edge, n_top), (p_bottom, _round(plan.height - edge)), plan.site_width)
 
 
-def rail_contact(sketch, x, edge, outward):
-    """An mcon centred on a cell edge under its rail, and the y that its li1 must reach.
+def rail_pad(rules):
+    """Height of the rail's pad around a rail contact, from the cell edge."""
+    return _round(rules["ct.2"] / 2 + rules["ct.1"] + rules["m1.4"])
 
-    Rows mirror about their shared rails, so a contact inside the cell would sit closer
-    than ct.2 to its mirror image. Centred on the edge, the two coincide. The rail grows
-    a pad beyond the edge so that it encloses the mcon alone too. outward is -1 for the
-    bottom edge and +1 for the top.
+
+def rail_contact(sketch, x, edge, inward):
+    """An mcon under a rail, half of ct.2 in from the cell edge, and the y its li1 must reach.
+
+    Rows mirror about their shared rails, so the mcon and its mirror image sit exactly
+    ct.2 apart. The rail grows a pad around the mcon to enclose it. inward is +1 at the
+    bottom edge and -1 at the top.
     """
     rules = sketch.kit.RULES
+    inner = _round(edge + inward * rules["ct.2"] / 2)
+    outer = _round(inner + inward * rules["ct.1"])
     half = rules["ct.1"] / 2
-    sketch.box("mcon", _round(x - half), _round(edge - half), _round(x + half), _round(edge + half))
+    sketch.box("mcon", _round(x - half), inner, _round(x + half), outer)
     pad_x = half + rules["m1.5"]
-    pad_y = half + rules["m1.4"]
-    sketch.box("met1", _round(x - pad_x), edge, _round(x + pad_x), _round(edge + outward * pad_y))
-    return _round(edge + outward * half)
+    sketch.box("met1", _round(x - pad_x), edge, _round(x + pad_x), _round(edge + inward * rail_pad(rules)))
+    return inner
 
 
 def _centre(band):
@@ -310,9 +315,9 @@ class Row:
             raise LayoutError(f"column {column} holds no {side} contact")
         low, high = self.contact_span(column, side)
         if side == "n":
-            self.add_li(column, rail_contact(self.sketch, self.x(column), 0.0, -1), high, net)
+            self.add_li(column, rail_contact(self.sketch, self.x(column), 0.0, 1), high, net)
         else:
-            self.add_li(column, low, rail_contact(self.sketch, self.x(column), self.frame.height, 1), net)
+            self.add_li(column, low, rail_contact(self.sketch, self.x(column), self.frame.height, -1), net)
 
     def line(self, column, net, row, label=None):
         """A metal 2 line up the whole cell in a column, with a via onto metal 1 at a track."""

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from rapidports.layout.common import Sketch, kit_rules, new_layout, snap_up
-from rapidports.layout.logic import rail_contact
+from rapidports.layout.logic import rail_contact, rail_pad
 
 
 @dataclass(frozen=True)
@@ -75,7 +75,8 @@ class Plan:
             raise ValueError(f"bitcell plan: a read stack of {READ_N.w} um is wider than its {READ_ROOM} um room")
         self.read = (edge, _round(edge + READ_N.w))
         room = _round(edge + READ_ROOM)
-        self.rbla = (_round(track + space), _round(2 * track + space))
+        pad = rail_pad(r)
+        self.rbla = (_round(pad + space), _round(pad + space + track))
         self.rblb = (_round(self.rbla[1] + space), _round(self.rbla[1] + space + track))
 
         # read wordline heads in the lower gap
@@ -203,9 +204,9 @@ def bitcell(kit="sky130", layout=None, name="rf_bitcell"):
     sketch.box("npc", _round(g[1] - half - npc), plan.high_cut[0] - npc, _round(g[1] + half + npc), height)
 
     # diffusion contacts: read strip
-    rbla_cut = plan.rbla[0] + r["m1.4"]
-    rblb_cut = plan.rblb[0] + r["m1.4"]
-    rblb_cut = min(rblb_cut, _round(plan.read[1] - r["licon.5a"] - plan.contact))
+    highest_cut = _round(plan.read[1] - r["licon.5a"] - plan.contact)
+    rbla_cut = min(_round(plan.rbla[0] + r["m1.4"]), highest_cut)
+    rblb_cut = min(_round(plan.rblb[0] + r["m1.4"]), highest_cut)
     vss_cut = _round(max(plan.read[0] + r["licon.5c"], plan.rail - plan.contact / 2))
     _cut(sketch, c[0], rbla_cut, _round(rbla_cut + plan.contact))
     _cut(sketch, c[4], rblb_cut, _round(rblb_cut + plan.contact))
@@ -237,7 +238,7 @@ def bitcell(kit="sky130", layout=None, name="rf_bitcell"):
         _cut(sketch, x, mcon, _round(mcon + plan.contact), "mcon")
 
     # li: ground from both strips down to the rail
-    vss_li = rail_contact(sketch, c[2], 0.0, -1)
+    vss_li = rail_contact(sketch, c[2], 0.0, 1)
     sketch.box("li", _round(c[2] - half), vss_li, _round(c[2] + half), plan.vss_li_top)
 
     # li: supply from the p strip up to the rail
@@ -332,10 +333,10 @@ def draw_tap(sketch, plan, left=0.0):
             _cut(sketch, middle, y, _round(y + plan.contact))
         last = _round(start + (count - 1) * pitch + plan.contact)
         if net == "VSS":
-            edge = rail_contact(sketch, middle, 0.0, -1)
+            edge = rail_contact(sketch, middle, 0.0, 1)
             sketch.box("li", _round(middle - half), edge, _round(middle + half), _round(last + r["li.5"]))
         else:
-            edge = rail_contact(sketch, middle, height, 1)
+            edge = rail_contact(sketch, middle, height, -1)
             sketch.box("li", _round(middle - half), _round(start - r["li.5"]), _round(middle + half), edge)
     return width
 
