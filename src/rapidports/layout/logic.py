@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from rapidports.layout import mos
 from rapidports.layout.common import LayoutError, snap_up
 from rapidports.layout.via import cuts
 
@@ -120,6 +121,7 @@ class Row:
         self.segments = []
         self.mcons = set()
         self.bridges = []
+        self.pads = []
         self.li = {}
         self.metal = {}
         self.nets = {}
@@ -146,8 +148,20 @@ class Row:
         if len(pattern) % 2 == 0 or pattern[0] is None or pattern[-1] is None:
             raise LayoutError(f"a chain starts and ends on a contact: {pattern}")
         band = self.frame.n_band if side == "n" else self.frame.p_band
+        kind = "nfet" if side == "n" else "pfet"
         self._check_length(length)
-        widths = []
+        last = start + len(pattern) - 1
+        for index in range(start, last + 1):
+            if side in self.columns[self._index(index)].diffusion:
+                raise LayoutError(f"column {index} already holds {side} diffusion")
+
+        # Chains one column apart would draw their diffusion closer than difftap.3
+        for index in (start - 1, last + 1):
+            if 0 <= index < self.count and side in self.columns[index].diffusion:
+                raise LayoutError(f"the {side} chain from column {start} leaves no free column beside column {index}")
+
+        # check every gate before the chain is stored
+        gates = []
         for offset in range(1, len(pattern), 2):
             gate = pattern[offset]
             net, own = gate if isinstance(gate, tuple) else (gate, width)
@@ -155,17 +169,17 @@ class Row:
                 raise LayoutError(f"gate {offset} of {pattern} has no net")
             if own > band[1] - band[0] + 1e-9:
                 raise LayoutError(f"{side} width {own} um does not fit the row's {band[1] - band[0]:.3f} um")
-            widths.append(own)
-            column = self.columns[self._index(start + offset)]
-            if side in column.gates or side in column.diffusion:
-                raise LayoutError(f"column {start + offset} already holds {side} diffusion")
-            column.gates[side] = Gate(net, length, own)
-            column.diffusion[side] = own
-            self.segments.append((side, own, start + offset - 1, start + offset + 1))
+            mos.check_size(kind, own, length, 1, self.sketch.kit.NAME)
+            gates.append((start + offset, Gate(net, length, own)))
+
+        # store the gates, then the contacts with the narrower of their gates
+        widths = [gate.width for _, gate in gates]
+        for index, gate in gates:
+            self.columns[index].gates[side] = gate
+            self.columns[index].diffusion[side] = gate.width
+            self.segments.append((side, gate.width, index - 1, index + 1))
         for offset in range(0, len(pattern), 2):
-            column = self.columns[self._index(start + offset)]
-            if side in column.diffusion:
-                raise LayoutError(f"column {start + offset} already holds {side} diffusion")
+            column = self.columns[start + offset]
             neighbours = [widths[index] for index in (offset // 2 - 1, offset // 2) if 0 <= index < len(widths)]
             column.diffusion[side] = min(neighbours)
             if pattern[offset] is not None:
@@ -188,13 +202,31 @@ class Row:
         if _joined(entry):
             if side is not None:
                 raise LayoutError(f"the gate in column {column} joins both rows, so it has one contact")
+            self._check_head(column, row, list(SIDES))
             entry.heads["g"] = row
             return
         if side is None and len(entry.gates) == 1:
             side = next(iter(entry.gates))
         if side not in entry.gates:
             raise LayoutError(f"column {column} holds no {side} gate")
+        self._check_head(column, row, [side])
         entry.heads[side] = row
+
+    def _check_head(self, column, row, sides):
+        """Keep a gate contact off the diffusion of its own column, by licon.14 and licon.9."""
+        if row not in self.frame.tracks:
+            raise LayoutError(f"there is no track {row!r}")
+        y = self.y(row)
+        half = self.rules["licon.1"] / 2
+        for side in SIDES:
+            width = self.columns[column].diffusion.get(side)
+            if width is None:
+                continue
+            low, high = self._diffusion_y(side, width)
+            if side == "n" and y - half < high + self.rules["licon.14"] - 1e-9:
+                raise LayoutError(f"a gate contact on track {row} sits closer than licon.14 to the n diffusion of column {column}")
+            if side == "p" and y + half > low - self.rules["licon.9"] + 1e-9:
+                raise LayoutError(f"a gate contact on track {row} sits closer than licon.9 to the p diffusion of column {column}")
 
     # wiring
 
@@ -206,6 +238,8 @@ class Row:
 
     def contact_span(self, column, side):
         """The li1 strip over the diffusion contacts of a column, as (low, high)."""
+        if side not in self.columns[self._index(column)].contacts:
+            raise LayoutError(f"column {column} holds no {side} contact")
         width = self.columns[column].diffusion[side]
         low, high = self._diffusion_y(side, width)
         cut_low, cut_high = self._cut_rows(low, high)
@@ -237,11 +271,22 @@ class Row:
         """li1 already owned by a terminal: "n" or "p" contact, or "g", "gn" or "gp" gate head."""
         if kind in SIDES:
             return self.contact_span(column, kind)
-        heads = self.columns[column].heads
+        heads = self.columns[self._index(column)].heads
         key = "g" if kind == "g" and "g" in heads else (kind[1:] or next(iter(heads), None))
         if key not in heads:
             raise LayoutError(f"column {column} has no gate contact for {kind!r}")
         return self.head_span(column, key)
+
+    def _terminal_net(self, column, kind):
+        entry = self.columns[self._index(column)]
+        if kind in SIDES:
+            if kind not in entry.contacts:
+                raise LayoutError(f"column {column} holds no {kind} contact")
+            return entry.contacts[kind]
+        side = kind[1:] or next(iter(entry.gates), None)
+        if side not in entry.gates:
+            raise LayoutError(f"column {column} holds no gate for {kind!r}")
+        return entry.gates[side].net
 
     def connect(self, net, row, terminals, reach=None):
         """Join terminals on a metal 1 track, with li1 from each terminal to the track.
@@ -255,6 +300,9 @@ class Row:
         xs = []
         for column, kind in terminals:
             if kind is not None:
+                owner = self._terminal_net(column, kind)
+                if owner != net:
+                    raise LayoutError(f"terminal {kind} of column {column} belongs to {owner}, not {net}")
                 low, high = self.terminal_span(column, kind)
                 self.add_li(column, min(low, y - half), max(high, y + half), net)
             else:
@@ -278,7 +326,7 @@ class Row:
 
     def tie(self, column):
         """Join the n and p contacts of a column, which must carry one net, in li1."""
-        contacts = self.columns[column].contacts
+        contacts = self.columns[self._index(column)].contacts
         if set(contacts) != set(SIDES) or contacts["n"] != contacts["p"]:
             raise LayoutError(f"column {column} has no n and p contact of one net to tie")
         self.add_li(column, self.contact_span(column, "n")[0], self.contact_span(column, "p")[1], contacts["n"])
@@ -310,7 +358,7 @@ class Row:
 
     def supply(self, column, side):
         """Tie a contact column to its rail, ground below the n row and supply above the p row."""
-        net = self.columns[column].contacts.get(side)
+        net = self.columns[self._index(column)].contacts.get(side)
         if net is None:
             raise LayoutError(f"column {column} holds no {side} contact")
         low, high = self.contact_span(column, side)
@@ -333,6 +381,7 @@ class Row:
         pad_x = via + rules["via.5a"]
         pad_y = via + rules["via.4a"]
         self.add_metal(row, _round(x - pad_x), _round(x + pad_x), net)
+        self.pads.append((net, _round(x - pad_x), _round(y - pad_y), _round(x + pad_x), _round(y + pad_y)))
         self.sketch.box("met1", _round(x - pad_x), _round(y - pad_y), _round(x + pad_x), _round(y + pad_y))
 
     # drawing
@@ -412,7 +461,17 @@ class Row:
                 enclose = rules["licon.15"]
                 npc.append((_round(x - contact / 2 - enclose), _round(y - contact / 2 - enclose),
                             _round(x + contact / 2 + enclose), _round(y + contact / 2 + enclose)))
+        self._check_heads()
         self._draw_npc(npc)
+
+    def _check_heads(self):
+        """Poly heads one site apart must sit far enough apart in y to keep poly.2."""
+        reach = self.rules["licon.1"] + 2 * self.rules["licon.8a"] + self.rules["poly.2"]
+        heads = [(index, self.y(row)) for index, column in enumerate(self.columns) for row in column.heads.values()]
+        for index, y in heads:
+            for other, other_y in heads:
+                if other == index + 1 and abs(other_y - y) < reach - 1e-9:
+                    raise LayoutError(f"gate contacts in columns {index} and {other} sit closer than poly.2")
 
     def _draw_npc(self, boxes):
         """Merge npc boxes that sit closer than npc.2 into one."""
@@ -466,3 +525,18 @@ class Row:
             y1, y2 = self.frame.tracks[row]
             for low, high, _ in merged:
                 self.sketch.box("met1", low, y1, high, y2)
+        self._check_pads()
+
+    def _check_pads(self):
+        """A via pad is taller than its track, so metal 1 on the next track must keep m1.2 from it."""
+        space = self.rules["m1.2"]
+        for net, x1, y1, x2, y2 in self.pads:
+            for row, pieces in self.metal.items():
+                low, high = self.frame.tracks[row]
+                gap_y = max(low - y2, y1 - high)
+                if gap_y <= 0 or gap_y >= space - 1e-9:
+                    continue
+                for left, right, other in pieces:
+                    gap_x = max(left - x2, x1 - right)
+                    if other != net and (gap_x < 0 or gap_x ** 2 + gap_y ** 2 < space ** 2 - 1e-9):
+                        raise LayoutError(f"the via pad of {net} at x = {(x1 + x2) / 2:.3f} um sits closer than m1.2 to {other} on track {row}")

@@ -48,7 +48,11 @@ def tile(layout, cell, rows, columns, mirror_rows=True, mirror_columns=True, nam
 
     # check the abutment
     dbu = layout.dbu
-    found = abutment.check(array, pitch=(width * dbu, height * dbu), origin=(outline.left * dbu, outline.bottom * dbu), kit=kit)
+    try:
+        found = abutment.check(array, pitch=(width * dbu, height * dbu), origin=(outline.left * dbu, outline.bottom * dbu), kit=kit)
+    except LayoutError:
+        layout.delete_cell(array.cell_index())
+        raise
     if found:
         layout.delete_cell(array.cell_index())
         lines = "\n".join(f"  {violation}" for violation in found)
@@ -93,7 +97,11 @@ def row(layout, members, name, site, kit="sky130"):
     # draw the outline and check the abutment
     boundary = layout.layer(*rules.LAYERS["boundary"])
     strip.shapes(boundary).insert(db.Box(0, 0, x, height))
-    found = abutment.check(strip, pitch=(site, height / 1000), origin=(0.0, 0.0), kit=kit)
+    try:
+        found = abutment.check(strip, pitch=(site, height / 1000), origin=(0.0, 0.0), kit=kit)
+    except LayoutError:
+        layout.delete_cell(strip.cell_index())
+        raise
     if found:
         layout.delete_cell(strip.cell_index())
         lines = "\n".join(f"  {violation}" for violation in found)

@@ -100,11 +100,15 @@ def array_cell(words=8, bits=8, layout=None, kit="sky130"):
     return top
 
 
+LEAVES = {
+    "rf_bitcell": lambda kit, layout: bitcell.bitcell(kit, layout),
+    "rf_tap": lambda kit, layout: bitcell.tap(kit, layout),
+    "rf_write_port": lambda kit, layout: ports.write_port(kit, layout),
+    "rf_read_port_a": lambda kit, layout: ports.read_port("A", kit, layout),
+    "rf_read_port_b": lambda kit, layout: ports.read_port("B", kit, layout),
+}
+
+
 def _leaves(layout, kit):
-    return {
-        "rf_bitcell": bitcell.bitcell(kit, layout),
-        "rf_tap": bitcell.tap(kit, layout),
-        "rf_write_port": ports.write_port(kit, layout),
-        "rf_read_port_a": ports.read_port("A", kit, layout),
-        "rf_read_port_b": ports.read_port("B", kit, layout),
-    }
+    """The leaf cells, drawn once per layout, so that several slices share them."""
+    return {name: layout.cell(name) if layout.has_cell(name) else draw(kit, layout) for name, draw in LEAVES.items()}

@@ -1,6 +1,6 @@
 """Register file write and read ports"""
 
-from rapidports.layout.common import Sketch, new_layout, snap_up
+from rapidports.layout.common import LayoutError, Sketch, new_layout, snap_up
 from rapidports.layout.logic import Row, frame
 from rapidports.regfile.bitcell import Plan, Size, draw_tap
 
@@ -37,8 +37,14 @@ WRITE_COLUMNS = 24
 READ_COLUMNS = 23
 
 
+def _names(port):
+    if port not in READ:
+        raise LayoutError(f"a read port is A or B, not {port!r}")
+    return READ[port]
+
+
 def read_ports(port):
-    names = READ[port]
+    names = _names(port)
     ports = [names["bitline"], names["through"], names["output"], names["precharge"], names["enable"], names["enable_n"]]
     if port == "A":
         ports += ["WBL", "WBLB"]
@@ -132,7 +138,7 @@ def write_port(kit="sky130", layout=None, name="rf_write_port"):
 
 
 def read_port(port="A", kit="sky130", layout=None, name=None):
-    names = READ[port]
+    names = _names(port)
     layout = layout or new_layout()
     sketch = Sketch(layout, name or f"rf_read_port_{port.lower()}", kit)
     rules = sketch.kit.RULES
