@@ -1,4 +1,10 @@
-Off current of single kit devices
+Off current of single kit devices at ff 1.98 V 125 C
+
+* Run with plain ngspice from the project root (ngspice -b benches/off_current.sp),
+* because it holds no cell of the project for signoff to supply.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.temp 125
+.param vdd=1.98
 
 * Each device has its gate and source at the off level and its drain across the
 * whole supply, so its drain current is the leakage that an off device of that

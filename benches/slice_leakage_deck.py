@@ -17,7 +17,9 @@ def deck():
         "* Both clocks and the enables are low after a precharge and a latch load in the",
         "* first 1 ns. Each state is held by two copies: a whole slice on one supply, and",
         "* the same cells wired together with the array and the periphery on supplies of",
-        "* their own. The currents are averaged over the last 10 ns.",
+        "* their own. The currents are averaged over the last 2 us of 20 us, because the",
+        "* precharge lifts the floating read bitlines above the supply as it turns off,",
+        "* and they take about a microsecond to leak back.",
         "vss vss 0 0",
         "vpc pc_n 0 pwl(0 0 1n 0 1.1n {vdd})",
         "vlat lat 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
@@ -50,8 +52,8 @@ def deck():
         nodes = [f"v(xs{state}.xw{word}.q)={high} v(xs{state}.xw{word}.qb)={low}" for word in range(WORDS)]
         nodes += [f"v(xw{state}_{word}.q)={high} v(xw{state}_{word}.qb)={low}" for word in range(WORDS)]
         lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, len(nodes), 4)]
-    lines += ["", ".control", "tran 10p 30n"]
-    lines += [f"meas tran {group}{state}_a avg i(v{group}{state}) from=20n to=30n" for state in (0, 1) for group in GROUPS]
+    lines += ["", ".control", "tran 1n 20u"]
+    lines += [f"meas tran {group}{state}_a avg i(v{group}{state}) from=18u to=20u" for state in (0, 1) for group in GROUPS]
     lines += [f"let {group}{state}_ua = -1e6 * {group}{state}_a" for state in (0, 1) for group in GROUPS]
     lines += ["print " + " ".join(f"{group}{state}_ua" for state in (0, 1) for group in GROUPS), ".endc", "", ".end"]
     return "\n".join(lines) + "\n"

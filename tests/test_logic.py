@@ -186,8 +186,21 @@ def test_longest_gate_keeps_licon_11():
     gate = sketch.region("poly") & sketch.region("diff")
     assert gate.bbox().width() == um(longest)
     assert gate.separation_check(sketch.region("licon") & sketch.region("diff"), um(RULES["licon.11"])).is_empty()
-    with pytest.raises(LayoutError, match="licon.11"):
-        start()[1].chain("n", 0, ["VSS", "A", "Y"], 0.42, round(longest + 0.005, 3))
+
+    # a gate centred on a column must be a whole number of 0.01 um long
+    with pytest.raises(LayoutError, match="0.01 um"):
+        start(6)[1].chain("n", 0, ["VSS", ("A", 0.42, round(longest + 0.005, 3)), "Y"], 0.42, 0.15)
+
+    # a longer gate moves its contacts out by a column each
+    sketch, row = start(6)
+    row.chain("n", 0, ["VSS", ("A", 0.42, round(longest + 0.01, 3)), "Y"], 0.42, 0.15)
+    print(f"gate of {longest + 0.01:.3f} um in column {next(index for index, column in enumerate(row.columns) if column.gates)}")
+    assert row.columns[2].gates["n"].length == pytest.approx(longest + 0.01)
+    assert set(row.columns[4].contacts) == {"n"} and not row.columns[1].contacts and not row.columns[3].contacts
+    row.head(2, "c")
+    row.draw()
+    gate = sketch.region("poly") & sketch.region("diff")
+    assert gate.separation_check(sketch.region("licon") & sketch.region("diff"), um(RULES["licon.11"])).is_empty()
 
 
 # columns

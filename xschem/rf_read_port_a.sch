@@ -7,7 +7,7 @@ E {}
 T {Register-file read port A} -1100 -420 0 0 0.5 0.5 {}
 T {RBLB passes through the cell. WBL and WBLB are} -1100 20 0 0 0.3 0.3 {}
 T {the write bitline stubs. None of them has a device.} -1100 50 0 0 0.3 0.3 {}
-T {Precharge} -760 -390 0 0 0.3 0.3 {}
+T {Keeper and precharge} -760 -390 0 0 0.3 0.3 {}
 T {Sense inverter} -460 -390 0 0 0.3 0.3 {}
 T {NAND to the output pfet gate} -160 -390 0 0 0.3 0.3 {}
 T {NOR to the output nfet gate} 440 -390 0 0 0.3 0.3 {}
@@ -335,3 +335,21 @@ C {devices/lab_pin.sym} 1340 -80 0 0 {name=l47 lab=NG}
 C {devices/lab_pin.sym} 1420 -230 0 1 {name=l48 lab=VDD}
 C {devices/lab_pin.sym} 1420 -130 0 1 {name=l49 lab=QA}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l50 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -300 0 0 {name=M_keeper
+W=0.42
+L=1.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -680 -330 0 1 {name=lk1 lab=VDD}
+C {devices/lab_pin.sym} -680 -300 0 1 {name=lk2 lab=VDD}
+C {devices/lab_pin.sym} -720 -300 0 0 {name=lk3 lab=S}
+C {devices/lab_pin.sym} -680 -270 0 1 {name=lk4 lab=RBLA}

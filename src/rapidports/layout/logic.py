@@ -10,6 +10,9 @@ from rapidports.layout.via import cuts
 
 SIDES = ("n", "p")
 
+# Spacing rules that the row checks on its own shapes
+SPACING = [("diff", "difftap.3"), ("poly", "poly.2"), ("licon", "licon.2"), ("li", "li.3"), ("mcon", "ct.2"), ("met1", "m1.2"), ("npc", "npc.2")]
+
 
 def _round(value):
     return round(value, 4)
@@ -140,7 +143,9 @@ class Row:
         """Place a diffusion chain from column start: contacts and gates alternate.
 
         Even entries are contact nets (None for diffusion left without a contact) and odd
-        entries are gate nets, or (net, width) for a gate of its own width. The chain
+        entries are gate nets, or (net, width) or (net, width, length) for a gate of its
+        own size. A gate sits one column from its contacts, or as many as its length
+        needs to keep licon.11, and the columns it covers hold no contact. The chain
         starts and ends on a contact, whose cuts fit the narrower of its two gates.
         """
         if side not in SIDES:
@@ -149,8 +154,24 @@ class Row:
             raise LayoutError(f"a chain starts and ends on a contact: {pattern}")
         band = self.frame.n_band if side == "n" else self.frame.p_band
         kind = "nfet" if side == "n" else "pfet"
-        self._check_length(length)
-        last = start + len(pattern) - 1
+
+        # check every gate and place the columns before the chain is stored
+        gates = []
+        contacts = [start]
+        for offset in range(1, len(pattern), 2):
+            gate = pattern[offset]
+            net, own, long = (gate + (length,))[:3] if isinstance(gate, tuple) else (gate, width, length)
+            if net is None:
+                raise LayoutError(f"gate {offset} of {pattern} has no net")
+            if own > band[1] - band[0] + 1e-9:
+                raise LayoutError(f"{side} width {own} um does not fit the row's {band[1] - band[0]:.3f} um")
+            mos.check_size(kind, own, long, 1, self.sketch.kit.NAME)
+            if round(long * 1000) % 10:
+                raise LayoutError(f"a gate of {long} um is not a whole number of 0.01 um, so it can't be centred on its column")
+            span = self.gate_span(long)
+            gates.append((contacts[-1] + span, Gate(net, long, own), span))
+            contacts.append(contacts[-1] + 2 * span)
+        last = contacts[-1]
         for index in range(start, last + 1):
             if side in self.columns[self._index(index)].diffusion:
                 raise LayoutError(f"column {index} already holds {side} diffusion")
@@ -160,35 +181,23 @@ class Row:
             if 0 <= index < self.count and side in self.columns[index].diffusion:
                 raise LayoutError(f"the {side} chain from column {start} leaves no free column beside column {index}")
 
-        # check every gate before the chain is stored
-        gates = []
-        for offset in range(1, len(pattern), 2):
-            gate = pattern[offset]
-            net, own = gate if isinstance(gate, tuple) else (gate, width)
-            if net is None:
-                raise LayoutError(f"gate {offset} of {pattern} has no net")
-            if own > band[1] - band[0] + 1e-9:
-                raise LayoutError(f"{side} width {own} um does not fit the row's {band[1] - band[0]:.3f} um")
-            mos.check_size(kind, own, length, 1, self.sketch.kit.NAME)
-            gates.append((start + offset, Gate(net, length, own)))
-
-        # store the gates, then the contacts with the narrower of their gates
-        widths = [gate.width for _, gate in gates]
-        for index, gate in gates:
+        # store the gates and the columns they cover, then the contacts
+        for index, gate, span in gates:
+            for covered in range(index - span + 1, index + span):
+                self.columns[covered].diffusion[side] = gate.width
             self.columns[index].gates[side] = gate
-            self.columns[index].diffusion[side] = gate.width
-            self.segments.append((side, gate.width, index - 1, index + 1))
-        for offset in range(0, len(pattern), 2):
-            column = self.columns[start + offset]
-            neighbours = [widths[index] for index in (offset // 2 - 1, offset // 2) if 0 <= index < len(widths)]
+            self.segments.append((side, gate.width, index - span, index + span))
+        for position, index in enumerate(contacts):
+            column = self.columns[index]
+            neighbours = [gates[gate][1].width for gate in (position - 1, position) if 0 <= gate < len(gates)]
             column.diffusion[side] = min(neighbours)
-            if pattern[offset] is not None:
-                column.contacts[side] = pattern[offset]
+            if pattern[2 * position] is not None:
+                column.contacts[side] = pattern[2 * position]
 
-    def _check_length(self, length):
-        room = self.frame.pitch - self.rules["licon.1"] / 2 - self.rules["licon.11"]
-        if length / 2 > room + 1e-9:
-            raise LayoutError(f"a gate of {length} um leaves less than licon.11 to its contacts")
+    def gate_span(self, length):
+        """Columns from a gate of this length to its contacts, which keep licon.11."""
+        reach = length / 2 + self.rules["licon.11"] + self.rules["licon.1"] / 2
+        return max(1, int(-(-round(reach * 1000) // round(self.frame.pitch * 1000))))
 
     def _index(self, column):
         self.x(column)
@@ -392,14 +401,32 @@ class Row:
         self._check_li()
         self._draw_li()
         self._draw_metal()
+        self._check_spacing()
+
+    def _check_spacing(self):
+        """Run the spacing rules on what the row drew, so that a crowded row fails where it is built."""
+        dbu = self.sketch.layout.dbu
+        box = db.Box(round(self.left / dbu), round(-1 / dbu), round((self.left + self.width) / dbu), round((self.frame.height + 1) / dbu))
+        for layer, rule in SPACING:
+            shapes = self.sketch.region(layer) & db.Region(box)
+            found = shapes.space_check(round(self.rules[rule] / dbu))
+            if not found.is_empty():
+                edge = next(iter(found.each())).first
+                raise LayoutError(f"{layer} breaks {rule} near ({edge.p1.x * dbu:.3f}, {edge.p1.y * dbu:.3f}) um")
 
     def _draw_diffusion(self):
         rules = self.rules
         half = rules["licon.1"] / 2
         end = half + rules["licon.5c"]
+        # A wider gate's diffusion stops at the middle of a contact it shares with a narrower
+        # one, so its corner keeps poly.4 from the narrower gate's poly.
         for side, width, first, last in self.segments:
             low, high = self._diffusion_y(side, width)
-            self.sketch.box("diff", _round(self.x(first) - end), low, _round(self.x(last) + end), high)
+            narrower = {column for other, other_width, start, stop in self.segments
+                        if other == side and other_width < width for column in (start, stop)}
+            left = self.x(first) if first in narrower else _round(self.x(first) - end)
+            right = self.x(last) if last in narrower else _round(self.x(last) + end)
+            self.sketch.box("diff", left, low, right, high)
         for index, column in enumerate(self.columns):
             x = self.x(index)
             for side in column.contacts:

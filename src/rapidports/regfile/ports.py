@@ -14,6 +14,7 @@ LATCH_P = Size(0.42, 0.18)
 WRITE_N = Size(0.7, 0.15)
 WRITE_P = Size(0.8, 0.18)
 PRECHARGE_P = Size(0.8, 0.18)
+KEEPER_P = Size(0.42, 1.0)
 SENSE_N = Size(0.42, 0.15)
 SENSE_P = Size(0.42, 0.18)
 GATE_N = Size(0.42, 0.15)
@@ -34,7 +35,7 @@ READ = {
 }
 
 WRITE_COLUMNS = 24
-READ_COLUMNS = 23
+READ_COLUMNS = 27
 
 
 def _names(port):
@@ -149,45 +150,48 @@ def read_port(port="A", kit="sky130", layout=None, name=None):
     width = round(tap_width + row.width, 4)
     track, other = names["track"], names["other"]
 
-    # precharge and sense inverter
-    row.chain("p", 0, ["RBL", "PC_N", "VDD", ("RBL", SENSE_P.w), "S"], PRECHARGE_P.w, PRECHARGE_P.l)
-    row.chain("n", 2, ["VSS", "RBL", "S"], SENSE_N.w, SENSE_N.l)
+    # keeper, precharge and sense inverter
+    # The keeper holds a bitline that reads 0 at the supply. Without it a bitline left
+    # floating in standby leaks down until the sense inverter conducts.
+    row.chain("p", 0, ["VDD", ("S", KEEPER_P.w, KEEPER_P.l), "RBL", "PC_N", "VDD", ("RBL", SENSE_P.w), "S"],
+              PRECHARGE_P.w, PRECHARGE_P.l)
+    row.chain("n", 6, ["VSS", "RBL", "S"], SENSE_N.w, SENSE_N.l)
 
     # NAND of sense and enable, driving the output pfet
-    row.chain("n", 6, ["PG", "S", None, "OE", "VSS"], GATE_N.w, GATE_N.l)
-    row.chain("p", 6, ["PG", "S", "VDD", "OE", "PG"], GATE_P.w, GATE_P.l)
+    row.chain("n", 10, ["PG", "S", None, "OE", "VSS"], GATE_N.w, GATE_N.l)
+    row.chain("p", 10, ["PG", "S", "VDD", "OE", "PG"], GATE_P.w, GATE_P.l)
 
     # NOR of sense and the inverted enable, driving the output nfet
-    row.chain("n", 12, ["NG", "OE_N", "VSS", "S", "NG"], GATE_N.w, GATE_N.l)
-    row.chain("p", 12, ["VDD", "OE_N", None, "S", "NG"], GATE_P.w, GATE_P.l)
+    row.chain("n", 16, ["NG", "OE_N", "VSS", "S", "NG"], GATE_N.w, GATE_N.l)
+    row.chain("p", 16, ["VDD", "OE_N", None, "S", "NG"], GATE_P.w, GATE_P.l)
 
     # three-state output driver, two fingers each way
-    row.chain("n", 18, ["Q", "NG", "VSS", "NG", "Q"], DRIVER_N.w, DRIVER_N.l)
-    row.chain("p", 18, ["Q", "PG", "VDD", "PG", "Q"], DRIVER_P.w, DRIVER_P.l)
+    row.chain("n", 22, ["Q", "NG", "VSS", "NG", "Q"], DRIVER_N.w, DRIVER_N.l)
+    row.chain("p", 22, ["Q", "PG", "VDD", "PG", "Q"], DRIVER_P.w, DRIVER_P.l)
 
     # gate contacts
-    for column, head in ((1, "e"), (3, "c"), (7, "wbl"), (9, "wblb"), (13, "wblb"), (15, "wbl")):
+    for column, head in ((2, "wbl"), (5, "e"), (7, "c"), (11, "wbl"), (13, "wblb"), (17, "wblb"), (19, "wbl")):
         row.head(column, head)
-    for column in (19, 21):
+    for column in (23, 25):
         row.head(column, "c", "n")
         row.head(column, "e", "p")
 
     # supplies
-    for column, side in ((2, "n"), (2, "p"), (8, "p"), (10, "n"), (12, "p"), (14, "n"), (20, "n"), (20, "p")):
+    for column, side in ((0, "p"), (6, "n"), (6, "p"), (12, "p"), (14, "n"), (16, "p"), (18, "n"), (24, "n"), (24, "p")):
         row.supply(column, side)
-    for column in (4, 6, 16, 18, 22):
+    for column in (8, 10, 20, 22, 26):
         row.tie(column)
 
     # signal nets
     bitline, output = names["bitline"], names["output"]
-    row.connect("RBL", track, [(0, "p"), (3, "g")], reach="left")
-    row.connect("S", "wbl", [(4, None), (7, "g"), (15, "g")])
-    row.connect("PG", "e", [(6, None), (10, "p"), (19, "gp"), (21, "gp")])
-    row.connect("NG", "c", [(12, "n"), (16, None), (19, "gn"), (21, "gn")])
-    row.connect("Q", track, [(18, None), (22, None)], reach="right")
+    row.connect("RBL", track, [(4, "p"), (7, "g")], reach="left")
+    row.connect("S", "wbl", [(2, "g"), (8, None), (11, "g"), (19, "g")])
+    row.connect("PG", "e", [(10, None), (14, "p"), (23, "gp"), (25, "gp")])
+    row.connect("NG", "c", [(16, "n"), (20, None), (23, "gn"), (25, "gn")])
+    row.connect("Q", track, [(22, None), (26, None)], reach="right")
 
     # control lines in metal 2
-    for column, net, label in ((1, "PC_N", names["precharge"]), (9, "OE", names["enable"]), (13, "OE_N", names["enable_n"])):
+    for column, net, label in ((5, "PC_N", names["precharge"]), (13, "OE", names["enable"]), (17, "OE_N", names["enable_n"])):
         row.connect(net, "g", [(column, "g")])
         row.line(column, net, "g", label)
     row.draw()
