@@ -17,7 +17,7 @@ First review
    * - R1. Leaf cells without taps fail Magic's full DRC on the latch-up rules (LU.2, LU.3) when they are signed off alone.
      - High
      - rf_bitcell is declared a row cell with ``library.tap = "rf_tap"``, so signoff places it between rf_tap cells. The port cells carry their own taps. The MOS primitives are signed off in forms that hold a body tap strip or a guard ring.
-     - Covered. ``signoff run signoff/regfile.toml`` passes drc on rf_bitcell and rf_tap, and the Magic log (build/signoff/regfile/drc/magic_drc.log) holds no LU.2 or LU.3 line. ``signoff run signoff/primitives.toml`` passes drc on every MOS form and on every 4x4 array, with no LU.2 or LU.3 line in build/signoff/primitives/drc/magic_drc.log. The port cells are not drawn yet (step 3), and their drc is listed in signoff/pending.
+     - Covered. ``signoff run signoff/regfile.toml`` passes drc on rf_bitcell and rf_tap, and the Magic log (build/signoff/regfile/drc/magic_drc.log) holds no LU.2 or LU.3 line. ``signoff run signoff/primitives.toml`` passes drc on every MOS form and on every 4x4 array, with no LU.2 or LU.3 line in build/signoff/primitives/drc/magic_drc.log. ``signoff run signoff/regfile.toml`` also passes drc on rf_write_port, rf_read_port_a and rf_read_port_b alone, each with a tap column of its own, and on rf_slice_8 and rf_array_8x8.
    * - R2. At clk2 falling the precharge turns on while the read wordline and the output driver are still on, so it fights the read stack.
      - High
      - Precharge runs while clk1 is high, so the non-overlap gaps separate precharge from evaluation at both edges of clk2. The benches sample the outputs 3 ns after clk2 rises, with clk2 high for 4 ns.
@@ -41,11 +41,11 @@ First review
    * - R7. Periphery pfets drawn at 0.15 um length leak enough at ff_hot to break the standby leakage budget.
      - High
      - Every pfet that is off in standby is drawn at L >= 0.18 um or stacked. The leakage budget at ff_hot is 1.0 uA for the array, 1.5 uA for the decoders and wordline drivers, 1.5 uA for the slice periphery and 0.5 uA for control.
-     - Covered for the bitcell. The bitcell pull-up is drawn at 0.42/0.18 (LATCH_P in src/rapidports/regfile/bitcell.py and xschem/rf_bitcell.sch). The periphery and the leakage bench are not built yet (steps 3 to 5), and the leakage row is listed in signoff/pending.
+     - Covered for the bitcell and the slice. Every pfet of the bitcell and the port cells that is off in standby is drawn at 0.18 um (the keeper at 1.0 um). benches/slice_leakage.sp gives 28.5 nA for the eight bitcells and 29.4 nA for the port cells of one slice at ff_hot, so eight slices take 0.23 uA of the array's 1.0 uA and 0.24 uA of the periphery's 1.5 uA. A hand sum of the off devices gives 28.6 and 28.0 nA. Figures in doc/runs.rst, section Slice standby current. The block's leakage bench comes with step 5, and its row is listed in signoff/pending.
    * - R8. The halved read stack either gives a netlist that ngspice refuses, because nfet_01v8 has no model below 0.42 um, or slows the read too little to make read_access miss.
      - Medium
      - Each read-stack nfet is one finger of 0.84 um, so the halved device still simulates. If the fault does not make read_access miss, it is listed as a miss with its figure.
-     - Open. The fault patch and its access figure are not built yet (step 3), listed in signoff/pending.
+     - Measured on the slice, predicted to be a miss. tests/faults/read_stack_half_width.patch builds, its copy passes LVS with the halved devices, and at ss_hot the read of a 1 takes 1.643 ns from the wordline against 1.413 ns with the drawn stacks (benches/slice_read.sp). Its [[fault]] entry against read_access comes with the block's access bench (step 5), listed in signoff/pending. Figures in doc/runs.rst, section Read delay from the wordline.
    * - R9. Doubling the length of both write access devices is predicted to leave write_trip far above its limit, so the planted fault would not be caught.
      - Low
      - No fix, because the cell is not weakened to catch a fault. The fault write_access_double_length does not make write_trip miss, and it stays listed as a miss in signoff/pending with both figures.
@@ -53,7 +53,7 @@ First review
    * - R10. One tap strip per slice cannot reach every device of the slice within the latch-up distance of 15 um.
      - High
      - The tiler places an rf_tap column at least every four words, and the port cells carry their own taps. Mirrored neighbours share wells, so the layout check also requires taps of both kinds inside every slice outline.
-     - Open. The tiler's tap columns, make check-layout and the tap-strip fault are not built yet (step 3), listed in signoff/pending.
+     - Covered. The slice holds a tap column before each group of four words, and each port cell holds its own. ``make check-layout`` passes on rf_array_8x8 with the largest distance 8.149 um in every n-well and 8.100 um in the substrate, against 15 um. The fault tap_strip_deleted removes every tap of slice 3, and the check fails on that slice's outline while its worst distance through the neighbours is still 8.235 um. The fault runs in ``signoff run signoff/regfile.toml`` in CI, and tests/test_rules.py holds the check's own cases.
    * - R11. A late write enable at clk2 falling can let a new address raise the next word's write wordline.
      - High
      - The clk2 term gates each wordline at its driver, so every wordline falls within a bounded delay of clk2 falling. The peak of every unselected write wordline must stay below 10% of VDD.
@@ -81,4 +81,41 @@ Second review
    * - S3. The droop bench leaves the other read port idle, so the coupling from its bitline is not exercised.
      - Medium
      - The droop bench reads a stored 1 on port B while port A holds a stored 0 on a floating bitline, then swaps the ports, and reports the smaller margin.
-     - Not built yet (step 3), listed in signoff/pending.
+     - Covered. benches/droop.sp reads word 0 (stored 0) on port A while port B reads word 7 (stored 1), then swaps the ports, and rapidports.measure.droop reports the smaller margin, with its cases in tests/test_measure_droop.py. read_droop is met at ff_hot over 40 samples with 978.5 mV, and was met with 635.5 mV before the keeper was added. A hand calculation of the coupling and leakage is compared with one run in doc/runs.rst, section Read droop.
+
+Findings of the slice step
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 32 33
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - T1. Slices mirror about their shared rails, which put the rail mcon of a cell and of its mirror image 0.06 um apart (ct.2, li.3). The bitcell carried this from the first step, because no stack of bitcells had been through DRC.
+     - High
+     - Every rail contact sits half of ct.2 inside the cell edge, so the two images are exactly ct.2 apart, and the rail grows a pad around it. RBLA and RBLB moved up 0.065 um into the slack under the read wordline pads, so the bitcell keeps its 3.06 x 3.865 um outline and its hold SNM and write trip figures.
+     - ``signoff run signoff/regfile.toml`` passes drc on rf_array_8x8. The hold_snm and write_trip worst figures (461.3 and 348.1 mV) are unchanged after the move.
+   * - T2. In standby both clocks are low for as long as the system wants, and a read bitline left floating leaks down until its sense inverter conducts. The 20 ns evaluate of the droop row can't show it.
+     - High
+     - Each read port has a keeper, a 0.42/1.0 pfet from VDD to the bitline gated by the sense output, which holds a bitline that reads 0. It slows the read of a 1 at ss_hot from 1.283 to 1.413 ns from the wordline.
+     - benches/slice_leakage.sp holds the slice in standby for 20 us. Without the keeper the bitlines of a slice with every word at 1 fall to 1.71 V and each read port draws about 90 nA and rising. With it the slice draws 57.9 nA, the sum of its groups. Figures in doc/runs.rst, section Slice standby current.
+   * - T3. A planted fault's copy imported this checkout's source through the absolute path of the editable install, so a patch to the generators was never built.
+     - High
+     - The Makefile exports PYTHONPATH=src, a relative path, so each copy's own source comes first.
+     - The fault tap_strip_deleted, which patches the array generator, fails make check-layout in its copy in CI. The read_stack_half_width copy passes LVS with the halved devices.
+   * - T4. Halving the read stacks moved the read wordline pads onto the RBLB track, so the fault's layout could not be drawn, and a crash catches nothing.
+     - Medium
+     - The bitcell plan keeps a fixed room of 0.84 um for the read stacks (READ_ROOM), so a narrower stack changes no other part of the cell. The drawn cell is unchanged (XOR-compared before and after).
+     - The half-width copy builds and passes LVS, see R8.
+   * - T5. The logic row builder drew neighbouring chains, neighbouring gate contacts and via pads closer than their rules, accepted a contact on a foreign net and devices below the model's size, and left half-stored chains and half-built rows after an error.
+     - Medium
+     - Each case is refused with a LayoutError where it is placed, and the row runs the spacing rules of every layer it drew before it returns.
+     - tests/test_logic.py and tests/test_slice.py hold one case for each, and a case just inside each limit.
+   * - T6. One read port cell can't serve both ports, because port A reads the RBLA track and passes RBLB, and port B reads the RBLB track.
+     - Low
+     - One generator draws rf_read_port_a and rf_read_port_b, where the plan names one rf_read_port. Port B carries port A's output QA through on the track that RBLA frees.
+     - The abutment check of rf_slice_8 matches every edge port, and LVS passes on both cells and on the slice.
+

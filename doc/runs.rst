@@ -3,7 +3,7 @@ Recorded runs
 
 Each figure on this page names the run that made it.
 
-The bitcell figures come from ``signoff run signoff/regfile.toml`` and ``signoff sim`` at commit 0e6c8d7 and later, on the bitcell that Magic extracts, with 40 fixed-seed samples at each corner.
+The bitcell figures come from ``signoff run signoff/regfile.toml`` and ``signoff sim`` at commit 0e6c8d7 and later, on the bitcell that Magic extracts, with 40 fixed-seed samples at each corner. ``signoff run signoff/regfile.toml`` at commit 82a8d5a, after the rail contacts and read bitline tracks moved, gave the same worst figures (461.32 mV at sf and 348.07 mV at ss_hot).
 
 Hold SNM and write trip
 -----------------------
@@ -92,6 +92,146 @@ The patch tests/cases/bitcell/access_qb_double_length.patch doubles only the QB-
      - 686.9
 
 The figure falls by 27 mV at tt and 12 mV at ss_hot. Note that most of the fall shows on the Q side, because the QB-side access device also pulls QB up while WBL writes Q. At ss_hot the QB-side trip itself rises by 12 mV. Mean minus 3 sigma rises (553.6 mV at tt against 528.9 mV) for the same reason as in the write access fault.
+
+Slice benches
+-------------
+
+The slice figures come from ``signoff sim signoff/regfile_study.toml BENCH --corner CORNER`` at commit 46bef48, on the slice that Magic extracts, with nominal models (``--samples 0``) unless a row names its samples. The runs without the keeper apply tests/cases/slice/no_keeper.patch to a copy of the same commit.
+
+Read droop
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - droop_margin_mv, worst of 40 samples
+     - Lowest bitline A in its evaluate (V)
+     - Bitline A at the end (V)
+   * - ff_hot, with the keeper
+     - 978.5
+     - 1.651 to 1.656
+     - 1.980
+   * - ff_hot, without the keeper
+     - 635.5
+     - 1.582 (nominal)
+     - 1.582 (nominal)
+
+The sense inverters trip between 812.0 and 1001.4 mV over the 40 samples at ff_hot (sigma 42 mV), so most of the spread of the figure comes from the trip point.
+
+Read delay from the wordline
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/slice_read.sp drives the wordlines and output enables directly at the block's clk2 timing, with 50 fF on each output, and measures from the wordline at 50% to the output past 90% (read 1) or 10% (read 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Port A read 1 (ns)
+     - Port A read 0 (ns)
+     - Port B read 1 (ns)
+     - Port B read 0 (ns)
+   * - tt
+     - 1.009
+     - 0.523
+     - 0.999
+     - 0.488
+   * - ss_hot
+     - 1.413
+     - 0.760
+     - 1.403
+     - 0.712
+   * - ff_cold
+     - 0.724
+     - 0.368
+     - 0.715
+     - 0.343
+   * - sf
+     - 1.108
+     - 0.569
+     - 1.096
+     - 0.527
+   * - fs
+     - 0.956
+     - 0.503
+     - 0.948
+     - 0.473
+   * - ss_hot, read stacks at half width (R8)
+     - 1.643
+     - 0.756
+     - 1.659
+     - 0.713
+   * - ss_hot, without the keeper
+     - 1.283
+     - 0.764
+     - 1.273
+     - 0.714
+
+Slice standby current
+~~~~~~~~~~~~~~~~~~~~~
+
+benches/slice_leakage.sp holds a whole slice and the same cells wired with their own supplies in standby for 20 us at ff_hot, once with every word and the input latch at 0 and once at 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Whole slice (nA)
+     - Eight bitcells (nA)
+     - Port cells (nA)
+   * - Every word at 0
+     - 55.8
+     - 28.5
+     - 27.3
+   * - Every word at 1
+     - 57.9
+     - 28.5
+     - 29.4
+   * - Every word at 1, without the keeper
+     - 135.9
+     - 28.5
+     - 107.4
+
+The groups add up to the whole slice within 0.1 nA. Without the keeper the read bitlines of the slice whose words store 1 have fallen to 1.71 V after 20 us and are still falling, and each read port draws about 90 nA through its sense inverter.
+
+The hand sum takes the off currents of single devices at ff 1.98 V 125 C with the whole supply across them (``ngspice -b benches/off_current.sp``): nfet 0.42/0.15 0.076 nA, 0.7/0.15 0.122 nA, 0.84/0.15 0.161 nA, pfet 0.42/0.18 3.49 nA and 0.8/0.18 7.38 nA. A bitcell has one latch pfet and one latch nfet off, 3.57 nA, so eight take 28.6 nA. The write port has one latch pfet, one latch nfet and one device of each write driver off, 11.1 nA. A read port has its sense pfet and one NOR pfet off, 7.0 nA, and the floating output adds about 0.2 nA. With every word at 1, the sixteen read stacks that conduct below an off wordline device add 2.6 nA through the keepers. The sum is 25.4 nA for the port cells with every word at 0 and 28.0 nA at 1.
+
+Crossings
+~~~~~~~~~
+
+The crossing corners of signoff/regfile_study.toml, with 40 fixed-seed samples. hold_snm is taken at 1.62 V and retention at 0.5 V, as their rows ask.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hold_snm, mean minus 3 sigma (mV)
+     - write_trip, mean minus 3 sigma (mV)
+     - read_droop, worst (mV)
+     - retention, samples that lose a bit
+   * - ss 1.62 V, -40 C, high RC (ss_cold)
+     - 593.6
+     - 364.1
+     - 765.7
+     - 2 of 40
+   * - ff 1.62 V, 125 C, low RC (ff_low_hot)
+     - 490.4
+     - 454.5
+     - 738.6
+     - 0 of 40
+   * - ss 1.62 V, 125 C, low RC (ss_hot_low_rc)
+     - 562.6
+     - 348.1
+     - 703.1
+     - 0 of 40
+   * - ff 1.98 V, -40 C, high RC (ff_cold_high_rc)
+     - 540.1
+     - 710.3
+     - 1011.3
+     - 0 of 40
+
+Every binding figure holds at the crossings. The extraction corner moves no bitcell figure, because the bitcell is extracted with capacitance only. At ss_cold two samples hold their 1 at 0.5 V with more than 418 mV of margin but lose it as the supply is restored. At fs, where the stretch row does not run in CI, 3 of 40 samples lose a bit at 0.5 V. Both are listed in signoff/pending as stretch rows.
 
 CI time on two cores
 --------------------

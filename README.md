@@ -7,7 +7,12 @@ The block is built one cell at a time. The cells drawn so far are listed below, 
 | Cell | Content | Size |
 |---|---|---|
 | rf_bitcell | 10T bitcell: a latch, two write access devices and two read stacks | 3.06 x 3.865 um |
-| rf_tap | Tap column of one slice, n tap to VDD and p tap to VSS | 0.68 x 3.865 um |
+| rf_tap | Tap column of one slice, n tap to VDD and p tap to VSS, with the four bitlines running through | 0.68 x 3.865 um |
+| rf_write_port | Input multiplexer, input latch and the two write bitline drivers of one bit, with a tap column | 9.18 x 3.865 um |
+| rf_read_port_a | Keeper, precharge, sense inverter and three-state driver of read port A of one bit, with a tap column | 10.20 x 3.865 um |
+| rf_read_port_b | The same circuit for read port B | 10.20 x 3.865 um |
+| rf_slice_8 | One bit of all eight words: the write port, eight bitcells with a tap column between each group of four, and both read ports | 54.74 x 3.865 um |
+| rf_array_8x8 | Eight slices stacked and mirrored about their shared rails, with no decoders | 54.74 x 30.92 um |
 
 ## Using the project
 
@@ -17,6 +22,9 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 |---|---|
 | `make` | Builds the views that exist so far into build/: layouts (build/gds), netlists from the xschem schematics (build/netlist) and LEF abstracts of the row cells (build/lef) |
 | `make test` | Builds everything from source, runs pytest, the own checks and `signoff run` on signoff/regfile.toml and signoff/primitives.toml side by side, and prints signoff/pending |
+| `make check-layout` | Checks the latch-up taps of rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, and taps of both kinds inside every slice outline |
+
+The studies that CI does not run are in signoff/regfile_study.toml, which adds the crossing corners (ss 1.62 V at -40 C, ff 1.62 V at 125 C, ss with low resistance and capacitance, ff with high) and the slice benches to signoff/regfile.toml. Run one bench at one corner with, for example, `signoff sim signoff/regfile_study.toml slice_read --corner ss_hot --samples 0`. The deck benches/off_current.sp holds no cell of the project, so you run it with plain `ngspice -b benches/off_current.sp`.
 
 Each signoff run writes its log to build/signoff-NAME.log, and its wall and CPU time go to the CI log and to build/signoff-times.txt.
 
@@ -43,6 +51,40 @@ The bitcell holds a cross-coupled latch (Q and QB), two nfet write access device
 | Read stack nfet | 0.84/0.15 |
 
 The sizes are kept as named values at the top of src/rapidports/regfile/bitcell.py and as literal values in xschem/rf_bitcell.sch. The cell abuts its mirror images on all four sides. Slices are stacked by mirroring about the rails, and words are placed side by side by mirroring about the vertical edges, so that the bitlines and rails run through and the wordlines run from slice to slice. The cell holds no taps and relies on the rf_tap columns of its slice, so signoff checks it as a row cell between rf_tap cells on the site rf_site (0.34 x 3.865 um).
+
+## The slice
+
+A slice holds one bit of every word. Data flows from left to right: the write port drives the write bitlines WBL and WBLB along the slice, and the read bitlines RBLA and RBLB end in the two read ports. The wordlines and the control lines run vertically in metal 2 through every slice, and metal 1 runs horizontally.
+
+| Port | Layer | Function |
+|---|---|---|
+| MD, Y | metal 1, left edge | Data inputs, md while RFS is 1 |
+| RFS, RFS_N | metal 2 | Input select and its complement |
+| LAT, LAT_N | metal 2 | Latch clock (clk1), transparent while LAT is 1 |
+| WWL[i], RWLA[i], RWLB[i] | metal 2 | Wordlines of word i |
+| PCA_N, PCB_N | metal 2 | Precharge of each read port, active low |
+| OEA, OEA_N, OEB, OEB_N | metal 2 | Output enable of each read port and its complement |
+| QA, QB | metal 1, right edge | Three-state read outputs |
+| VDD, VSS | metal 1 | Rails on the top and bottom edges |
+
+| Device | W/L (um) |
+|---|---|
+| Multiplexer and latch nfets | 0.42/0.15 |
+| Multiplexer and latch pfets | 0.42/0.18 |
+| Write driver nfet / pfet | 0.7/0.15, 0.8/0.18 |
+| Precharge pfet | 0.8/0.18 |
+| Keeper pfet | 0.42/1.0 |
+| Sense inverter nfet / pfet | 0.42/0.15, 0.42/0.18 |
+| NAND and NOR gates, nfets / pfets | 0.42/0.15, 0.42/0.18 |
+| Output driver nfet / pfet | 2 x 0.7/0.15, 2 x 0.8/0.18 |
+
+Every pfet that is off in standby is drawn at 0.18 um or longer. The sizes are named values at the top of src/rapidports/regfile/ports.py and literal values in the xschem schematics.
+
+Each read port reads its bitline from one metal 1 track and drives its output out on the same track, while the other track passes through. Port A therefore takes RBLA and passes RBLB, and port B takes RBLB and passes port A's output QA. Because the two ports use different tracks, the plan's rf_read_port is drawn as two cells, rf_read_port_a and rf_read_port_b, from one generator. The write port ends the read bitlines with short stubs, and port A ends the write bitlines the same way, so that the abutment check finds a partner for every bitline at both ends of the bitcells.
+
+The keeper holds a bitline that reads 0 at VDD. Without it, a bitline left floating in standby leaks down until the sense inverter conducts (doc/runs.rst, section Slice standby current).
+
+The periphery cells are drawn by rapidports.layout.logic, which places devices on a grid of columns one site (0.34 um) apart, with li1 in every column, metal 1 on the bitcell's tracks and metal 2 for the control lines. The slice and array schematics are typed out by xschem/arrays.py, which you run again after a change of a leaf symbol.
 
 ## Repository
 
