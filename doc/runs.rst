@@ -119,6 +119,35 @@ Read droop
 
 The sense inverters trip between 812.0 and 1001.4 mV over the 40 samples at ff_hot (sigma 42 mV), so most of the spread of the figure comes from the trip point.
 
+Droop hand calculation
+~~~~~~~~~~~~~~~~~~~~~~
+
+One nominal run at ff_hot without the keeper is compared with the estimate dV_A = (C_couple / C_total) dV_B + I_leak t / C_total, which benches/droop_estimate.py prints from a copy of the run folder. C_couple (3.333 fF) and the wire capacitance of RBLA (8.976 fF over 59 capacitors) come from the extracted netlist, the junction and overlap capacitance of the eight read stacks, the precharge pfet and the sense inverter gates (5.8 fF) from the kit's models, and dV_B (2.078 V) from the waveform. C_total is 14.79 fF by hand and 15.12 fF from a charge pulse into the floating bitline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Hand (mV)
+     - Simulated (mV)
+   * - Coupling from bitline B
+     - 468.1
+     - 458
+   * - Leakage of seven cells over 20 ns
+     - 1.5
+     - about 1, and of the other sign
+   * - Estimate, dV_A
+     - 469.6
+     -
+   * - Bitline A below the supply at the end
+     -
+     - 398.0
+   * - Fall of bitline A from the start of the evaluate
+     -
+     - 492.5
+
+The estimate is 1.18 times the drop below the supply and 0.95 times the fall from the start of the evaluate, so it would catch a factor of 2 or a swapped sense. The formula misses two edges that nearly cancel: the precharge pfet turning off lifts bitline A by 94.5 mV above the supply before the evaluate, and word 0's wordline charges its own stack node and pulls the bitline down by 40.4 mV. With the keeper, the lowest point (1.653 V) lies in the estimated range of 1.629 to 1.662 V, where the keeper restores 42 to 76 mV during bitline B's 0.147 ns fall.
+
 Read delay from the wordline
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
