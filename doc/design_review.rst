@@ -33,7 +33,7 @@ First review
    * - R5. The CI budget was set in wall minutes on eight cores, which can take CI past its 60-minute limit on a machine with two cores.
      - Medium
      - CI is budgeted at 90 core-minutes at most, and ``taskset -c 0,1 bash .ci/run`` must end within 60 minutes. The signoff configurations run side by side, and each signoff run logs its wall and CPU time.
-     - Covered. make test logs the wall and CPU time of each signoff run (build/signoff-times.txt). ``taskset -c 0,1 bash .ci/run`` took 4 min 12 s and 7.2 CPU-minutes, with figures in doc/runs.rst, section CI time on two cores.
+     - Covered. make test logs the wall and CPU time of each signoff run (build/signoff-times.txt). ``taskset -c 0,1 bash .ci/run`` took 7 min 22 s and 11.9 CPU-minutes with the slice and the array, against 4 min 12 s and 7.2 CPU-minutes before them, with figures in doc/runs.rst, section CI time on two cores.
    * - R6. Liberty characterisation and its check cannot fit in the CI budget at five corners.
      - Medium
      - Liberty is written for tt, ss_hot and ff_cold only, the three corners that static timing uses. The skewed corners are judged by the specification rows.

@@ -265,4 +265,6 @@ Every binding figure holds at the crossings. The extraction corner moves no bitc
 CI time on two cores
 --------------------
 
-``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 5c21be8 with an empty HOME ended green in 4 min 12 s of wall time and 7.2 CPU-minutes (user and system time of the whole run, from /usr/bin/time). Within it, ``signoff run signoff/regfile.toml`` took 3.7 min of wall time and 6.4 CPU-minutes, and ``signoff run signoff/primitives.toml`` took 0.3 min and 0.4 CPU-minutes, side by side. An earlier run at commit f986e08, before the split-gate and bottom-gate forms, took 3 min 55 s and 6.7 CPU-minutes.
+``taskset -c 0,1 bash .ci/run`` on a clean clone of commit ebfabbd with an empty HOME ended green in 7 min 22 s of wall time and 11.9 CPU-minutes, with the slice, the array and the droop bench's 40 samples at ff_hot. Within it, ``signoff run signoff/regfile.toml`` took 6.9 min of wall time and 11.1 CPU-minutes, and ``signoff run signoff/primitives.toml`` took 0.3 min and 0.3 CPU-minutes, side by side.
+
+Before the slice, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 5c21be8 with an empty HOME ended green in 4 min 12 s of wall time and 7.2 CPU-minutes (user and system time of the whole run, from /usr/bin/time). Within it, ``signoff run signoff/regfile.toml`` took 3.7 min of wall time and 6.4 CPU-minutes, and ``signoff run signoff/primitives.toml`` took 0.3 min and 0.4 CPU-minutes, side by side. An earlier run at commit f986e08, before the split-gate and bottom-gate forms, took 3 min 55 s and 6.7 CPU-minutes.
