@@ -1,4 +1,4 @@
-"""Read bitline droop by hand"""
+"""Read bitline droop estimate"""
 
 # Prints an estimate for comparison with one droop run and is no check, so nothing
 # here passes or fails. Signoff writes no waveform, so add a wrdata line for
@@ -222,7 +222,7 @@ def main():
     parser.add_argument("folder", type=Path)
     folder = parser.parse_args().folder
     port, net, aggressor, wordline = "A", "rbla", "rblb", "RWLA[0]"
-    print("Read bitline droop by hand")
+    print("Read bitline droop estimate")
 
     # Read the deck and the kit files it includes
     print(f"droop_estimate: reading {folder / 'run.sp'}")

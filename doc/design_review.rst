@@ -81,7 +81,7 @@ Second review
    * - S3. The droop bench leaves the other read port idle, so the coupling from its bitline is not exercised.
      - Medium
      - The droop bench reads a stored 1 on port B while port A holds a stored 0 on a floating bitline, then swaps the ports, and reports the smaller margin.
-     - Covered. benches/droop.sp reads word 0 (stored 0) on port A while port B reads word 7 (stored 1), then swaps the ports, and rapidports.measure.droop reports the smaller margin, with its cases in tests/test_measure_droop.py. read_droop is met at ff_hot over 40 samples with 978.5 mV, and was met with 635.5 mV before the keeper was added. A hand calculation of the coupling and leakage is compared with one run in doc/runs.rst, section Read droop.
+     - Covered. benches/droop.sp reads word 0 (stored 0) on port A while port B reads word 7 (stored 1), then swaps the ports, and rapidports.measure.droop reports the smaller margin, with its cases in tests/test_measure_droop.py. read_droop is met at ff_hot over 40 samples with 978.5 mV, and was met with 635.5 mV before the keeper was added. An estimate of the coupling and leakage from the extracted capacitances is compared with one run in doc/runs.rst, section Droop estimate.
 
 Findings of the slice step
 --------------------------

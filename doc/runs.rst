@@ -119,16 +119,16 @@ Read droop
 
 The sense inverters trip between 812.0 and 1001.4 mV over the 40 samples at ff_hot (sigma 42 mV), so most of the spread of the figure comes from the trip point.
 
-Droop hand calculation
-~~~~~~~~~~~~~~~~~~~~~~
+Droop estimate
+~~~~~~~~~~~~~~
 
-One nominal run at ff_hot without the keeper is compared with the estimate dV_A = (C_couple / C_total) dV_B + I_leak t / C_total, which benches/droop_estimate.py prints from a copy of the run folder. C_couple (3.333 fF) and the wire capacitance of RBLA (8.976 fF over 59 capacitors) come from the extracted netlist, the junction and overlap capacitance of the eight read stacks, the precharge pfet and the sense inverter gates (5.8 fF) from the kit's models, and dV_B (2.078 V) from the waveform. C_total is 14.79 fF by hand and 15.12 fF from a charge pulse into the floating bitline.
+One nominal run at ff_hot without the keeper is compared with the estimate dV_A = (C_couple / C_total) dV_B + I_leak t / C_total, which benches/droop_estimate.py prints from a copy of the run folder. C_couple (3.333 fF) and the wire capacitance of RBLA (8.976 fF over 59 capacitors) come from the extracted netlist, the junction and overlap capacitance of the eight read stacks, the precharge pfet and the sense inverter gates (5.8 fF) from the kit's models, and dV_B (2.078 V) from the waveform. C_total is 14.79 fF in the estimate and 15.12 fF from a charge pulse into the floating bitline.
 
 .. list-table::
    :header-rows: 1
 
    * - Term
-     - Hand (mV)
+     - Estimate (mV)
      - Simulated (mV)
    * - Coupling from bitline B
      - 468.1

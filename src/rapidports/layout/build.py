@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from rapidports.layout import forms, tap, via
-from rapidports.layout.common import LayoutError, new_layout
+from rapidports.layout.common import LayoutError, labels, new_layout
 from rapidports.layout.tiler import tile
 from rapidports.tech import sky130
 
@@ -29,20 +29,6 @@ CELLS = {
     "stack_m2": (lambda layout, name: forms.padded(via.stack("li", "met2", net="N", layout=layout), name), None),
     "stack_m3": (lambda layout, name: forms.padded(via.stack("poly", "met3", width=0.2, height=0.2, net="N", layout=layout), name), None),
 }
-
-
-def labels(cell):
-    """The port texts of a cell: (name, label layer, point in dbu)."""
-    layout = cell.layout()
-    found = []
-    for layer in sky130.LABELS.values():
-        index = layout.find_layer(*layer)
-        if index is None:
-            continue
-        for shape in cell.each_shape(index):
-            if shape.is_text():
-                found.append((shape.text.string, layer, shape.text.trans.disp))
-    return found
 
 
 def array(layout, cell, joined):

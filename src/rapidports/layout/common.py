@@ -83,6 +83,20 @@ class Sketch:
         return db.Region(self.cell.begin_shapes_rec(self.layer(layer)))
 
 
+def labels(cell, kit="sky130"):
+    """The port texts drawn in a cell itself: (name, label layer, position in dbu)."""
+    layout = cell.layout()
+    found = []
+    for layer in kit_rules(kit).LABELS.values():
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        for shape in cell.each_shape(index):
+            if shape.is_text():
+                found.append((shape.text.string, layer, shape.text.trans.disp))
+    return found
+
+
 def boundary_box(cell, kit="sky130"):
     rules = kit_rules(kit)
     layer = cell.layout().find_layer(*rules.LAYERS["boundary"])

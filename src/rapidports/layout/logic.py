@@ -99,6 +99,19 @@ class Column:
     diffusion: dict = field(default_factory=dict)
 
 
+def _merge(pieces, space, layer, where, axis):
+    """Merge (low, high, net) pieces of one line that sit closer than space, which must share a net."""
+    merged = []
+    for low, high, net in sorted(pieces):
+        if merged and low - merged[-1][1] < space - 1e-9:
+            if merged[-1][2] != net:
+                raise LayoutError(f"{layer} of {merged[-1][2]} and {net} collide {where} near {axis} = {low} um")
+            merged[-1] = (merged[-1][0], max(merged[-1][1], high), net)
+        else:
+            merged.append((low, high, net))
+    return merged
+
+
 def _joined(column):
     gates = column.gates
     return len(gates) == 2 and gates["n"].net == gates["p"].net
@@ -512,18 +525,8 @@ class Row:
             self.sketch.cell.shapes(self.sketch.layer("npc")).insert(polygon)
 
     def _check_li(self):
-        space = self.rules["li.3"]
         for column, pieces in self.li.items():
-            pieces.sort()
-            merged = []
-            for low, high, net in pieces:
-                if merged and low - merged[-1][1] < space - 1e-9:
-                    if merged[-1][2] != net:
-                        raise LayoutError(f"li1 of {merged[-1][2]} and {net} collide in column {column} near y = {low} um")
-                    merged[-1] = (merged[-1][0], max(merged[-1][1], high), net)
-                else:
-                    merged.append((low, high, net))
-            self.li[column] = merged
+            self.li[column] = _merge(pieces, self.rules["li.3"], "li1", f"in column {column}", "y")
 
     def _draw_li(self):
         half = self.rules["li.1"] / 2
@@ -538,17 +541,8 @@ class Row:
             self.sketch.box("li", self.x(column), low, self.x(column + 1), high)
 
     def _draw_metal(self):
-        space = self.rules["m1.2"]
         for row, pieces in self.metal.items():
-            pieces.sort()
-            merged = []
-            for low, high, net in pieces:
-                if merged and low - merged[-1][1] < space - 1e-9:
-                    if merged[-1][2] != net:
-                        raise LayoutError(f"metal 1 of {merged[-1][2]} and {net} collide on track {row} near x = {low} um")
-                    merged[-1] = (merged[-1][0], max(merged[-1][1], high), net)
-                else:
-                    merged.append((low, high, net))
+            merged = _merge(pieces, self.rules["m1.2"], "metal 1", f"on track {row}", "x")
             y1, y2 = self.frame.tracks[row]
             for low, high, _ in merged:
                 self.sketch.box("met1", low, y1, high, y2)

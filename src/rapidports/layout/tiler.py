@@ -48,12 +48,19 @@ def tile(layout, cell, rows, columns, mirror_rows=True, mirror_columns=True, nam
 
     # check the abutment
     dbu = layout.dbu
+    return _checked(array, (width * dbu, height * dbu), (outline.left * dbu, outline.bottom * dbu), kit)
+
+
+def _checked(array, pitch, origin, kit):
+    """Return the array if it abuts cleanly, or delete it and raise with every violation."""
+    layout = array.layout()
     try:
-        found = abutment.check(array, pitch=(width * dbu, height * dbu), origin=(outline.left * dbu, outline.bottom * dbu), kit=kit)
+        found = abutment.check(array, pitch=pitch, origin=origin, kit=kit)
     except LayoutError:
         layout.delete_cell(array.cell_index())
         raise
     if found:
+        name = array.name
         layout.delete_cell(array.cell_index())
         lines = "\n".join(f"  {violation}" for violation in found)
         raise LayoutError(f"{name} fails the abutment check with {len(found)} violations:\n{lines}")
@@ -97,13 +104,4 @@ def row(layout, members, name, site, kit="sky130"):
     # draw the outline and check the abutment
     boundary = layout.layer(*rules.LAYERS["boundary"])
     strip.shapes(boundary).insert(db.Box(0, 0, x, height))
-    try:
-        found = abutment.check(strip, pitch=(site, height / 1000), origin=(0.0, 0.0), kit=kit)
-    except LayoutError:
-        layout.delete_cell(strip.cell_index())
-        raise
-    if found:
-        layout.delete_cell(strip.cell_index())
-        lines = "\n".join(f"  {violation}" for violation in found)
-        raise LayoutError(f"{name} fails the abutment check with {len(found)} violations:\n{lines}")
-    return strip
+    return _checked(strip, (site, height * layout.dbu), (0.0, 0.0), kit)

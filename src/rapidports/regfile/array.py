@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from rapidports.layout import tiler
-from rapidports.layout.common import LayoutError, new_layout
+from rapidports.layout.common import LayoutError, labels, new_layout
 from rapidports.regfile import bitcell, ports
 
 # A tap column stands before every group of this many words, beside the port cells' own taps
@@ -24,29 +24,17 @@ def array_ports(words, bits):
     return [*data("MD"), *data("Y"), *SLICE_CONTROLS[:4], *wordlines, *SLICE_CONTROLS[4:], *data("QA"), *data("QB"), "VDD", "VSS"]
 
 
-def _labels(cell, trans):
-    """Port texts of a placed cell, as {name: [(label layer index, point)]}."""
-    layout = cell.layout()
-    found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if info.datatype != 5:
-            continue
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                point = trans * shape.text.trans.disp.to_p()
-                found.setdefault(shape.text.string, []).append((index, point))
-    return found
-
-
 def _promote(top, instance, names):
     """Label ports of a member in the top cell: names maps the member's label to the top's."""
-    labels = _labels(instance.cell, instance.trans)
+    layout = top.layout()
+    found = {}
+    for text, layer, position in labels(instance.cell):
+        found.setdefault(text, (layer, instance.trans * position.to_p()))
     for source, target in names.items():
-        if source not in labels:
+        if source not in found:
             raise LayoutError(f"{instance.cell.name} has no label {source} to bring up as {target}")
-        index, point = labels[source][0]
-        top.shapes(index).insert(db.Text(target, db.Trans(point.to_v())))
+        layer, position = found[source]
+        top.shapes(layout.layer(*layer)).insert(db.Text(target, db.Trans(position.to_v())))
 
 
 def slice_cell(words=8, layout=None, kit="sky130"):
