@@ -140,7 +140,6 @@ class Row:
         self.pads = []
         self.li = {}
         self.metal = {}
-        self.nets = {}
 
     def x(self, column):
         if not 0 <= column < self.count:
@@ -344,7 +343,6 @@ class Row:
         elif isinstance(reach, (int, float)):
             low, high = min(low, reach), max(high, reach)
         self.add_metal(row, low, high, net)
-        self.nets.setdefault(net, set()).add(row)
 
     def tie(self, column):
         """Join the n and p contacts of a column, which must carry one net, in li1."""

@@ -22,8 +22,6 @@ GATE_P = Size(0.42, 0.18)
 DRIVER_N = Size(0.7, 0.15)
 DRIVER_P = Size(0.8, 0.18)
 
-WRITE_PORTS = ["MD", "Y", "RFS", "RFS_N", "LAT", "LAT_N", "WBL", "WBLB", "RBLA", "RBLB", "VDD", "VSS"]
-
 # Each read port reads its bitline from one track and drives its output out on the
 # same track, while the other track passes through: read bitline B passes port A,
 # and port A's output passes port B.
@@ -42,14 +40,6 @@ def _names(port):
     if port not in READ:
         raise LayoutError(f"a read port is A or B, not {port!r}")
     return READ[port]
-
-
-def read_ports(port):
-    names = _names(port)
-    ports = [names["bitline"], names["through"], names["output"], names["precharge"], names["enable"], names["enable_n"]]
-    if port == "A":
-        ports += ["WBL", "WBLB"]
-    return ports + ["VDD", "VSS"]
 
 
 def _rails(sketch, plan, width):
