@@ -118,4 +118,7 @@ Findings of the slice step
      - Low
      - One generator draws rf_read_port_a and rf_read_port_b, where the plan names one rf_read_port. Port B carries port A's output QA through on the track that RBLA frees.
      - The abutment check of rf_slice_8 matches every edge port, and LVS passes on both cells and on the slice.
-
+   * - T7. A change to the array generator's imports left the tap-strip fault's patch unable to apply, so signoff's faults item turned from a catch into an error, which only a full run showed.
+     - Medium
+     - The patch was written again against the current tree, and the other patches were rewritten so that none needs fuzz or an offset.
+     - tests/test_patches.py applies every fault and study patch in a dry run, with a case that must fail on a file whose context moved.
