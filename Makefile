@@ -75,7 +75,8 @@ check-ties: build/gds/rf_tap.gds primitives
 
 # Latch-up taps of the slice stack, and taps inside every slice outline
 check-layout: build/gds/rf_array_8x8.gds build/gds/rf_slice_8.gds
-	$(PY) -m rapidports.layout.rules build/gds/rf_array_8x8.gds build/gds/rf_slice_8.gds
+	$(PY) -m rapidports.layout.rules --slices 8 build/gds/rf_array_8x8.gds
+	$(PY) -m rapidports.layout.rules --slices 1 build/gds/rf_slice_8.gds
 
 # Each configuration runs in the background beside the others, and its wall and CPU time go to the log
 signoff: views

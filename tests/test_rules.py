@@ -253,7 +253,10 @@ def test_inputs_that_cannot_be_checked(tmp_path):
         assert done.returncode == 2
         assert reason in done.stderr
         assert "PASS" not in done.stdout
-    assert _run(two_tops, "--top", "first").returncode == 0
+    # --top picks the cell, and an empty one fails because nothing in it was judged
+    picked = _run(two_tops, "--top", "first")
+    assert "top first" in picked.stdout and "holds no diffusion" in picked.stdout
+    assert picked.returncode == 1
     with pytest.raises(rules.RuleError, match="unknown kit 'nokit'"):
         rules.check(two_tops, top="first", kit="nokit")
 
@@ -288,3 +291,35 @@ def test_block_of_eight_thousand_devices(tmp_path):
     assert report.passed
     assert len(report.slices) == 32
     assert elapsed < 30
+
+
+def test_expected_slice_count(tmp_path):
+    # a layout whose slices were renamed leaves the outline rule nothing to judge
+    path = tmp_path / "renamed.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("rf_array")
+    for index, (x, y) in enumerate(((0, 0), (0, 20000))):
+        piece = layout.create_cell(f"block_{index}")
+        piece.shapes(layout.layer(*sky130.LAYERS["boundary"])).insert(db.Box(0, 0, 20000, 20000))
+        piece.shapes(layout.layer(*sky130.LAYERS["diff"])).insert(db.Box(1000, 1000, 2000, 2000))
+        piece.shapes(layout.layer(*sky130.LAYERS["tap"])).insert(db.Box(3000, 1000, 4000, 2000))
+        top.insert(db.CellInstArray(piece.cell_index(), db.Trans(x, y)))
+    layout.write(str(path))
+    print("checking two renamed slices against an expected count of 2")
+    report = rules.check(path, slices=2)
+    assert not report.passed and any("0 slices" in problem for problem in report.problems)
+    assert rules.check(path).passed
+
+
+def test_layout_without_diffusion_fails(tmp_path):
+    path = tmp_path / "empty.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("rf_slice_8")
+    cell.shapes(layout.layer(*sky130.LAYERS["boundary"])).insert(db.Box(0, 0, 10000, 4000))
+    cell.shapes(layout.layer(*sky130.LAYERS["tap"])).insert(db.Box(100, 100, 500, 500))
+    layout.write(str(path))
+    print("checking a slice that holds taps but no diffusion")
+    report = rules.check(path, slices=1)
+    assert any("no diffusion" in problem for problem in report.problems)

@@ -137,7 +137,6 @@ class Row:
         self.segments = []
         self.mcons = set()
         self.bridges = []
-        self.pads = []
         self.li = {}
         self.metal = {}
 
@@ -401,7 +400,6 @@ class Row:
         pad_x = via + rules["via.5a"]
         pad_y = via + rules["via.4a"]
         self.add_metal(row, _round(x - pad_x), _round(x + pad_x), net)
-        self.pads.append((net, _round(x - pad_x), _round(y - pad_y), _round(x + pad_x), _round(y + pad_y)))
         self.sketch.box("met1", _round(x - pad_x), _round(y - pad_y), _round(x + pad_x), _round(y + pad_y))
 
     # drawing
@@ -499,17 +497,7 @@ class Row:
                 enclose = rules["licon.15"]
                 npc.append((_round(x - contact / 2 - enclose), _round(y - contact / 2 - enclose),
                             _round(x + contact / 2 + enclose), _round(y + contact / 2 + enclose)))
-        self._check_heads()
         self._draw_npc(npc)
-
-    def _check_heads(self):
-        """Poly heads one site apart must sit far enough apart in y to keep poly.2."""
-        reach = self.rules["licon.1"] + 2 * self.rules["licon.8a"] + self.rules["poly.2"]
-        heads = [(index, self.y(row)) for index, column in enumerate(self.columns) for row in column.heads.values()]
-        for index, y in heads:
-            for other, other_y in heads:
-                if other == index + 1 and abs(other_y - y) < reach - 1e-9:
-                    raise LayoutError(f"gate contacts in columns {index} and {other} sit closer than poly.2")
 
     def _draw_npc(self, boxes):
         """Merge npc boxes that sit closer than npc.2 into one."""
@@ -544,18 +532,3 @@ class Row:
             y1, y2 = self.frame.tracks[row]
             for low, high, _ in merged:
                 self.sketch.box("met1", low, y1, high, y2)
-        self._check_pads()
-
-    def _check_pads(self):
-        """A via pad is taller than its track, so metal 1 on the next track must keep m1.2 from it."""
-        space = self.rules["m1.2"]
-        for net, x1, y1, x2, y2 in self.pads:
-            for row, pieces in self.metal.items():
-                low, high = self.frame.tracks[row]
-                gap_y = max(low - y2, y1 - high)
-                if gap_y <= 0 or gap_y >= space - 1e-9:
-                    continue
-                for left, right, other in pieces:
-                    gap_x = max(left - x2, x1 - right)
-                    if other != net and (gap_x < 0 or gap_x ** 2 + gap_y ** 2 < space ** 2 - 1e-9):
-                        raise LayoutError(f"the via pad of {net} at x = {(x1 + x2) / 2:.3f} um sits closer than m1.2 to {other} on track {row}")

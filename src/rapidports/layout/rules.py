@@ -405,8 +405,12 @@ def _open(path, top):
     return layout, tops[0]
 
 
-def check(path, top=None, slice_prefix="rf_slice_", kit="sky130"):
-    """Latch-up figures and problems of the top cell of a GDS file."""
+def check(path, top=None, slice_prefix="rf_slice_", kit="sky130", slices=None):
+    """Latch-up figures and problems of the top cell of a GDS file.
+
+    slices, when given, is the number of slices the layout must hold, so that a renamed
+    slice cell can't leave the outline rule with nothing to judge.
+    """
     try:
         rules = tech.load(kit)
     except tech.UnknownKit as error:
@@ -416,6 +420,10 @@ def check(path, top=None, slice_prefix="rf_slice_", kit="sky130"):
     report = Report(Path(path), cell.name)
     for rule in CHECKS:
         rule(block, report)
+    if slices is not None and len(report.slices) != slices:
+        report.problems.append(f"{cell.name} holds {_count(len(report.slices), 'slice')} named {slice_prefix}*, where {slices} are expected")
+    if not any(well.devices for well in report.wells):
+        report.problems.append(f"{cell.name} holds no diffusion, so no device was judged")
     return report
 
 
@@ -424,11 +432,12 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--top", help="cell to check, needed when a file holds several top cells")
     parser.add_argument("--slice-prefix", default="rf_slice_", help="name prefix of the slice cells")
+    parser.add_argument("--slices", type=int, help="number of slices each layout must hold")
     arguments = parser.parse_args(argv)
     code = 0
     for path in arguments.gds:
         try:
-            report = check(path, arguments.top, arguments.slice_prefix)
+            report = check(path, arguments.top, arguments.slice_prefix, slices=arguments.slices)
         except RuleError as error:
             print(f"rules: {error}", file=sys.stderr)
             code = 2

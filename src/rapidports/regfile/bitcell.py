@@ -25,6 +25,7 @@ READ_ROOM = 0.84
 PORTS = ["WBL", "WBLB", "RBLA", "RBLB", "WWL", "RWLA", "RWLB", "VDD", "VSS"]
 TAP_PORTS = ["WBL", "WBLB", "RBLA", "RBLB", "VDD", "VSS"]
 SITE = "rf_site"
+BITLINES = ("RBLA", "RBLB", "WBL", "WBLB")
 
 
 def _round(value):
@@ -267,10 +268,7 @@ def bitcell(kit="sky130", layout=None, name="rf_bitcell"):
         _cut(sketch, x, *plan.low_cut, layer="mcon")
 
     # metal 1: rails, bitlines, wordline pads and the write wordline strap
-    rows = {"VSS": (0.0, plan.rail), "RBLA": plan.rbla, "RBLB": plan.rblb, "WBL": plan.wbl, "WBLB": plan.wblb, "VDD": plan.vdd}
-    for net, (y1, y2) in rows.items():
-        sketch.box("met1", 0.0, y1, width, y2)
-        sketch.label("met1", net, snap_up(width / 2), snap_up((y1 + y2) / 2))
+    draw_tracks(sketch, plan, width, BITLINES)
     pad_x = half + r["via.5a"] - (half - r["via.1a"] / 2)
     pad_x = max(pad_x, half + r["m1.5"])
     for x in (g[0], g[3]):
@@ -289,6 +287,15 @@ def bitcell(kit="sky130", layout=None, name="rf_bitcell"):
 
     sketch.outline(0.0, 0.0, width, height)
     return sketch.cell
+
+
+def draw_tracks(sketch, plan, width, nets=()):
+    """Draw the rails and the named bitline tracks across a cell, each labelled at its middle."""
+    bands = {"VSS": (0.0, plan.rail), "RBLA": plan.rbla, "RBLB": plan.rblb, "WBL": plan.wbl, "WBLB": plan.wblb, "VDD": plan.vdd}
+    for net, (y1, y2) in bands.items():
+        if net in nets or net in ("VSS", "VDD"):
+            sketch.box("met1", 0.0, y1, width, y2)
+            sketch.label("met1", net, snap_up(width / 2), snap_up((y1 + y2) / 2))
 
 
 def draw_tap(sketch, plan, left=0.0):
@@ -347,13 +354,9 @@ def tap(kit="sky130", layout=None, name="rf_tap"):
     r = sketch.kit.RULES
     plan = Plan(r, sketch.kit)
     width = draw_tap(sketch, plan)
-    middle = snap_up(width / 2)
 
     # metal 1 rails, and the bitlines that run through the column
-    rows = {"VSS": (0.0, plan.rail), "RBLA": plan.rbla, "RBLB": plan.rblb, "WBL": plan.wbl, "WBLB": plan.wblb, "VDD": plan.vdd}
-    for net, (y1, y2) in rows.items():
-        sketch.box("met1", 0.0, y1, width, y2)
-        sketch.label("met1", net, middle, snap_up((y1 + y2) / 2))
+    draw_tracks(sketch, plan, width, BITLINES)
 
     sketch.outline(0.0, 0.0, width, plan.height)
     return sketch.cell

@@ -2,7 +2,7 @@
 
 from rapidports.layout.common import LayoutError, Sketch, new_layout, snap_up
 from rapidports.layout.logic import Row, frame
-from rapidports.regfile.bitcell import Plan, Size, draw_tap
+from rapidports.regfile.bitcell import Plan, Size, draw_tap, draw_tracks
 
 # Device sizes (um)
 # Every pfet that is off in standby is drawn at 0.18 um, because an off pfet of
@@ -40,12 +40,6 @@ def _names(port):
     if port not in READ:
         raise LayoutError(f"a read port is A or B, not {port!r}")
     return READ[port]
-
-
-def _rails(sketch, plan, width):
-    for net, (y1, y2) in {"VSS": (0.0, plan.rail), "VDD": plan.vdd}.items():
-        sketch.box("met1", 0.0, y1, width, y2)
-        sketch.label("met1", net, snap_up(width / 2), snap_up((y1 + y2) / 2))
 
 
 def _edge_track(sketch, net, band, x1, x2, label_x):
@@ -123,7 +117,7 @@ def write_port(kit="sky130", layout=None, name="rf_write_port"):
     _edge_track(sketch, "RBLB", tracks["b"], tap_left, width, round(width - 0.17, 4))
     sketch.label("met1", "MD", 0.17, row.y("a"))
     sketch.label("met1", "Y", 0.17, row.y("f"))
-    _rails(sketch, plan, width)
+    draw_tracks(sketch, plan, width)
     sketch.outline(0.0, 0.0, width, plan.height)
     return sketch.cell
 
@@ -195,6 +189,6 @@ def read_port(port="A", kit="sky130", layout=None, name=None):
     if port == "A":
         _edge_track(sketch, "WBL", tracks["wbl"], 0.0, tap_width, 0.17)
         _edge_track(sketch, "WBLB", tracks["wblb"], 0.0, tap_width, 0.17)
-    _rails(sketch, plan, width)
+    draw_tracks(sketch, plan, width)
     sketch.outline(0.0, 0.0, width, plan.height)
     return sketch.cell
