@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 ROW_CELLS := rf_bitcell rf_tap
-CELLS := $(ROW_CELLS) rf_write_port rf_read_port_a rf_read_port_b rf_slice_8 rf_array_8x8
+CELLS := $(ROW_CELLS) rf_write_port rf_read_port_a rf_read_port_b rf_slice_8 rf_array_8x8 rf_decoder_8 rf_control
 SOURCES := $(shell find src -name '*.py')
 
 # The editable install names this checkout's src by its absolute path, so a copy of the
@@ -18,7 +18,7 @@ LEFS := $(ROW_CELLS:%=build/lef/%.lef) build/lef/rf_site.lef
 
 XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all venv gds netlist lef views primitives test pytest check-ties check-layout signoff pending clean
+.PHONY: all venv gds netlist lef views primitives test pytest check-ties check-layout check-fanout signoff pending clean
 
 all: views
 
@@ -52,8 +52,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build/netlist -N $*.spice $< </dev/null
 	test -s $@
 
-# The generated slice and array schematics take in every leaf's drawing
-build/netlist/rf_slice_8.spice build/netlist/rf_array_8x8.spice: $(wildcard xschem/rf_*.sch xschem/rf_*.sym)
+# The typed-out slice, array, decoder and control schematics take in every leaf symbol
+build/netlist/rf_slice_8.spice build/netlist/rf_array_8x8.spice build/netlist/rf_decoder_8.spice build/netlist/rf_control.spice: $(wildcard xschem/rf_*.sch xschem/rf_*.sym)
 
 lef: $(LEFS)
 
@@ -78,6 +78,12 @@ check-layout: build/gds/rf_array_8x8.gds build/gds/rf_slice_8.gds
 	$(PY) -m rapidports.layout.rules --slices 8 build/gds/rf_array_8x8.gds
 	$(PY) -m rapidports.layout.rules --slices 1 build/gds/rf_slice_8.gds
 
+# A buffer wherever a net of the decoder or control drives more than five gates
+FANOUT_CELLS := rf_decoder_8 rf_control
+
+check-fanout: $(FANOUT_CELLS:%=build/netlist/%.spice) $(STAMP)
+	$(foreach cell,$(FANOUT_CELLS),$(PY) -m rapidports.regfile.fanout build/netlist/$(cell).spice $(cell) &&) true
+
 # Each configuration runs in the background beside the others, and its wall and CPU time go to the log
 signoff: views
 	$(PY) -m rapidports.timed build/signoff-times.txt signoff/regfile.toml signoff/primitives.toml
@@ -86,7 +92,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: views pytest check-ties check-layout signoff pending
+test: views pytest check-ties check-layout check-fanout signoff pending
 
 clean:
 	rm -rf build

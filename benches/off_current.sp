@@ -21,6 +21,10 @@ xp42 pd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18
 vp80 pd80 0 0
 xp80 pd80 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.18
 
+* The same pfet with the drain and source junctions of a drawn wordline driver
+vp80d pd80d 0 0
+xp80d pd80d vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.18 ad=0.316 pd=2.39 as=0.2 ps=1.3
+
 .control
 op
 let n42_na = -1e9 * i(vnmos_d)
@@ -28,7 +32,8 @@ let n70_na = -1e9 * i(vn70)
 let n84_na = -1e9 * i(vn84)
 let p42_na = 1e9 * i(vpmos_d)
 let p80_na = 1e9 * i(vp80)
-print n42_na n70_na n84_na p42_na p80_na
+let p80_drawn_na = 1e9 * i(vp80d)
+print n42_na n70_na n84_na p42_na p80_na p80_drawn_na
 .endc
 
 .end

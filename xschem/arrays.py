@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Slice and array schematics"""
+"""Typed-out schematics: slices, arrays, the decoder and the control cell"""
 
 import argparse
 import re
@@ -66,10 +66,13 @@ def array_pins(words, bits):
             *bus("QA", bits), *bus("QB", bits), *RAILS]
 
 
-def direction(pin):
+OUTPUTS = ("QA", "QB")
+
+
+def direction(pin, outputs=OUTPUTS):
     if pin in RAILS:
         return "inout"
-    if pin.startswith(("QA", "QB")):
+    if pin.split("[")[0] in outputs:
         return "out"
     return "in"
 
@@ -89,7 +92,7 @@ def write(path, lines):
     print(f"arrays.py: wrote {path}")
 
 
-def write_symbol(path, pins, left):
+def write_symbol(path, pins, left, outputs=OUTPUTS):
     """Inputs of the write side on the left, the read side and outputs on the right."""
     sides = {"left": [pin for pin in pins if pin in left],
              "right": [pin for pin in pins if pin not in left and pin not in RAILS]}
@@ -123,7 +126,7 @@ def write_symbol(path, pins, left):
     # add the pins in port order
     for pin in pins:
         px, py = place[pin]
-        lines.append(f"B 5 {px - 2.5} {py - 2.5} {px + 2.5} {py + 2.5} {{name={pin} dir={direction(pin)}}}")
+        lines.append(f"B 5 {px - 2.5} {py - 2.5} {px + 2.5} {py + 2.5} {{name={pin} dir={direction(pin, outputs)}}}")
 
     # label the symbol and its pins
     lines.append("T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}")
@@ -151,10 +154,10 @@ class Sheet:
         self.lines.append(f"T {{{title}}} -600 -500 0 0 0.5 0.5 {{}}")
         self.labels = 0
 
-    def pins(self, pins):
+    def pins(self, pins, outputs=OUTPUTS):
         kinds = {"in": ("ipin", -460), "out": ("opin", -400), "inout": ("iopin", -420)}
         for number, pin in enumerate(pins, 1):
-            kind, x = kinds[direction(pin)]
+            kind, x = kinds[direction(pin, outputs)]
             y = -400 + PIN_PITCH * number
             self.lines.append(f"C {{devices/{kind}.sym}} {x} {y} 0 0 {{name=p{number} lab={pin}}}")
 
@@ -211,6 +214,199 @@ def make_array(words, bits, source, target):
     write_symbol(target / f"{name}.sym", pins, left)
 
 
+# Decoder gates: inputs, outputs and devices as (name, type, drain, gate, source, W, L)
+# Series devices are listed from the output down, in the order the layout stacks them.
+DECODER_GATES = {
+    "rf_dec_buffer": ("Address buffer, true and complement", ["IN"], ["OUT_N", "OUT"], [
+        ("M_first_p", "p", "OUT_N", "IN", "VDD", 0.42, 0.18),
+        ("M_first_n", "n", "OUT_N", "IN", "VSS", 0.42, 0.15),
+        ("M_second_p", "p", "OUT", "OUT_N", "VDD", 0.42, 0.18),
+        ("M_second_n", "n", "OUT", "OUT_N", "VSS", 0.42, 0.15)]),
+    "rf_dec_select": ("Word select, NOR3 of the address lines", ["X0", "X1", "X2"], ["S"], [
+        ("M_select_p2", "p", "S", "X2", "P2", 0.42, 0.18),
+        ("M_select_p1", "p", "P2", "X1", "P1", 0.42, 0.18),
+        ("M_select_p0", "p", "P1", "X0", "VDD", 0.42, 0.18),
+        ("M_select_n0", "n", "S", "X0", "VSS", 0.42, 0.15),
+        ("M_select_n1", "n", "S", "X1", "VSS", 0.42, 0.15),
+        ("M_select_n2", "n", "S", "X2", "VSS", 0.42, 0.15)]),
+    "rf_dec_gate": ("Wordline gate, NAND3 with the clock next to the output", ["CK", "EN", "S"], ["G"], [
+        ("M_clock_p", "p", "G", "CK", "VDD", 0.8, 0.18),
+        ("M_enable_p", "p", "G", "EN", "VDD", 0.42, 0.18),
+        ("M_select_p", "p", "G", "S", "VDD", 0.42, 0.18),
+        ("M_clock_n", "n", "G", "CK", "N1", 0.7, 0.15),
+        ("M_enable_n", "n", "N1", "EN", "N2", 0.7, 0.15),
+        ("M_select_n", "n", "N2", "S", "VSS", 0.7, 0.15)]),
+    "rf_dec_driver": ("Wordline driver", ["G"], ["WL"], [
+        ("M_driver_p", "p", "WL", "G", "VDD", 0.8, 0.18),
+        ("M_driver_n", "n", "WL", "G", "VSS", 0.7, 0.15)]),
+}
+DEVICE_PITCH = 260
+
+
+def device_lines(name, kind, drain, gate, source, width, length, x, y, sheet):
+    """A kit transistor with a label on each of its four pins."""
+    model = "nfet_01v8" if kind == "n" else "pfet_01v8"
+    body = "VSS" if kind == "n" else "VDD"
+    top, bottom = (drain, source) if kind == "n" else (source, drain)
+    lines = [f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}", f"W={width}", f"L={length}", "nf=1", "mult=1",
+             "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"", "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
+             "as=\"'int((nf+2)/2) * W/nf * 0.29'\"", "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"",
+             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"", "sa=0 sb=0 sd=0", f"model={model}", "spiceprefix=X", "}"]
+    for net, px, py, flip in ((top, x + 20, y - 30, 1), (gate, x - 20, y, 0), (bottom, x + 20, y + 30, 1), (body, x + 20, y, 1)):
+        sheet.labels += 1
+        lines.append(f"C {{devices/lab_pin.sym}} {px} {py} 0 {flip} {{name=l{sheet.labels} lab={net}}}")
+    return lines
+
+
+def make_gate(cell, target):
+    title, inputs, outputs, devices = DECODER_GATES[cell]
+    pins = [*inputs, *outputs, *RAILS]
+    sheet = Sheet(title)
+    sheet.pins(pins, outputs)
+    for index, device in enumerate(devices):
+        sheet.lines += device_lines(*device, x=index * DEVICE_PITCH, y=0, sheet=sheet)
+    write(target / f"{cell}.sch", sheet.lines)
+    write_symbol(target / f"{cell}.sym", pins, inputs, outputs)
+
+
+# Control cell groups: title and devices, each as in DECODER_GATES
+CONTROL_GROUPS = [
+    ("rw inverter", [
+        ("M_rw_p", "p", "RW_N", "RW", "VDD", 0.42, 0.18),
+        ("M_rw_n", "n", "RW_N", "RW", "VSS", 0.42, 0.15),
+    ]),
+    ("Read enable", [
+        ("M_ren_enable_p", "p", "REN_N", "RFEN", "VDD", 0.42, 0.18),
+        ("M_ren_enable_n", "n", "REN_N", "RFEN", "REN_S", 0.42, 0.15),
+        ("M_ren_read_n", "n", "REN_S", "RW_N", "VSS", 0.42, 0.15),
+        ("M_ren_read_p", "p", "REN_N", "RW_N", "VDD", 0.42, 0.18),
+        ("M_ren_out_p1", "p", "REN", "REN_N", "VDD", 0.8, 0.18),
+        ("M_ren_out_n1", "n", "REN", "REN_N", "VSS", 0.7, 0.15),
+        ("M_ren_out_p2", "p", "REN", "REN_N", "VDD", 0.8, 0.18),
+        ("M_ren_out_n2", "n", "REN", "REN_N", "VSS", 0.7, 0.15),
+    ]),
+    ("Write enable", [
+        ("M_wen_enable_p", "p", "WEN_N", "RFEN", "VDD", 0.42, 0.18),
+        ("M_wen_enable_n", "n", "WEN_N", "RFEN", "WEN_S", 0.42, 0.15),
+        ("M_wen_write_n", "n", "WEN_S", "RW", "VSS", 0.42, 0.15),
+        ("M_wen_write_p", "p", "WEN_N", "RW", "VDD", 0.42, 0.18),
+        ("M_wen_out_p", "p", "WEN", "WEN_N", "VDD", 0.8, 0.18),
+        ("M_wen_out_n", "n", "WEN", "WEN_N", "VSS", 0.7, 0.15),
+    ]),
+    ("Clock 2 buffer", [
+        ("M_clk2_p", "p", "CLK2_N", "CLK2", "VDD", 0.8, 0.18),
+        ("M_clk2_n", "n", "CLK2_N", "CLK2", "VSS", 0.7, 0.15),
+        ("M_clk2b_p1", "p", "CLK2B", "CLK2_N", "VDD", 0.8, 0.18),
+        ("M_clk2b_n1", "n", "CLK2B", "CLK2_N", "VSS", 0.7, 0.15),
+        ("M_clk2b_p2", "p", "CLK2B", "CLK2_N", "VDD", 0.8, 0.18),
+        ("M_clk2b_n2", "n", "CLK2B", "CLK2_N", "VSS", 0.7, 0.15),
+        ("M_clk2b_p3", "p", "CLK2B", "CLK2_N", "VDD", 0.8, 0.18),
+        ("M_clk2b_n3", "n", "CLK2B", "CLK2_N", "VSS", 0.7, 0.15),
+        ("M_clk2b_p4", "p", "CLK2B", "CLK2_N", "VDD", 0.8, 0.18),
+        ("M_clk2b_n4", "n", "CLK2B", "CLK2_N", "VSS", 0.7, 0.15),
+    ]),
+    ("Output enable NAND3", [
+        ("M_oe_clock_p", "p", "OE_N", "CLK2", "VDD", 0.42, 0.18),
+        ("M_oe_clock_n", "n", "OE_N", "CLK2", "OE_S1", 0.42, 0.15),
+        ("M_oe_enable_n", "n", "OE_S1", "RFEN", "OE_S2", 0.42, 0.15),
+        ("M_oe_read_n", "n", "OE_S2", "RW_N", "VSS", 0.42, 0.15),
+        ("M_oe_enable_p", "p", "OE_N", "RFEN", "VDD", 0.42, 0.18),
+        ("M_oe_read_p", "p", "OE_N", "RW_N", "VDD", 0.42, 0.18),
+    ]),
+    ("Port A enables", [
+        ("M_oea_p", "p", "OEA", "OE_N", "VDD", 0.8, 0.18),
+        ("M_oea_n", "n", "OEA", "OE_N", "VSS", 0.7, 0.15),
+        ("M_oea_stage_p", "p", "OEA_M", "OE_N", "VDD", 0.42, 0.18),
+        ("M_oea_stage_n", "n", "OEA_M", "OE_N", "VSS", 0.42, 0.15),
+        ("M_oea_bar_p", "p", "OEA_N", "OEA_M", "VDD", 0.8, 0.18),
+        ("M_oea_bar_n", "n", "OEA_N", "OEA_M", "VSS", 0.7, 0.15),
+    ]),
+    ("Port B enables", [
+        ("M_oeb_p", "p", "OEB", "OE_N", "VDD", 0.8, 0.18),
+        ("M_oeb_n", "n", "OEB", "OE_N", "VSS", 0.7, 0.15),
+        ("M_oeb_stage_p", "p", "OEB_M", "OE_N", "VDD", 0.42, 0.18),
+        ("M_oeb_stage_n", "n", "OEB_M", "OE_N", "VSS", 0.42, 0.15),
+        ("M_oeb_bar_p", "p", "OEB_N", "OEB_M", "VDD", 0.8, 0.18),
+        ("M_oeb_bar_n", "n", "OEB_N", "OEB_M", "VSS", 0.7, 0.15),
+    ]),
+    ("Precharge drivers", [
+        ("M_pca_p", "p", "PCA_N", "CLK1", "VDD", 0.8, 0.18),
+        ("M_pca_n", "n", "PCA_N", "CLK1", "VSS", 0.7, 0.15),
+        ("M_pcb_p", "p", "PCB_N", "CLK1", "VDD", 0.8, 0.18),
+        ("M_pcb_n", "n", "PCB_N", "CLK1", "VSS", 0.7, 0.15),
+    ]),
+    ("Latch clocks", [
+        ("M_lat_bar_p", "p", "LAT_N", "CLK1", "VDD", 0.8, 0.18),
+        ("M_lat_bar_n", "n", "LAT_N", "CLK1", "VSS", 0.7, 0.15),
+        ("M_lat_p", "p", "LAT", "LAT_N", "VDD", 0.8, 0.18),
+        ("M_lat_n", "n", "LAT", "LAT_N", "VSS", 0.7, 0.15),
+    ]),
+    ("Input selects", [
+        ("M_sel_bar_p", "p", "SEL_N", "RFS", "VDD", 0.8, 0.18),
+        ("M_sel_bar_n", "n", "SEL_N", "RFS", "VSS", 0.7, 0.15),
+        ("M_sel_p", "p", "SEL", "SEL_N", "VDD", 0.8, 0.18),
+        ("M_sel_n", "n", "SEL", "SEL_N", "VSS", 0.7, 0.15),
+    ]),
+]
+CONTROL_INPUTS = ["CLK1", "CLK2", "RFEN", "RW", "RFS"]
+CONTROL_OUTPUTS = ["LAT", "LAT_N", "SEL", "SEL_N", "REN", "WEN", "CLK2B", "PCA_N", "OEA", "OEA_N", "PCB_N", "OEB", "OEB_N"]
+
+
+def make_control(target):
+    """The control cell, one group of devices beside the next."""
+    pins = [*CONTROL_INPUTS, *CONTROL_OUTPUTS, *RAILS]
+    sheet = Sheet("Register-file control")
+    sheet.pins(pins, CONTROL_OUTPUTS)
+    x = 0
+    for title, devices in CONTROL_GROUPS:
+        sheet.lines.append(f"T {{{title}}} {x - 60} -390 0 0 0.3 0.3 {{}}")
+        for device in devices:
+            sheet.lines += device_lines(*device, x=x, y=0, sheet=sheet)
+            x += DEVICE_PITCH
+        x += DEVICE_PITCH
+    write(target / "rf_control.sch", sheet.lines)
+    write_symbol(target / "rf_control.sym", pins, CONTROL_INPUTS, CONTROL_OUTPUTS)
+
+
+def decoder_pins(words):
+    address = [f"AD{port}[{bit}]" for port in "AB" for bit in range(3)]
+    return [*address, "REN", "WEN", "CLK2B", *wordlines(words), *WRITE_CONTROLS, *RAILS]
+
+
+def make_decoder(words, source, target):
+    cells = {cell: Symbol(source / f"{cell}.sym") for cell in DECODER_GATES}
+    name = f"rf_decoder_{words}"
+    pins = decoder_pins(words)
+    sheet = Sheet(f"Wordline decoders A and B, {words} words. RFS, RFS_N, LAT and LAT_N are stubs with no device.")
+    sheet.pins(pins, WORDLINES)
+    pitch_x = round(cells["rf_dec_gate"].right - cells["rf_dec_gate"].left) + GAP
+    pitch_y = round(cells["rf_dec_gate"].bottom - cells["rf_dec_gate"].top) + GAP
+
+    # address buffers of both decoders
+    for row, port in enumerate("AB"):
+        for bit in range(3):
+            nets = {"IN": f"AD{port}[{bit}]", "OUT_N": f"{port}{bit}_N", "OUT": f"{port}{bit}"}
+            sheet.place(cells["rf_dec_buffer"], f"xb{port.lower()}{bit}", 600 + bit * pitch_x, row * pitch_y, nets)
+
+    # one column of gates for each word, from the address select up to the drivers
+    for word in range(words):
+        lines = {port: {f"X{bit}": f"{port}{bit}" + ("_N" if word >> bit & 1 else "") for bit in range(3)} for port in "AB"}
+        members = [
+            ("xsa", "rf_dec_select", {**lines["A"], "S": f"SA{word}"}),
+            ("xsb", "rf_dec_select", {**lines["B"], "S": f"SB{word}"}),
+            ("xgb", "rf_dec_gate", {"CK": "CLK2B", "EN": "REN", "S": f"SB{word}", "G": f"GB{word}"}),
+            ("xga", "rf_dec_gate", {"CK": "CLK2B", "EN": "REN", "S": f"SA{word}", "G": f"GA{word}"}),
+            ("xgw", "rf_dec_gate", {"CK": "CLK2B", "EN": "WEN", "S": f"SA{word}", "G": f"GW{word}"}),
+            ("xda", "rf_dec_driver", {"G": f"GA{word}", "WL": f"RWLA[{word}]"}),
+            ("xdw", "rf_dec_driver", {"G": f"GW{word}", "WL": f"WWL[{word}]"}),
+            ("xdb", "rf_dec_driver", {"G": f"GB{word}", "WL": f"RWLB[{word}]"}),
+        ]
+        for row, (prefix, cell, nets) in enumerate(members):
+            sheet.place(cells[cell], f"{prefix}{word}", 600 + word * pitch_x, (row + 2) * pitch_y, nets)
+    write(target / f"{name}.sch", sheet.lines)
+    write_symbol(target / f"{name}.sym", pins, pins[:9], WORDLINES)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--words", type=int, default=8)
@@ -224,6 +420,10 @@ def main():
     # read the leaf symbols from this folder, and the new slice symbol from where it was written
     make_slice(args.words, HERE, args.out)
     make_array(args.words, args.bits, args.out, args.out)
+    for cell in DECODER_GATES:
+        make_gate(cell, args.out)
+    make_decoder(args.words, args.out, args.out)
+    make_control(args.out)
 
 
 if __name__ == "__main__":

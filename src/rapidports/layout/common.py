@@ -50,10 +50,10 @@ def new_layout():
 class Sketch:
     """A cell under construction, with coordinates in um."""
 
-    def __init__(self, layout, name, kit="sky130"):
+    def __init__(self, layout, name, kit="sky130", cell=None):
         self.kit = kit_rules(kit)
         self.layout = layout
-        self.cell = layout.create_cell(name)
+        self.cell = cell or layout.create_cell(name)
         self.ports = {}
 
     def layer(self, name):

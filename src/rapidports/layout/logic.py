@@ -388,19 +388,33 @@ class Row:
 
     def line(self, column, net, row, label=None):
         """A metal 2 line up the whole cell in a column, with a via onto metal 1 at a track."""
-        rules = self.rules
-        x, y = self.x(column), self.y(row)
-        via = rules["via.1a"] / 2
-        self.sketch.box("via", _round(x - via), _round(y - via), _round(x + via), _round(y + via))
-        half = via + rules["m2.4"]
+        x = self.via(net, row, column=column)
+        half = self.rules["via.1a"] / 2 + self.rules["m2.4"]
         self.sketch.box("met2", _round(x - half), 0.0, _round(x + half), self.frame.height)
         self.sketch.label("met2", label or net, x, snap_up(self.frame.height / 2))
+
+    def via(self, net, row, column=None, x=None):
+        """A via from a track up to metal 2, at a column or at any x in um, and its x.
+
+        The metal 1 pad that encloses the via is taller than a track, so the tracks on
+        either side must stay clear beside it. The caller draws the metal 2.
+        """
+        rules = self.rules
+        if (column is None) == (x is None):
+            raise LayoutError("a via sits at a column or at an x, not both or neither")
+        x = self.x(column) if column is not None else _round(x)
+        if not self.left <= x <= self.left + self.width:
+            raise LayoutError(f"a via at x = {x} um lies outside the row")
+        y = self.y(row)
+        via = rules["via.1a"] / 2
+        self.sketch.box("via", _round(x - via), _round(y - via), _round(x + via), _round(y + via))
 
         # widen the metal 1 under the via to its enclosure
         pad_x = via + rules["via.5a"]
         pad_y = via + rules["via.4a"]
         self.add_metal(row, _round(x - pad_x), _round(x + pad_x), net)
         self.sketch.box("met1", _round(x - pad_x), _round(y - pad_y), _round(x + pad_x), _round(y + pad_y))
+        return x
 
     # drawing
 

@@ -105,3 +105,42 @@ def row(layout, members, name, site, kit="sky130"):
     boundary = layout.layer(*rules.LAYERS["boundary"])
     strip.shapes(boundary).insert(db.Box(0, 0, x, height))
     return _checked(strip, (site, height * layout.dbu), (0.0, 0.0), kit)
+
+
+def stack(layout, members, name, kit="sky130"):
+    """Place cells one above the other from the bottom, each (cell, mirrored) with mirrored flipping it about x.
+
+    Every outline must be of one width. The stack is checked for abutment before it is
+    returned, as tile() does.
+    """
+    if not members:
+        raise LayoutError(f"{name} has no members")
+    if layout.has_cell(name):
+        raise LayoutError(f"the layout already holds a cell {name}")
+    rules = kit_rules(kit)
+    outlines = []
+    for cell, _ in members:
+        if cell.layout() is not layout:
+            raise LayoutError(f"cell {cell.name} belongs to another layout")
+        outlines.append(boundary_box(cell, kit))
+    width = outlines[0].width()
+    if any(outline.width() != width for outline in outlines):
+        raise LayoutError(f"the members of {name} differ in width")
+    heights = {outline.height() for outline in outlines}
+    column = layout.create_cell(name)
+
+    # place the members
+    y = 0
+    for (cell, mirrored), outline in zip(members, outlines):
+        turn = db.Trans(db.Trans.M0 if mirrored else db.Trans.R0)
+        placed = turn * outline
+        corner = db.Vector(-placed.left, y - placed.bottom)
+        column.insert(db.CellInstArray(cell.cell_index(), db.Trans(corner) * turn))
+        y += outline.height()
+
+    # draw the outline and check the abutment
+    # Members of one height sit on a pitch grid, while mixed heights are judged on the whole database grid.
+    boundary = layout.layer(*rules.LAYERS["boundary"])
+    column.shapes(boundary).insert(db.Box(0, 0, width, y))
+    pitch = heights.pop() if len(heights) == 1 else 1
+    return _checked(column, (width * layout.dbu, pitch * layout.dbu), (0.0, 0.0), kit)

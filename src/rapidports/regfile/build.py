@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from rapidports.layout.common import LayoutError, boundary_box, new_layout
-from rapidports.regfile import array, bitcell, ports
+from rapidports.regfile import array, bitcell, control, decoder, ports
 from rapidports.views import lef
 
 CELLS = {
@@ -16,6 +16,8 @@ CELLS = {
     "rf_read_port_b": lambda layout: ports.read_port("B", layout=layout),
     "rf_slice_8": lambda layout: array.slice_cell(8, layout),
     "rf_array_8x8": lambda layout: array.array_cell(8, 8, layout),
+    "rf_decoder_8": lambda layout: decoder.decoder_cell(8, layout),
+    "rf_control": control.control_cell,
 }
 PORTS = {"rf_bitcell": bitcell.PORTS, "rf_tap": bitcell.TAP_PORTS}
 DIRECTIONS = {"WWL": "INPUT", "RWLA": "INPUT", "RWLB": "INPUT"}

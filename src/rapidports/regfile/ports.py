@@ -35,6 +35,9 @@ READ = {
 WRITE_COLUMNS = 24
 READ_COLUMNS = 27
 
+# Columns of the write port's control lines in metal 2
+WRITE_LINES = {"RFS": 2, "RFS_N": 4, "LAT": 8, "LAT_N": 12}
+
 
 def _names(port):
     if port not in READ:
@@ -99,13 +102,10 @@ def write_port(kit="sky130", layout=None, name="rf_write_port"):
     row.connect("WBLB", "wblb", [(23, None)], reach="right")
 
     # control lines in metal 2
-    row.connect("RFS", "c", [(2, "g")])
-    row.line(2, "RFS", "c")
-    row.connect("RFS_N", "wbl", [(4, "g")])
-    row.line(4, "RFS_N", "wbl")
-    for column, net in ((8, "LAT"), (12, "LAT_N")):
-        row.connect(net, "g", [(column, "g")])
-        row.line(column, net, "g")
+    for net, track in (("RFS", "c"), ("RFS_N", "wbl"), ("LAT", "g"), ("LAT_N", "g")):
+        column = WRITE_LINES[net]
+        row.connect(net, track, [(column, "g")])
+        row.line(column, net, track)
     row.draw()
 
     # tap column, with the bitlines carried to the right edge

@@ -1,0 +1,19 @@
+* fanout test case port_six, written by fanout_cases.py
+.subckt inv A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=0.42 nf=1 m=1
+.ends
+.subckt nand2 A B Y VDD VSS
+XN1 Y A N1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XN2 N1 B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=0.42 nf=1 m=1
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 L=0.18 W=0.42 nf=1 m=1
+.ends
+.subckt port_six A Y0 Y1 Y2 Y3 Y4 Y5 VDD VSS
+xload0 A Y0 VDD VSS inv
+xload1 A Y1 VDD VSS inv
+xload2 A Y2 VDD VSS inv
+xload3 A Y3 VDD VSS inv
+xload4 A Y4 VDD VSS inv
+xload5 A Y5 VDD VSS inv
+.ends

@@ -13,6 +13,8 @@ The block is built one cell at a time. The cells drawn so far are listed below, 
 | rf_read_port_b | The same circuit for read port B | 10.20 x 3.865 um |
 | rf_slice_8 | One bit of all eight words: the write port, eight bitcells with a tap column between each group of four, and both read ports | 54.74 x 3.865 um |
 | rf_array_8x8 | Eight slices stacked and mirrored about their shared rails, with no decoders | 54.74 x 30.92 um |
+| rf_decoder_8 | Address buffers and decoders A and B with their wordline gates and drivers, one column under each word | 34.34 x 23.19 um |
+| rf_control | Read and write enables, output enables, precharge, latch clocks, input selects and the buffered clk2 | 20.40 x 23.19 um |
 
 ## Using the project
 
@@ -23,6 +25,7 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 | `make` | Builds the views that exist so far into build/: layouts (build/gds), netlists from the xschem schematics (build/netlist) and LEF abstracts of the row cells (build/lef) |
 | `make test` | Builds everything from source, runs pytest, the own checks and `signoff run` on signoff/regfile.toml and signoff/primitives.toml side by side, and prints signoff/pending |
 | `make check-layout` | Checks the latch-up taps of rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, and taps of both kinds inside every slice outline |
+| `make check-fanout` | Checks the schematics of rf_decoder_8 and rf_control: every inner net that drives more than five gates is driven by an inverter |
 
 The studies that CI does not run are in signoff/regfile_study.toml, which adds the crossing corners (ss 1.62 V at -40 C, ff 1.62 V at 125 C, ss with low resistance and capacitance, ff with high) and the slice benches to signoff/regfile.toml. Run one bench at one corner with, for example, `signoff sim signoff/regfile_study.toml slice_read --corner ss_hot --samples 0`. The deck benches/off_current.sp holds no cell of the project, so you run it with plain `ngspice -b benches/off_current.sp`.
 
@@ -85,6 +88,32 @@ Each read port reads its bitline from one metal 1 track and drives its output ou
 The keeper holds a bitline that reads 0 at VDD. Without it, a bitline left floating in standby leaks down until the sense inverter conducts (doc/runs.rst, section Slice standby current).
 
 The periphery cells are drawn by rapidports.layout.logic, which places devices on a grid of columns one site (0.34 um) apart, with li1 in every column, metal 1 on the bitcell's tracks and metal 2 for the control lines. The slice and array schematics are typed out by xschem/arrays.py, which you run again after a change of a leaf symbol.
+
+## Decoders and control
+
+The decoders and the control cell sit below the array. rf_decoder_8 spans the write port and the eight word columns, and rf_control sits beside it under the two read ports. Both are stacks of six logic rows of the bitcell's height, mirrored about their shared rails like the slices, so that the metal 1 tracks of the two cells meet at their common edge.
+
+Each word column of the decoder holds, from the bottom up, the word select of decoder A and of decoder B (a NOR3 of the address lines), three wordline gates (a NAND3 of the select, the enable and the buffered clk2) and the three wordline drivers. The clk2 nfet of each gate sits next to its output, so every wordline falls a fixed delay after clk2 falls, whatever the address does. The columns keep the pitch of the word columns and mirror as they do, and every wordline leaves the top edge in metal 2 where the array's wordline enters. The address buffers sit in the region under the write port.
+
+| Port | Cell | Layer | Function |
+|---|---|---|---|
+| ADA[2:0], ADB[2:0] | rf_decoder_8 | metal 2, bottom edge | Addresses of port A (and of writes) and of port B |
+| REN, WEN, CLK2B | both | metal 1, common edge | Read enable (rfen and not rw), write enable (rfen and rw) and the buffered clk2 |
+| WWL[i], RWLA[i], RWLB[i] | rf_decoder_8 | metal 2, top edge | Wordlines of word i |
+| RFS, RFS_N, LAT, LAT_N | rf_decoder_8 | metal 2, top edge | Stubs with no device under the write port's lines, where the block's metal 3 lands |
+| CLK1, CLK2, RFEN, RW, RFS | rf_control | metal 2, bottom edge | Block inputs |
+| PCA_N, OEA, OEA_N, PCB_N, OEB, OEB_N | rf_control | metal 2, top edge | Precharge and output enables, under the read ports' lines |
+| LAT, LAT_N, SEL, SEL_N | rf_control | metal 2 | Latch clock and input select for the slices (SEL drives the slices' RFS), ending below the top edge |
+
+| Device | W/L (um) |
+|---|---|
+| Address buffers and word selects, nfets / pfets | 0.42/0.15, 0.42/0.18 |
+| Wordline gate nfets (a stack of three) / pfets | 0.7/0.15, 0.42/0.18, with the clk2 pfet at 0.8/0.18 |
+| Wordline driver nfet / pfet | 0.7/0.15, 0.8/0.18 |
+| Control gates, nfets / pfets | 0.42/0.15, 0.42/0.18 |
+| Control drivers, nfet / pfet | 0.7/0.15, 0.8/0.18, with four fingers for CLK2B and two for REN |
+
+The decoder's gate schematics, the decoder and the control schematic are typed out by xschem/arrays.py as well. The decode bench (benches/decode.sp, typed out by benches/decode_deck.py from benches/decode_cycles.csv) steps both decoders through every address in read and write cycles with rfen high and low, on the extracted decoder and control cell.
 
 ## Repository
 
