@@ -33,7 +33,7 @@ First review
    * - R5. The CI budget was set in wall minutes on eight cores, which can take CI past its 60-minute limit on a machine with two cores.
      - Medium
      - CI is budgeted at 90 core-minutes at most, and ``taskset -c 0,1 bash .ci/run`` must end within 60 minutes. The signoff configurations run side by side, and each signoff run logs its wall and CPU time.
-     - Covered. make test logs the wall and CPU time of each signoff run (build/signoff-times.txt). ``taskset -c 0,1 bash .ci/run`` took 7 min 22 s and 11.9 CPU-minutes with the slice and the array, against 4 min 12 s and 7.2 CPU-minutes before them, with figures in doc/runs.rst, section CI time on two cores.
+     - Covered. make test logs the wall and CPU time of each signoff run (build/signoff-times.txt). ``taskset -c 0,1 bash .ci/run`` took 10 min 49 s and 17.4 CPU-minutes at commit 776a34e with the decoders, the control cell and the decode bench, against 7 min 22 s and 11.9 CPU-minutes with the slice and the array and 4 min 12 s and 7.2 CPU-minutes before them, with figures in doc/runs.rst, section CI time on two cores.
    * - R6. Liberty characterisation and its check cannot fit in the CI budget at five corners.
      - Medium
      - Liberty is written for tt, ss_hot and ff_cold only, the three corners that static timing uses. The skewed corners are judged by the specification rows.
@@ -41,7 +41,7 @@ First review
    * - R7. Periphery pfets drawn at 0.15 um length leak enough at ff_hot to break the standby leakage budget.
      - High
      - Every pfet that is off in standby is drawn at L >= 0.18 um or stacked. The leakage budget at ff_hot is 1.0 uA for the array, 1.5 uA for the decoders and wordline drivers, 1.5 uA for the slice periphery and 0.5 uA for control.
-     - Covered for the bitcell and the slice. Every pfet of the bitcell and the port cells that is off in standby is drawn at 0.18 um (the keeper at 1.0 um). benches/slice_leakage.sp gives 28.5 nA for the eight bitcells and 29.4 nA for the port cells of one slice at ff_hot, so eight slices take 0.23 uA of the array's 1.0 uA and 0.24 uA of the periphery's 1.5 uA. A hand sum of the off devices gives 28.6 and 28.0 nA. Figures in doc/runs.rst, section Slice standby current. The block's leakage bench comes with step 5, and its row is listed in signoff/pending.
+     - Covered for the bitcell, the slice, the decoders and the control cell. Every pfet of these cells that is off in standby is drawn at 0.18 um (the keeper at 1.0 um). benches/slice_leakage.sp gives 28.5 nA for the eight bitcells and 29.4 nA for the port cells of one slice at ff_hot, so eight slices take 0.23 uA of the array's 1.0 uA and 0.24 uA of the periphery's 1.5 uA, against hand sums of 28.3 and 30.4 nA. benches/periphery_leakage.sp gives 282.8 nA for rf_decoder_8 against its 1.5 uA and 117.0 nA for rf_control against its 0.5 uA, with hand sums of 281.0 and 116.9 nA. Figures in doc/runs.rst, sections Slice standby current and Decoder and control standby current. The block's leakage bench comes with step 5, and its row is listed in signoff/pending.
    * - R8. The halved read stack either gives a netlist that ngspice refuses, because nfet_01v8 has no model below 0.42 um, or slows the read too little to make read_access miss.
      - Medium
      - Each read-stack nfet is one finger of 0.84 um, so the halved device still simulates. If the fault does not make read_access miss, it is listed as a miss with its figure.
@@ -57,7 +57,7 @@ First review
    * - R11. A late write enable at clk2 falling can let a new address raise the next word's write wordline.
      - High
      - The clk2 term gates each wordline at its driver, so every wordline falls within a bounded delay of clk2 falling. The peak of every unselected write wordline must stay below 10% of VDD.
-     - Open. The write bench with its unselected wordline peaks is not built yet (steps 4 and 5). The write bench is listed in signoff/pending.
+     - Covered at the decoder, open for the block. benches/decode.sp changes the address 0.2 ns after clk2 falls after a write and after a read, and the highest peak of any wordline that must stay low is 0.126% of the supply at the table corners (row unselected_wl_peak_pct, ``signoff run signoff/regfile.toml`` at commit 776a34e) and 0.126% at the crossings. Every wordline falls below 10% within 0.811 ns of clk2 falling at ss_hot and 0.877 ns at ss_cold, which is the least address hold time that the Liberty may state. Figures in doc/runs.rst, section Decode bench. The write bench of the block, which prints the same peaks on the whole block, comes with step 5 and is listed in signoff/pending.
 
 Second review
 -------------
@@ -73,7 +73,7 @@ Second review
    * - S1. No functional run addresses words 1 to 6, so a decoder with swapped address bits passes.
      - High
      - A transistor-level run writes a different value to each of the eight words and reads every word on both ports, and the Icarus testbench runs the same sequence. Both runs are gated.
-     - Not built yet (steps 4 and 5), listed in signoff/pending.
+     - Open for the block. The decode bench judges every address of both decoders in read and write cycles with rfen high and low on the extracted decoder and control cell, so swapped address bits fail decode_errors at every table corner. The run that stores a different word at every address and reads it back on both ports comes with the block (step 5), listed in signoff/pending as check:all_words.
    * - S2. The block states no minimum gap from clk2 falling to clk1 rising.
      - Medium
      - The least clk2-fall to clk1-rise gap is characterised at each corner with opposite data waiting at the input latch and stated in the datasheet and Liberty, and the pattern runs at that gap.
@@ -122,3 +122,45 @@ Findings of the slice step
      - Medium
      - The patch was written again against the current tree, and the other patches were rewritten so that none needs fuzz or an offset.
      - tests/test_patches.py applies every fault and study patch in a dry run, with a case that must fail on a file whose context moved.
+
+Findings of the decoder step
+----------------------------
+
+The decoder step adds rf_decoder_8 (796.3 um2) and rf_control (473.1 um2) under rf_array_8x8 (1692.6 um2, of which the 64 bitcells take 756.9 um2), from ``signoff run signoff/regfile.toml`` at commit 776a34e.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 32 33
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - U1. The first decode run took 0.76 ns at tt from clk2 to a wordline, 0.33 ns of it in the CLK2B driver, whose two fingers carried 24 wordline gate inputs and about 37 fF of wire. That would have left a read at ss_hot little of its 3 ns.
+     - Medium
+     - The CLK2B driver has four fingers, and the clk2 inverter before it is of driver size.
+     - The decode bench gives a rise of 0.642 ns at tt and 0.888 ns at ss_hot, and a stage-effort estimate gives 0.742 ns at tt (doc/runs.rst, sections Decode bench and Delay from clk2 to a wordline).
+   * - U2. At the ss_cold crossing a wordline fell below 10% 1.009 ns after clk2 fell, later than the 1 ns after which the benches change the address, so the inputs would change inside that corner's address hold time.
+     - Medium
+     - The clk2 pfet of each wordline gate, which lifts the driver's input as clk2 falls, is 0.8 um wide instead of 0.42 um. It slows the rise by about 0.05 ns, because CLK2B carries more gate.
+     - The decode bench at the crossings gives a fall of 0.877 ns at ss_cold and 0.811 ns at ss_hot (doc/runs.rst, section Decode bench).
+   * - U3. benches/off_current.sp ran with plain ngspice without the kit's hsa compatibility mode, which signoff's own runs select, so the 0.8/0.18 pfet read 7.38 nA where the models give 9.89 nA, and hand sums built on it fell 22% short of the decoder's and control cell's simulated standby current.
+     - Medium
+     - The project root holds a .spiceinit that selects the hsa mode for the decks run outside signoff. The slice's hand sum in doc/runs.rst is worked out again with the new figures.
+     - The hand sums of the decoder and control cell (281.0 and 116.9 nA) agree with benches/periphery_leakage.sp (282.8 and 117.0 nA), and the slice's (28.3 and 30.4 nA) with benches/slice_leakage.sp (28.5 and 29.4 nA).
+   * - U4. ngspice stopped the decode bench at the clk2 edge at 68 ns with a time step of 1e-23 s, where its breakpoint and the 10 ps print grid fall a rounding error apart, so the run gave no figure.
+     - Low
+     - The bench prints on a 20 ps grid (STEP_PS in benches/decode_deck.py).
+     - The decode bench runs to its end at every table corner and crossing.
+   * - U5. The decoder and the control cell hold their rails in pieces, one for each pair of strips, and the decoder its read enable and clock in one piece for each strip. A bench of the control cell alone left two of its VDD pieces floating, and its standby current read 0.3 nA.
+     - Medium
+     - Both cells are listed with their pieces joined (``joined`` in signoff/regfile.toml), as rf_array_8x8 is, and the block's straps join them (step 5).
+     - benches/periphery_leakage.sp gives 117.0 nA for the control cell, the hand sum of its off devices.
+   * - U6. The write port's control lines RFS, RFS_N, LAT and LAT_N reach the array's bottom edge above the decoder, which drives none of them, so the block's abutment check would find no partner for them, while the control cell's own latch clock and select lines reached its top edge where the read ports have none.
+     - Medium
+     - The decoder carries four metal 2 stubs with no device under those lines, where the block's metal 3 from the control cell will land, and the control cell's LAT, LAT_N, SEL and SEL_N lines stop 0.3 um below its top edge.
+     - tests/test_decoder.py requires a port of the same name at the same x on the decoder's or the control cell's top edge for every metal 2 port on the array's bottom edge, and none of their own besides.
+   * - U7. Nothing checked that a net driving more than five gates has a buffer.
+     - Low
+     - rapidports.regfile.fanout counts the gates on every net of a schematic (an nfet and a pfet for each input) and fails on an inner net with more than five that no inverter drives. ``make check-fanout`` runs it on rf_decoder_8 (largest fanout 24 on CLK2B, an input port) and rf_control (largest 4) in CI.
+     - tests/test_fanout.py holds a NAND with five and with six loads, an inverter and a port with six, unequal fanouts in both orders, and broken netlists.

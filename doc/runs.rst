@@ -224,7 +224,7 @@ benches/slice_leakage.sp holds a whole slice and the same cells wired with their
 
 The groups add up to the whole slice within 0.1 nA. Without the keeper the read bitlines of the slice whose words store 1 have fallen to 1.71 V after 20 us and are still falling, and each read port draws about 90 nA through its sense inverter.
 
-The hand sum takes the off currents of single devices at ff 1.98 V 125 C with the whole supply across them (``ngspice -b benches/off_current.sp``): nfet 0.42/0.15 0.076 nA, 0.7/0.15 0.122 nA, 0.84/0.15 0.161 nA, pfet 0.42/0.18 3.49 nA and 0.8/0.18 7.38 nA. A bitcell has one latch pfet and one latch nfet off, 3.57 nA, so eight take 28.6 nA. The write port has one latch pfet, one latch nfet and one device of each write driver off, 11.1 nA. A read port has its sense pfet and one NOR pfet off, 7.0 nA, and the floating output adds about 0.2 nA. With every word at 1, the sixteen read stacks that conduct below an off wordline device add 2.6 nA through the keepers. The sum is 25.4 nA for the port cells with every word at 0 and 28.0 nA at 1.
+The hand sum takes the off currents of single devices at ff 1.98 V 125 C with the whole supply across them (``ngspice -b benches/off_current.sp`` from the project root, whose .spiceinit selects the kit's hsa compatibility mode as signoff's own runs do): nfet 0.42/0.15 0.076 nA, 0.7/0.15 0.122 nA, 0.84/0.15 0.161 nA, pfet 0.42/0.18 3.46 nA and 0.8/0.18 9.89 nA. A bitcell has one latch pfet and one latch nfet off, 3.54 nA, so eight take 28.3 nA. The write port has one latch pfet, one latch nfet and one device of each write driver off, 13.5 nA. A read port has its sense pfet and one NOR pfet off, 6.9 nA, and the floating output adds about 0.2 nA. With every word at 1, the sixteen read stacks that conduct below an off wordline device add 2.6 nA through the keepers. The sum is 27.8 nA for the port cells with every word at 0 and 30.4 nA at 1. Note that plain ngspice without the hsa mode gives 7.38 nA for the 0.8/0.18 pfet, which this page quoted before the decoder step (doc/design_review.rst, U3).
 
 Crossings
 ~~~~~~~~~
@@ -262,9 +262,179 @@ The crossing corners of signoff/regfile_study.toml, with 40 fixed-seed samples. 
 
 Every binding figure holds at the crossings. The extraction corner moves no bitcell figure, because the bitcell is extracted with capacitance only. At ss_cold two samples hold their 1 at 0.5 V with more than 418 mV of margin but lose it as the supply is restored. At fs, where the stretch row does not run in CI, 3 of 40 samples lose a bit at 0.5 V. Both are listed in signoff/pending as stretch rows.
 
+Decoders and control
+--------------------
+
+The decoder and control figures come from ``signoff run signoff/regfile.toml`` at commit 776a34e (the five table corners) and from ``signoff sim signoff/regfile_study.toml BENCH --corner CORNER`` on the same cells (the crossings and the studies), on the cells that Magic extracts, with nominal models.
+
+Cell areas
+~~~~~~~~~~
+
+The areas are signoff's figures (CELL.area_um2, the bounding box). The decoder spans the write port and the eight word columns, and the control cell the two read ports, so together they are as wide as the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - rf_array_8x8, the bitcell array that they serve
+     - 54.74 x 30.92
+     - 1692.6
+   * - The 64 bitcells in it
+     - 64 x 3.06 x 3.865
+     - 756.9
+   * - rf_decoder_8
+     - 34.34 x 23.19
+     - 796.3
+   * - rf_control
+     - 20.40 x 23.19
+     - 473.1
+
+Wordline loads
+~~~~~~~~~~~~~~
+
+``signoff sim signoff/regfile_study.toml wordline_load --corner tt`` charges RWLA[0] and WWL[0] of the extracted rf_array_8x8 from 0 to the supply and divides the charge by the supply. Word 0 stores 1 in every bit, so its read stacks conduct below the wordline gates. RWLA[0] loads its driver with 17.73 fF and WWL[0] with 19.62 fF, and the decode bench puts 18 fF on every read wordline and 20 fF on every write wordline.
+
+As a check, the extracted wiring of RWLA[0] is 7.21 fF and its eight read-stack gates of 0.84/0.15 um add 8.51 fF at 8.44 fF/um2 (the 1.17 fF of the reference inverter's 0.1386 um2 of gate, ``ngspice -b benches/stage_delay.sp``), 15.7 fF in all. WWL[0] has 12.78 fF of wiring and sixteen access gates of 0.42/0.15 um, 21.3 fF in all. The estimates are 0.89 and 1.09 times the simulated loads.
+
+Decode bench
+~~~~~~~~~~~~
+
+benches/decode.sp runs the 36 cycles of benches/decode_cycles.csv on the extracted rf_decoder_8 and rf_control: every address of both decoders in read cycles and in write cycles with rfen high, the same with rfen low, and two cycles whose address changes 0.2 ns after clk2 falls, one after a write and one after a read. Rise is clk2 at 50% to the addressed wordline at 50%, and fall is clk2 at 50% to the wordline below 10%, the greatest of each over every enabled cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - decode_errors
+     - decode_checked
+     - unselected_wl_peak_pct
+     - Rise (ns)
+     - Fall (ns)
+   * - tt
+     - 0
+     - 36
+     - 0.100
+     - 0.642
+     - 0.576
+   * - ss_hot
+     - 0
+     - 36
+     - 0.126
+     - 0.888
+     - 0.811
+   * - ff_cold
+     - 0
+     - 36
+     - 0.090
+     - 0.448
+     - 0.408
+   * - sf
+     - 0
+     - 36
+     - 0.081
+     - 0.687
+     - 0.592
+   * - fs
+     - 0
+     - 36
+     - 0.120
+     - 0.617
+     - 0.572
+   * - ss_cold (crossing)
+     - 0
+     - 36
+     - 0.067
+     - 1.050
+     - 0.877
+   * - ff_low_hot (crossing)
+     - 0
+     - 36
+     - 0.126
+     - 0.617
+     - 0.570
+   * - ss_hot_low_rc (crossing)
+     - 0
+     - 36
+     - 0.126
+     - 0.888
+     - 0.811
+   * - ff_cold_high_rc (crossing)
+     - 0
+     - 36
+     - 0.090
+     - 0.448
+     - 0.408
+
+Every row holds at every corner and crossing. The highest peak of a wordline that must stay low is 0.13% of the supply, from coupling, and the two early address changes raise no other wordline. The extraction corner moves no figure, because the decoder and the control cell are extracted with capacitance only. RWLB[5], the read wordline B of word 5 in cycle 34, sets the rise at every table corner and the fall at every one but ff_cold.
+
+The fall delay is the least address hold time that the Liberty may state for each corner, 0.811 ns at ss_hot and 0.877 ns at the ss_cold crossing, and the benches change the address 1 ns after clk2 falls. Before the clk2 pfet of each wordline gate was widened from 0.42 to 0.8 um, the same run on the tree before that change (not committed) gave a fall of 1.009 ns and a rise of 0.988 ns at ss_cold, so the benches' inputs would have changed inside that corner's hold time. With the rise at ss_hot, a read is left about 2.1 ns from the wordline to valid data inside the 3 ns of read_access, where the slice took 1.413 ns from an ideal wordline edge (section Read delay from the wordline).
+
+Delay from clk2 to a wordline
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rise at tt (0.642 ns) is compared with a stage-effort estimate of the four stages from the clk2 pin to RWLB[5], with d = tau (f + p). The stage delay run (``ngspice -b benches/stage_delay.sp``) gives tau = 20.7 ps and p = 0.38 for the reference inverter (nfet 0.42/0.15, pfet 0.42/0.18, 1.17 fF of input). Each stage's effort f is its load over the reference input capacitance times the drive of its conducting devices against the reference device of the same kind. The wire loads are the extracted capacitances of the net in the decode run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Drive against the reference
+     - Load (fF)
+     - f
+     - Delay (ps)
+   * - clk2 inverter in rf_control, falling (nfet 0.7)
+     - 1.67
+     - 8.41 of driver gates + 3.77 of wire
+     - 6.25
+     - 137
+   * - CLK2B driver, rising (four pfets 0.8)
+     - 7.62
+     - 50.4 of 24 gate inputs + 37.2 of wire
+     - 9.83
+     - 211
+   * - Wordline gate, falling (three nfets 0.7 in series, p = 1.13)
+     - 0.56
+     - 2.10 of driver gates + 3.81 of wire
+     - 9.09
+     - 212
+   * - Wordline driver, rising (pfet 0.8)
+     - 1.90
+     - 18 of array + 0.68 of wire
+     - 8.39
+     - 182
+
+The estimate is 742 ps, 1.16 times the simulated 0.642 ns, so it would catch a factor of 2. It leaves out the 125 ps input ramp of clk2 and counts the gate loads as the reference inverter's capacitance per area of gate.
+
+Decoder and control standby current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/regfile_study.toml periphery_leakage --corner ff_hot`` holds both clocks, rfen, rw, rfs and every address bit at 0 and reads the supply current of each cell from a source of its own (benches/periphery_leakage.sp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Simulated (nA)
+     - Hand sum (nA)
+     - Budget at ff_hot
+   * - rf_decoder_8
+     - 282.8
+     - 281.0
+     - 1.5 uA (decoders and wordline drivers)
+   * - rf_control
+     - 117.0
+     - 116.9
+     - 0.5 uA (control)
+
+The hand sum takes the off currents of section Slice standby current. In the decoder the 24 wordline driver pfets (0.8/0.18) are off, 237.3 nA. Each address buffer has one 0.42 pfet and one 0.42 nfet off, 21.2 nA for six. In each decoder three word selects (words 1, 2 and 4 at address 0) have one 0.42 pfet of their stack off and word 0 has its three nfets off, 21.2 nA for both, and the stacks with two or three off devices are counted as zero. In the control cell eleven driver pfets of 0.8/0.18 are off (WEN, two of REN, four of CLK2B, OEA, OEB, LAT and SEL), 108.8 nA, two 0.42 pfets (the inner stages of OEA_N and OEB_N) 6.9 nA, and eleven nfets 1.2 nA.
+
 CI time on two cores
 --------------------
 
-``taskset -c 0,1 bash .ci/run`` on a clean clone of commit ebfabbd with an empty HOME ended green in 7 min 22 s of wall time and 11.9 CPU-minutes, with the slice, the array and the droop bench's 40 samples at ff_hot. Within it, ``signoff run signoff/regfile.toml`` took 6.9 min of wall time and 11.1 CPU-minutes, and ``signoff run signoff/primitives.toml`` took 0.3 min and 0.3 CPU-minutes, side by side.
+With the decoders, the control cell and the decode bench at the five table corners, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 776a34e with an empty HOME ended green in 10 min 49 s of wall time and 17.4 CPU-minutes. Within it, ``signoff run signoff/regfile.toml`` took 10.3 min of wall time and 16.5 CPU-minutes, of which the specification rows took 474 s, and ``signoff run signoff/primitives.toml`` took 0.3 min and 0.3 CPU-minutes, side by side.
+
+Before the decoders, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit ebfabbd with an empty HOME ended green in 7 min 22 s of wall time and 11.9 CPU-minutes, with the slice, the array and the droop bench's 40 samples at ff_hot. Within it, ``signoff run signoff/regfile.toml`` took 6.9 min of wall time and 11.1 CPU-minutes, and ``signoff run signoff/primitives.toml`` took 0.3 min and 0.3 CPU-minutes, side by side.
 
 Before the slice, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 5c21be8 with an empty HOME ended green in 4 min 12 s of wall time and 7.2 CPU-minutes (user and system time of the whole run, from /usr/bin/time). Within it, ``signoff run signoff/regfile.toml`` took 3.7 min of wall time and 6.4 CPU-minutes, and ``signoff run signoff/primitives.toml`` took 0.3 min and 0.4 CPU-minutes, side by side. An earlier run at commit f986e08, before the split-gate and bottom-gate forms, took 3 min 55 s and 6.7 CPU-minutes.

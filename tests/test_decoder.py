@@ -184,3 +184,25 @@ def test_via_pad_blocks_the_next_track():
     row.span("B", "b", row.x(1), row.x(3))
     with pytest.raises(LayoutError, match="m1.2"):
         row.draw()
+
+
+def test_periphery_meets_every_line_of_the_array(built):
+    # The decoder and the control cell sit side by side under the array, so every metal 2
+    # port on the array's bottom edge needs a port of the same name at the same x on their
+    # top edges, and they may have none of their own there.
+    from rapidports.layout import abutment
+    from rapidports.regfile import control
+
+    layout, cells = built
+    periphery = control.control_cell(layout)
+    width = boundary_box(cells["decoder"]).width()
+    below = {(port.name, port.point.x) for port in abutment.edge_ports(cells["array"])
+             if port.layer == "met2" and port.point.y == 0}
+    above = {(port.name, port.point.x) for port in abutment.edge_ports(cells["decoder"])
+             if port.layer == "met2" and port.point.y == boundary_box(cells["decoder"]).top}
+    above |= {(port.name, port.point.x + width) for port in abutment.edge_ports(periphery)
+              if port.layer == "met2" and port.point.y == boundary_box(periphery).top}
+    # the bitcells' own wordline labels stand beside the array's, at the same places
+    assert len({x for _, x in below}) == 24 + 4 + 6
+    assert {x for _, x in above} == {x for _, x in below}
+    assert above <= below
