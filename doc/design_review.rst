@@ -41,7 +41,7 @@ First review
    * - R7. Periphery pfets drawn at 0.15 um length leak enough at ff_hot to break the standby leakage budget.
      - High
      - Every pfet that is off in standby is drawn at L >= 0.18 um or stacked. The leakage budget at ff_hot is 1.0 uA for the array, 1.5 uA for the decoders and wordline drivers, 1.5 uA for the slice periphery and 0.5 uA for control.
-     - Covered for the bitcell, the slice, the decoders and the control cell. Every pfet of these cells that is off in standby is drawn at 0.18 um (the keeper at 1.0 um). benches/slice_leakage.sp gives 28.5 nA for the eight bitcells and 29.4 nA for the port cells of one slice at ff_hot, so eight slices take 0.23 uA of the array's 1.0 uA and 0.24 uA of the periphery's 1.5 uA, against hand sums of 28.3 and 30.4 nA. benches/periphery_leakage.sp gives 282.8 nA for rf_decoder_8 against its 1.5 uA and 117.0 nA for rf_control against its 0.5 uA, with hand sums of 281.0 and 116.9 nA. Figures in doc/runs.rst, sections Slice standby current and Decoder and control standby current. The block's leakage bench comes with step 5, and its row is listed in signoff/pending.
+     - Covered for the bitcell, the slice, the decoders and the control cell. Every pfet of these cells that is off in standby is drawn at 0.18 um (the keeper at 1.0 um). benches/slice_leakage.sp gives 28.5 nA for the eight bitcells and 29.4 nA for the port cells of one slice at ff_hot, so eight slices take 0.23 uA of the array's 1.0 uA and 0.24 uA of the periphery's 1.5 uA, against hand sums of 28.3 and 30.4 nA. ``signoff sim signoff/regfile_study.toml periphery_leakage --corner ff_hot`` on the cells of commit 776a34e gives 282.8 nA for rf_decoder_8 against its 1.5 uA and 117.0 nA for rf_control against its 0.5 uA, with hand sums of 281.0 and 116.9 nA. Figures in doc/runs.rst, sections Slice standby current and Decoder and control standby current. The block's leakage bench comes with step 5, and its row is listed in signoff/pending.
    * - R8. The halved read stack either gives a netlist that ngspice refuses, because nfet_01v8 has no model below 0.42 um, or slows the read too little to make read_access miss.
      - Medium
      - Each read-stack nfet is one finger of 0.84 um, so the halved device still simulates. If the fault does not make read_access miss, it is listed as a miss with its figure.
@@ -126,7 +126,7 @@ Findings of the slice step
 Findings of the decoder step
 ----------------------------
 
-The decoder step adds rf_decoder_8 (796.3 um2) and rf_control (473.1 um2) under rf_array_8x8 (1692.6 um2, of which the 64 bitcells take 756.9 um2), from ``signoff run signoff/regfile.toml`` at commit 776a34e.
+The decoder step adds rf_decoder_8 (796.3 um2) and rf_control (473.1 um2) under rf_array_8x8 (1692.6 um2, of which the 64 bitcells take 756.9 um2), from ``signoff run signoff/regfile.toml`` at commit 776a34e. In that run the decode bench gives no error in 36 cycles at every table corner, with clk2-to-wordline delays of 0.448 ns (ff_cold) to 0.888 ns (ss_hot) rising to 50% and 0.408 to 0.811 ns falling to 10%. At the four crossings (``signoff sim signoff/regfile_study.toml decode --corner CORNER`` on the same cells) it gives no error either, with the slowest rise of 1.050 ns and fall of 0.877 ns at ss 1.62 V -40 C, and no peak of a wordline that must stay low above 0.126% of the supply. Each corner's figures are in doc/runs.rst, section Decode bench.
 
 .. list-table::
    :header-rows: 1
