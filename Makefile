@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 ROW_CELLS := rf_bitcell rf_tap
-CELLS := $(ROW_CELLS) rf_write_port rf_read_port_a rf_read_port_b rf_slice_8 rf_array_8x8 rf_decoder_8 rf_control
+CELLS := $(ROW_CELLS) rf_write_port rf_read_port_a rf_read_port_b rf_slice_8 rf_array_8x8 rf_decoder_8 rf_control rf_8x8
 SOURCES := $(shell find src -name '*.py')
 
 # The editable install names this checkout's src by its absolute path, so a copy of the
@@ -52,8 +52,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build/netlist -N $*.spice $< </dev/null
 	test -s $@
 
-# The typed-out slice, array, decoder and control schematics take in every leaf symbol
-build/netlist/rf_slice_8.spice build/netlist/rf_array_8x8.spice build/netlist/rf_decoder_8.spice build/netlist/rf_control.spice: $(wildcard xschem/rf_*.sch xschem/rf_*.sym)
+# The typed-out slice, array, decoder, control and block schematics take in every leaf symbol
+build/netlist/rf_slice_8.spice build/netlist/rf_array_8x8.spice build/netlist/rf_decoder_8.spice build/netlist/rf_control.spice build/netlist/rf_8x8.spice: $(wildcard xschem/rf_*.sch xschem/rf_*.sym)
 
 lef: $(LEFS)
 
@@ -73,8 +73,9 @@ check-ties: build/gds/rf_tap.gds primitives
 	$(PY) -m rapidports.layout.ties build/gds/rf_tap.gds
 	$(PY) -m rapidports.layout.ties --wiring build/gds/rf_tap.gds $(DEVICELESS)
 
-# Latch-up taps of the slice stack, and taps inside every slice outline
-check-layout: build/gds/rf_array_8x8.gds build/gds/rf_slice_8.gds
+# Latch-up taps of the block and the slice stack, taps inside every slice outline, and the block's guard ring
+check-layout: build/gds/rf_8x8.gds build/gds/rf_array_8x8.gds build/gds/rf_slice_8.gds
+	$(PY) -m rapidports.layout.rules --slices 8 --ring build/gds/rf_8x8.gds
 	$(PY) -m rapidports.layout.rules --slices 8 build/gds/rf_array_8x8.gds
 	$(PY) -m rapidports.layout.rules --slices 1 build/gds/rf_slice_8.gds
 

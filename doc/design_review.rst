@@ -41,7 +41,7 @@ First review
    * - R7. Periphery pfets drawn at 0.15 um length leak enough at ff_hot to break the standby leakage budget.
      - High
      - Every pfet that is off in standby is drawn at L >= 0.18 um or stacked. The leakage budget at ff_hot is 1.0 uA for the array, 1.5 uA for the decoders and wordline drivers, 1.5 uA for the slice periphery and 0.5 uA for control.
-     - Covered for the bitcell, the slice, the decoders and the control cell. Every pfet of these cells that is off in standby is drawn at 0.18 um (the keeper at 1.0 um). benches/slice_leakage.sp gives 28.5 nA for the eight bitcells and 29.4 nA for the port cells of one slice at ff_hot, so eight slices take 0.23 uA of the array's 1.0 uA and 0.24 uA of the periphery's 1.5 uA, against hand sums of 28.3 and 30.4 nA. ``signoff sim signoff/regfile_study.toml periphery_leakage --corner ff_hot`` on the cells of commit 776a34e gives 282.8 nA for rf_decoder_8 against its 1.5 uA and 117.0 nA for rf_control against its 0.5 uA, with hand sums of 281.0 and 116.9 nA. Figures in doc/runs.rst, sections Slice standby current and Decoder and control standby current. The block's leakage bench comes with step 5, and its row is listed in signoff/pending.
+     - Covered for every cell and for the block. At ff_hot the block draws 0.863 uA against 5 uA, its array 0.228 uA, slice periphery 0.235 uA, decoders 0.283 uA and control 0.117 uA against their budgets, on the block extracted with capacitance alone (``signoff sim signoff/regfile_capacitance.toml leakage --corner ff_hot``, doc/runs.rst, section Whole block). The row standby_leakage stays in signoff/pending, because ngspice finds no operating point of the netlist with resistance (V2). Every pfet of these cells that is off in standby is drawn at 0.18 um (the keeper at 1.0 um). benches/slice_leakage.sp gives 28.5 nA for the eight bitcells and 29.4 nA for the port cells of one slice at ff_hot, so eight slices take 0.23 uA of the array's 1.0 uA and 0.24 uA of the periphery's 1.5 uA, against hand sums of 28.3 and 30.4 nA. ``signoff sim signoff/regfile_study.toml periphery_leakage --corner ff_hot`` on the cells of commit 776a34e gives 282.8 nA for rf_decoder_8 against its 1.5 uA and 117.0 nA for rf_control against its 0.5 uA, with hand sums of 281.0 and 116.9 nA. Figures in doc/runs.rst, sections Slice standby current and Decoder and control standby current.
    * - R8. The halved read stack either gives a netlist that ngspice refuses, because nfet_01v8 has no model below 0.42 um, or slows the read too little to make read_access miss.
      - Medium
      - Each read-stack nfet is one finger of 0.84 um, so the halved device still simulates. If the fault does not make read_access miss, it is listed as a miss with its figure.
@@ -53,7 +53,7 @@ First review
    * - R10. One tap strip per slice cannot reach every device of the slice within the latch-up distance of 15 um.
      - High
      - The tiler places an rf_tap column at least every four words, and the port cells carry their own taps. Mirrored neighbours share wells, so the layout check also requires taps of both kinds inside every slice outline.
-     - Covered. The slice holds a tap column before each group of four words, and each port cell holds its own. ``make check-layout`` passes on rf_array_8x8 with the largest distance 8.149 um in every n-well and 8.100 um in the substrate, against 15 um. The fault tap_strip_deleted removes every tap of slice 3, and the check fails on that slice's outline while its worst distance through the neighbours is still 8.235 um. The fault runs in ``signoff run signoff/regfile.toml`` in CI, and tests/test_rules.py holds the check's own cases.
+     - Covered. The slice holds a tap column before each group of four words, and each port cell holds its own. ``make check-layout`` passes on rf_array_8x8 with the largest distance 8.149 um in every n-well and 8.100 um in the substrate, against 15 um, and on rf_8x8 with 9.703 and 8.850 um and its p+ guard ring closed around everything else (tests/test_rules.py holds a closed ring, rings with a gap of one grid and of 0.5 um, and diffusion outside a ring). The fault tap_strip_deleted removes every tap of slice 3, and the check fails on that slice's outline while its worst distance through the neighbours is still 8.235 um. The fault runs in ``signoff run signoff/regfile.toml`` in CI, and tests/test_rules.py holds the check's own cases.
    * - R11. A late write enable at clk2 falling can let a new address raise the next word's write wordline.
      - High
      - The clk2 term gates each wordline at its driver, so every wordline falls within a bounded delay of clk2 falling. The peak of every unselected write wordline must stay below 10% of VDD.
@@ -164,3 +164,32 @@ The decoder step adds rf_decoder_8 (796.3 um2) and rf_control (473.1 um2) under 
      - Low
      - rapidports.regfile.fanout counts the gates on every net of a schematic (an nfet and a pfet for each input) and fails on an inner net with more than five that no inverter drives. ``make check-fanout`` runs it on rf_decoder_8 (largest fanout 24 on CLK2B, an input port) and rf_control (largest 4) in CI.
      - tests/test_fanout.py holds a NAND with five and with six loads, an inverter and a port with six, unequal fanouts in both orders, and broken netlists.
+
+
+Findings of the block step
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 32 33
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - V1. The array's bottom rail and the periphery's top rail meet along their shared edge, and each cell labels its rail at other places, so the abutment check reported every label of each side as a port with no partner.
+     - Medium
+     - Metal that runs along an edge, longer there than it reaches inwards, has its port at the middle of its stretch of edge, where a neighbour's rail that abuts along the whole length has its own. A wire that crosses an edge keeps its port where its label projects.
+     - tests/test_abutment.py holds rails labelled at different places in both orders, a rail that stops short by one grid, which fails, and the crossing wires of the probe cell. The tiler builds rf_core_8x8 with no violation.
+   * - V2. ngspice finds no operating point of the rf_8x8 netlist that signoff extracts with wire resistance. Neither gmin nor source stepping, the KLU solver, every resistor capped at 1 MOhm nor leaving out the .nodeset lines ended within 5 minutes, and a 20 ns transient from the initial conditions took 106 s without settling. The decoder and control cell extracted with resistance settle in seconds, and so does the block extracted with capacitance alone.
+     - Medium
+     - No fix in the block, whose drc, lvs and pex pass. The row standby_leakage stays in signoff/pending with a reason that starts with tool:, and the leakage bench runs on the block extracted with capacitance alone (signoff/regfile_capacitance.toml), which leakage does not depend on.
+     - ``signoff sim signoff/regfile_capacitance.toml leakage --corner ff_hot`` gives 0.863 uA, and the per-cell figures of the earlier steps add up to the same (doc/runs.rst, section Whole block).
+   * - V3. QA and QB leave each slice on neighbouring metal 1 tracks, 0.37 um apart, closer than two metal 3 pins may run, and the via pad of one blocks the other's track.
+     - Low
+     - QB's via stack sits 1.2 um farther out than QA's, QB passes QA's via pad in li1, and each jogs in metal 3 to a pin of its own 0.45 um either side of the middle of its slice, QB on the side of its own track.
+     - ``signoff run signoff/regfile.toml`` passes drc and lvs on rf_8x8, and tests/test_block.py finds every port as one metal 3 pin on its edge, each slice's pins in its own band.
+   * - V4. The decoder's stubs under the write port's lines were 1 um long, too short for the four metal 3 routes from the control cell to land on them one above the other.
+     - Low
+     - The stubs are 2.8 um long, and the routes run 0.65 um apart.
+     - ``signoff run signoff/regfile.toml`` passes drc and lvs on rf_8x8.

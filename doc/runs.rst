@@ -430,6 +430,50 @@ Decoder and control standby current
 
 The hand sum takes the off currents of section Slice standby current. In the decoder the 24 wordline driver pfets (0.8/0.18) are off, 237.3 nA. Each address buffer has one 0.42 pfet and one 0.42 nfet off, 21.2 nA for six. In each decoder three word selects (words 1, 2 and 4 at address 0) have one 0.42 pfet of their stack off and word 0 has its three nfets off, 21.2 nA for both, and the stacks with two or three off devices are counted as zero. In the control cell eleven driver pfets of 0.8/0.18 are off (WEN, two of REN, four of CLK2B, OEA, OEB, LAT and SEL), 108.8 nA, two 0.42 pfets (the inner stages of OEA_N and OEB_N) 6.9 nA, and eleven nfets 1.2 nA.
 
+Whole block
+-----------
+
+rf_8x8 measures 67.74 x 59.11 um, 4004.1 um2 for 64 bits or 62.6 um2 a bit, of which the core (array, decoders and control) takes 54.74 x 54.11 um and the n+ strips, the guard ring, the straps and the pins the rest. ``signoff run signoff/regfile.toml`` on the working tree before commit (the layout of the commit that adds the block) passes drc, lvs (1397 devices, 633 nets, pins and sizes) and pex (1055.8 fF of wiring, with wire resistance) on rf_8x8. ``make check-layout`` finds the guard ring closed around the core, every p diffusion within 9.703 um of an n tap and every n diffusion within 8.850 um of a p tap, against 15 um.
+
+Standby current
+~~~~~~~~~~~~~~~
+
+``signoff sim signoff/regfile_capacitance.toml leakage --corner ff_hot`` holds the whole block with both clocks and rfen low, once with every word and input latch at 0 and once at 1, on the block extracted with capacitance alone (benches/leakage.sp, typed out by benches/leakage_deck.py). The group currents come from copies of one slice's cells, the decoders and the control cell on supplies of their own, the slice's multiplied by eight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Every word at 0 (uA)
+     - Every word at 1 (uA)
+     - Budget at ff_hot (uA)
+   * - Array (64 bitcells)
+     - 0.228
+     - 0.228
+     - 1.0
+   * - Slice periphery
+     - 0.219
+     - 0.235
+     - 1.5
+   * - Decoders and wordline drivers
+     - 0.283
+     - 0.283
+     - 1.5
+   * - Control
+     - 0.117
+     - 0.117
+     - 0.5
+   * - Whole block
+     - 0.846
+     - 0.863
+     - 5.0 (standby_leakage)
+
+The groups add up to the whole block within 1 nA. The per-cell figures of the slice and decoder steps add up to the same: eight slices with every word at 1 take 8 x 57.9 nA = 0.463 uA (section Slice standby current), the decoder 0.283 uA and the control cell 0.117 uA (section Decoder and control standby current), 0.863 uA in all.
+
+ngspice finds no operating point of the block as signoff extracts it with wire resistance, so the row standby_leakage stays listed in signoff/pending with the reason, and this run stands in for it.
+
+At the crossings the block draws far less: 0.634 uA at ff 1.62 V 125 C, 0.046 uA at ss 1.62 V 125 C with low resistance and capacitance, 0.0023 uA at ff 1.98 V -40 C with high resistance and capacitance and 0.0012 uA at ss 1.62 V -40 C, each the larger of the two data states (``signoff sim signoff/regfile_capacitance.toml leakage --corner CORNER``).
+
 CI time on two cores
 --------------------
 

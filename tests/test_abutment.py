@@ -309,3 +309,52 @@ def test_unlabelled_metal_across_an_edge_is_reported():
     top = array(layout, cells={(row, column): cell for row in range(ROWS) for column in range(COLUMNS)})
     print("checking an array whose neighbours short inner wires across their edges")
     assert abutment.check(top) != []
+
+
+# rails that run along a shared edge
+
+def _railed(layout, name, label_x, rail_end=WIDTH, edge="top"):
+    """A cell with a rail along its top or bottom edge, labelled at label_x, reaching x = rail_end."""
+    cell = layout.create_cell(name)
+    y1, y2 = (HEIGHT - 100, HEIGHT) if edge == "top" else (0, 100)
+    cell.shapes(layout.layer(*sky130.LAYERS["met1"])).insert(db.Box(0, y1, rail_end, y2))
+    cell.shapes(layout.layer(*sky130.LABELS["met1"])).insert(db.Text("VSS", label_x, (y1 + y2) // 2))
+    cell.shapes(layout.layer(*sky130.LAYERS["boundary"])).insert(db.Box(0, 0, WIDTH, HEIGHT))
+    return cell
+
+
+def _stacked(layout, lower, upper):
+    top = layout.create_cell("stack")
+    top.insert(db.CellInstArray(lower.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(upper.cell_index(), db.Trans(0, HEIGHT)))
+    return top
+
+
+@pytest.mark.parametrize("lower_x, upper_x", [(200, 800), (800, 200)])
+def test_rails_along_a_shared_edge_meet_wherever_labelled(lower_x, upper_x):
+    # The two cells label their common rail at different places, in both orders.
+    layout = common.new_layout()
+    lower = _railed(layout, "lower", lower_x, edge="top")
+    upper = _railed(layout, "upper", upper_x, edge="bottom")
+    found = abutment.check(_stacked(layout, lower, upper), pitch=(WIDTH / 1000, HEIGHT / 1000))
+    report("rails along the edge", found)
+    assert found == []
+
+
+def test_rail_that_stops_short_along_the_edge_is_reported():
+    layout = common.new_layout()
+    lower = _railed(layout, "lower", 200, edge="top")
+    upper = _railed(layout, "upper", 200, rail_end=WIDTH - 5, edge="bottom")
+    found = abutment.check(_stacked(layout, lower, upper), pitch=(WIDTH / 1000, HEIGHT / 1000))
+    report("short rail", found)
+    assert kinds(found) == ["port", "port"]
+
+
+def test_wire_across_an_edge_keeps_its_label_place():
+    # A wire that crosses the edge reaches farther inwards than it runs along the edge,
+    # so its port stays where its label projects.
+    layout = common.new_layout()
+    cell = probe(layout)
+    ports = {(port.name, port.point.x, port.point.y) for port in abutment.edge_ports(cell)}
+    assert ("C", 300, 0) in ports and ("D", 700, HEIGHT) in ports
+    assert ("R", 0, 700) in ports and ("R", WIDTH, 700) in ports

@@ -323,3 +323,60 @@ def test_layout_without_diffusion_fails(tmp_path):
     print("checking a slice that holds taps but no diffusion")
     report = rules.check(path, slices=1)
     assert any("no diffusion" in problem for problem in report.problems)
+
+
+# guard ring
+
+def _ring(cell, x1, y1, x2, y2, width=0.3, gap=0.0):
+    """A p tap ring of the width given around the box, with a gap in its bottom side when gap is set."""
+    if gap:
+        middle = (x1 + x2) / 2
+        _box(cell, "tap", x1 - width, y1 - width, middle, y1)
+        _box(cell, "tap", middle + gap, y1 - width, x2 + width, y1)
+    else:
+        _box(cell, "tap", x1 - width, y1 - width, x2 + width, y1)
+    _box(cell, "tap", x1 - width, y2, x2 + width, y2 + width)
+    _box(cell, "tap", x1 - width, y1, x1, y2)
+    _box(cell, "tap", x2, y1, x2 + width, y2)
+
+
+def _ringed(tmp_path, gap=0.0, outside=False):
+    layout = new_layout()
+    lower, upper = _slice(layout), _slice(layout, "rf_slice_8_upper")
+    top = layout.create_cell("rf_8x8")
+    top.insert(db.CellInstArray(_array(layout, lower, upper).cell_index(), db.Trans()))
+    _ring(top, -1.0, -1.0, 31.0, 13.0, gap=gap)
+    if outside:
+        _box(top, "diff", 32.0, 5.0, 32.5, 5.5)
+    return _write(layout, tmp_path)
+
+
+def test_closed_ring_passes(tmp_path):
+    report = rules.check(_ringed(tmp_path), ring=True)
+    assert report.passed, report.lines()
+    assert "guard ring (-1.300, -1.300)-(31.300, 13.300) closed" in report.lines()
+
+
+@pytest.mark.parametrize("gap", [0.005, 0.5])
+def test_ring_with_a_gap_fails(tmp_path, gap):
+    report = rules.check(_ringed(tmp_path, gap=gap), ring=True)
+    assert not report.passed
+    assert "guard ring: no p tap closes on itself, so nothing is enclosed" in report.problems
+
+
+def test_diffusion_outside_the_ring_fails(tmp_path):
+    report = rules.check(_ringed(tmp_path, outside=True), ring=True)
+    assert not report.passed
+    assert report.problems == ["guard ring: 1 piece of diffusion or tap outside the ring (-1.300, -1.300)-(31.300, 13.300), "
+                               "the first at (32.250, 5.250)"]
+
+
+def test_ring_is_judged_only_when_asked(tmp_path):
+    assert rules.check(_ringed(tmp_path, gap=0.005)).passed
+
+
+def test_ring_option_on_the_command_line(tmp_path):
+    closed = _run("--ring", _ringed(tmp_path))
+    assert closed.returncode == 0 and "closed" in closed.stdout
+    opened = _run("--ring", _ringed(tmp_path, gap=0.005))
+    assert opened.returncode == 1 and "no p tap closes on itself" in opened.stdout

@@ -407,6 +407,29 @@ def make_decoder(words, source, target):
     write_symbol(target / f"{name}.sym", pins, pins[:9], WORDLINES)
 
 
+def block_pins(words, bits):
+    return [*bus("MD", bits), *bus("Y", bits), "RFS", "RFEN", "RW", *bus("ADA", 3), *bus("ADB", 3), "CLK1", "CLK2",
+            *bus("QA", bits), *bus("QB", bits), *RAILS]
+
+
+def make_block(words, bits, source, target):
+    """The whole block: the array, the decoders and the control cell."""
+    cells = {cell: Symbol(source / f"{cell}.sym") for cell in (f"rf_array_{words}x{bits}", f"rf_decoder_{words}", "rf_control")}
+    name = f"rf_{words}x{bits}"
+    pins = block_pins(words, bits)
+    sheet = Sheet(f"Register file, {words} words by {bits} bits, two read ports and one write port")
+    sheet.pins(pins)
+
+    # The slices' input select comes from the control cell's buffer, so the array's RFS is SEL.
+    selects = {"RFS": "SEL", "RFS_N": "SEL_N"}
+    sheet.place(cells[f"rf_array_{words}x{bits}"], "xarray", 600, 0, selects)
+    sheet.place(cells[f"rf_decoder_{words}"], "xdec", 600, 1400, selects)
+    sheet.place(cells["rf_control"], "xctl", 1400, 1400, {})
+    write(target / f"{name}.sch", sheet.lines)
+    left = [pin for pin in pins if not pin.startswith(("QA", "QB")) and pin not in RAILS]
+    write_symbol(target / f"{name}.sym", pins, left)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--words", type=int, default=8)
@@ -424,6 +447,7 @@ def main():
         make_gate(cell, args.out)
     make_decoder(args.words, args.out, args.out)
     make_control(args.out)
+    make_block(args.words, args.bits, args.out, args.out)
 
 
 if __name__ == "__main__":

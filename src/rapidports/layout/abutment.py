@@ -56,15 +56,23 @@ def _on_outline(point, box):
 
 
 def _projections(point, polygon, box):
-    """Points where a label inside polygon projects onto the outline edges that the polygon touches."""
+    """Points where a label inside polygon projects onto the outline edges that the polygon touches.
+
+    Metal that runs along an edge, such as a rail, is longer on the edge than it reaches
+    inwards. Its labels may stand anywhere along it, so its port is the middle of its stretch
+    of edge, where the strip of a neighbour that abuts it along its whole length has its own.
+    """
     found = []
+    extent = polygon.bbox()
     for edge in polygon.each_edge():
         low_x, high_x = sorted((edge.p1.x, edge.p2.x))
         low_y, high_y = sorted((edge.p1.y, edge.p2.y))
         if low_x == high_x and low_x in (box.left, box.right) and low_y <= point.y <= high_y:
-            found.append(db.Point(low_x, point.y))
+            strip = high_y - low_y > extent.width()
+            found.append(db.Point(low_x, (low_y + high_y) // 2 if strip else point.y))
         if low_y == high_y and low_y in (box.bottom, box.top) and low_x <= point.x <= high_x:
-            found.append(db.Point(point.x, low_y))
+            strip = high_x - low_x > extent.height()
+            found.append(db.Point((low_x + high_x) // 2 if strip else point.x, low_y))
     return found
 
 

@@ -19,8 +19,11 @@ def _frame(sketch, layer, x1, y1, x2, y2, width):
     sketch.box(layer, x2, y1, x2 + width, y2)
 
 
-def draw_ring(sketch, kind, x1, y1, x2, y2, strap=True, net=None):
-    """Draw a closed tap ring whose inner edge is the box given, contacted all round."""
+def draw_ring(sketch, kind, x1, y1, x2, y2, strap=True, net=None, label=True):
+    """Draw a closed tap ring whose inner edge is the box given, contacted all round.
+
+    A ring inside a block that has its own pins leaves its label out (label false).
+    """
     if kind not in KINDS:
         raise LayoutError(f"unknown ring {kind!r}: use p or n")
     if x2 - x1 <= 0 or y2 - y1 <= 0:
@@ -67,7 +70,8 @@ def draw_ring(sketch, kind, x1, y1, x2, y2, strap=True, net=None):
         _frame(sketch, "met1", round(x1 - li_in + m1, 4), round(y1 - li_in + m1, 4), round(x2 + li_in - m1, 4), round(y2 + li_in - m1, 4),
                round(contact + 2 * m1, 4))
         top_layer = "met1"
-    sketch.label(top_layer, net, snap_up((x1 + x2) / 2), snap_up(y1 - width / 2))
+    if label:
+        sketch.label(top_layer, net, snap_up((x1 + x2) / 2), snap_up(y1 - width / 2))
     return round(x1 - width, 4), round(y1 - width, 4), round(x2 + width, 4), round(y2 + width, 4)
 
 

@@ -44,6 +44,7 @@ class Report:
     slices: list = field(default_factory=list)
     wells: list = field(default_factory=list)
     problems: list = field(default_factory=list)
+    ring: db.DBox | None = None
 
     @property
     def passed(self):
@@ -68,6 +69,8 @@ class Report:
             else:
                 lines.append(f"{place}: {device} up to {well.distance:.3f} um from {nearest}, "
                              f"worst at {_point_text(well.where)}, {limit}")
+        if self.ring is not None:
+            lines.append(f"guard ring {_box_text(self.ring)} closed")
         lines += self.problems
         lines.append("PASS" if self.passed else f"FAIL ({len(self.problems)} problems)")
         return lines
@@ -369,6 +372,32 @@ def _measure(block, well, devices, taps, problems):
                         f"from the nearest {tap}, beyond {well.limit:.3f} um")
 
 
+def _guard_ring(block, report):
+    """A p+ tap ring with a hole that holds every other diffusion and tap of the layout."""
+    everything = (block.ndiff + block.pdiff + block.ntap + block.ptap).merged()
+    rings = [polygon for polygon in block.ptap.each() if polygon.holes()]
+    dbu = block.dbu
+    if not rings:
+        report.problems.append("guard ring: no p tap closes on itself, so nothing is enclosed")
+        return
+    best = None
+    for polygon in rings:
+        ring = db.Region(polygon)
+        inside = db.Region()
+        for hole in range(polygon.holes()):
+            inside.insert(db.Polygon([point for point in polygon.each_point_hole(hole)]))
+        outside = (everything - ring) - inside
+        if best is None or outside.area() < best[1].area():
+            best = (polygon, outside)
+    polygon, outside = best
+    box = polygon.bbox().to_dtype(dbu)
+    report.ring = box
+    if not outside.is_empty():
+        where = next(iter(outside.each())).bbox().center().to_dtype(dbu)
+        report.problems.append(f"guard ring: {_count(outside.count(), 'piece')} of diffusion or tap outside "
+                               f"the ring {_box_text(box)}, the first at {_point_text(where)}")
+
+
 def _latch_up(block, report):
     rules = block.rules.RULES
     dbu = block.dbu
@@ -405,11 +434,12 @@ def _open(path, top):
     return layout, tops[0]
 
 
-def check(path, top=None, slice_prefix="rf_slice_", kit="sky130", slices=None):
+def check(path, top=None, slice_prefix="rf_slice_", kit="sky130", slices=None, ring=False):
     """Latch-up figures and problems of the top cell of a GDS file.
 
     slices, when given, is the number of slices the layout must hold, so that a renamed
-    slice cell can't leave the outline rule with nothing to judge.
+    slice cell can't leave the outline rule with nothing to judge. With ring, the layout
+    must also close a p+ guard ring around everything else it holds.
     """
     try:
         rules = tech.load(kit)
@@ -420,6 +450,8 @@ def check(path, top=None, slice_prefix="rf_slice_", kit="sky130", slices=None):
     report = Report(Path(path), cell.name)
     for rule in CHECKS:
         rule(block, report)
+    if ring:
+        _guard_ring(block, report)
     if slices is not None and len(report.slices) != slices:
         report.problems.append(f"{cell.name} holds {_count(len(report.slices), 'slice')} named {slice_prefix}*, where {slices} are expected")
     if not any(well.devices for well in report.wells):
@@ -433,11 +465,12 @@ def main(argv=None):
     parser.add_argument("--top", help="cell to check, needed when a file holds several top cells")
     parser.add_argument("--slice-prefix", default="rf_slice_", help="name prefix of the slice cells")
     parser.add_argument("--slices", type=int, help="number of slices each layout must hold")
+    parser.add_argument("--ring", action="store_true", help="require a closed p+ guard ring around everything else")
     arguments = parser.parse_args(argv)
     code = 0
     for path in arguments.gds:
         try:
-            report = check(path, arguments.top, arguments.slice_prefix, slices=arguments.slices)
+            report = check(path, arguments.top, arguments.slice_prefix, slices=arguments.slices, ring=arguments.ring)
         except RuleError as error:
             print(f"rules: {error}", file=sys.stderr)
             code = 2

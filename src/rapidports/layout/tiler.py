@@ -5,6 +5,9 @@ import klayout.db as db
 from rapidports.layout import abutment
 from rapidports.layout.common import LayoutError, boundary_box, kit_rules
 
+# Manufacturing grid in database units
+GRID = 5
+
 # Orientation of a member by (odd row, odd column) when both directions are mirrored
 MIRRORS = {
     (False, False): db.Trans.R0,
@@ -139,8 +142,8 @@ def stack(layout, members, name, kit="sky130"):
         y += outline.height()
 
     # draw the outline and check the abutment
-    # Members of one height sit on a pitch grid, while mixed heights are judged on the whole database grid.
+    # Members of one height sit on a pitch grid, while mixed heights are judged on the manufacturing grid.
     boundary = layout.layer(*rules.LAYERS["boundary"])
     column.shapes(boundary).insert(db.Box(0, 0, width, y))
-    pitch = heights.pop() if len(heights) == 1 else 1
+    pitch = heights.pop() if len(heights) == 1 else GRID
     return _checked(column, (width * layout.dbu, pitch * layout.dbu), (0.0, 0.0), kit)

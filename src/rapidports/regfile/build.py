@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from rapidports.layout.common import LayoutError, boundary_box, new_layout
-from rapidports.regfile import array, bitcell, control, decoder, ports
+from rapidports.regfile import array, bitcell, block, control, decoder, ports
 from rapidports.views import lef
 
 CELLS = {
@@ -18,6 +18,7 @@ CELLS = {
     "rf_array_8x8": lambda layout: array.array_cell(8, 8, layout),
     "rf_decoder_8": lambda layout: decoder.decoder_cell(8, layout),
     "rf_control": control.control_cell,
+    "rf_8x8": lambda layout: block.block_cell(8, 8, layout),
 }
 PORTS = {"rf_bitcell": bitcell.PORTS, "rf_tap": bitcell.TAP_PORTS}
 DIRECTIONS = {"WWL": "INPUT", "RWLA": "INPUT", "RWLB": "INPUT"}

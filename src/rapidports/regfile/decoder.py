@@ -22,8 +22,8 @@ DRIVER_P = Size(0.8, 0.18)
 
 BITS = 3
 
-# Length of the stubs under the write port's lines, room for a metal 3 via
-STUB_LENGTH = 1.0
+# Length of the stubs under the write port's lines, room for the four metal 3 routes that land on them
+STUB_LENGTH = 2.8
 
 # Strips from the bottom up, with the odd ones mirrored about their shared rails
 STRIPS = ["select_a", "select_b", "gate_b", "gate_a", "gate_w", "driver"]

@@ -15,6 +15,7 @@ The block is built one cell at a time. The cells drawn so far are listed below, 
 | rf_array_8x8 | Eight slices stacked and mirrored about their shared rails, with no decoders | 54.74 x 30.92 um |
 | rf_decoder_8 | Address buffers and decoders A and B with their wordline gates and drivers, one column under each word | 34.34 x 23.19 um |
 | rf_control | Read and write enables, output enables, precharge, latch clocks, input selects and the buffered clk2 | 20.40 x 23.19 um |
+| rf_8x8 | The whole block: the array over the decoders and the control cell, n+ strips and a p+ guard ring, supply straps and metal 3 pins | 67.74 x 59.11 um |
 
 ## Using the project
 
@@ -24,7 +25,7 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 |---|---|
 | `make` | Builds the views that exist so far into build/: layouts (build/gds), netlists from the xschem schematics (build/netlist) and LEF abstracts of the row cells (build/lef) |
 | `make test` | Builds everything from source, runs pytest, the own checks and `signoff run` on signoff/regfile.toml and signoff/primitives.toml side by side, and prints signoff/pending |
-| `make check-layout` | Checks the latch-up taps of rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, and taps of both kinds inside every slice outline |
+| `make check-layout` | Checks the latch-up taps of rf_8x8, rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, taps of both kinds inside every slice outline, and on rf_8x8 a closed p+ guard ring around everything else |
 | `make check-fanout` | Checks the schematics of rf_decoder_8 and rf_control: every inner net that drives more than five gates is driven by an inverter |
 
 The studies that CI does not run are in signoff/regfile_study.toml, which adds the crossing corners (ss 1.62 V at -40 C, ff 1.62 V at 125 C, ss with low resistance and capacitance, ff with high) and the slice benches to signoff/regfile.toml. Run one bench at one corner with, for example, `signoff sim signoff/regfile_study.toml slice_read --corner ss_hot --samples 0`. The deck benches/off_current.sp holds no cell of the project, so you run it with plain `ngspice -b benches/off_current.sp`.
@@ -114,6 +115,25 @@ Each word column of the decoder holds, from the bottom up, the word select of de
 | Control drivers, nfet / pfet | 0.7/0.15, 0.8/0.18, with four fingers for CLK2B and two for REN |
 
 The decoder's gate schematics, the decoder and the control schematic are typed out by xschem/arrays.py as well. The decode bench (benches/decode.sp, typed out by benches/decode_deck.py from benches/decode_cycles.csv) steps both decoders through every address in read and write cycles with rfen high and low, on the extracted decoder and control cell.
+
+## The block
+
+rf_8x8 places rf_array_8x8 over rf_decoder_8 and rf_control, which sit side by side, and the tiler checks every edge that they share. Around this core the block draws:
+
+- an n+ tap strip, tied to its VDD rail, in a well extension beyond every n-well that meets the core's left or right edge,
+- a p+ guard ring, tied to every VSS rail, that encloses the core and the strips,
+- a VDD and a VSS strap in metal 3 on each side, to which every rail is brought out in metal 1,
+- the latch clocks and input selects of the control cell in metal 3, over the decoder to the stubs under the write port's lines,
+- a metal 3 pin for every port on the block's edge.
+
+| Port | Edge | Function |
+|---|---|---|
+| MD[7:0], Y[7:0] | left, one pair in each slice | Data inputs |
+| QA[7:0], QB[7:0] | right, one pair in each slice | Three-state read outputs |
+| RFS, RFEN, RW, ADA[2:0], ADB[2:0], CLK1, CLK2 | bottom | Input select, enable, read or write, addresses and clocks |
+| VDD, VSS | top | Supply, the top ends of the left straps |
+
+The block holds 64 bits in 4004.1 um2, 62.6 um2 a bit. Its schematic xschem/rf_8x8.sch and the symbol xschem/rf_8x8.sym that integration takes are typed out by xschem/arrays.py. signoff extracts the block with wire resistance. The standby current bench runs on the block extracted with capacitance alone, in signoff/regfile_capacitance.toml, because ngspice finds no operating point of the netlist with resistance (signoff/pending).
 
 ## Repository
 
