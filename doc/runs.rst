@@ -433,7 +433,7 @@ The hand sum takes the off currents of section Slice standby current. In the dec
 Whole block
 -----------
 
-rf_8x8 measures 67.74 x 59.11 um, 4004.1 um2 for 64 bits or 62.6 um2 a bit, of which the core (array, decoders and control) takes 54.74 x 54.11 um and the n+ strips, the guard ring, the straps and the pins the rest. ``signoff run signoff/regfile.toml`` on the working tree before commit (the layout of the commit that adds the block) passes drc, lvs (1397 devices, 633 nets, pins and sizes) and pex (1055.8 fF of wiring, with wire resistance) on rf_8x8. ``make check-layout`` finds the guard ring closed around the core, every p diffusion within 9.703 um of an n tap and every n diffusion within 8.850 um of a p tap, against 15 um.
+rf_8x8 measures 67.74 x 59.11 um, 4004.1 um2 for 64 bits or 62.6 um2 a bit, of which the core (array, decoders and control) takes 54.74 x 54.11 um and the n+ strips, the guard ring, the straps and the pins the rest. ``signoff run signoff/regfile.toml`` on the cells of commit 28b91f1 passes drc, lvs (1397 devices and 633 nets, pins and sizes) and pex (1055.8 fF of wiring, with wire resistance) on rf_8x8, and catches both the fault read_bitlines_shorted (lvs) and tap_strip_deleted (make check-layout). ``make check-layout`` finds the guard ring closed around the core, every p diffusion within 9.703 um of an n tap and every n diffusion within 8.850 um of a p tap, against 15 um.
 
 Standby current
 ~~~~~~~~~~~~~~~

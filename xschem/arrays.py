@@ -269,42 +269,46 @@ def make_gate(cell, target):
     write_symbol(target / f"{cell}.sym", pins, inputs, outputs)
 
 
+SMALL = (0.42, 0.42)
+DRIVER = (0.7, 0.8)
+
+
+def inverter(name, gate, output, size=DRIVER):
+    """An inverter's pfet and nfet, as device tuples of DECODER_GATES."""
+    n, p = size
+    return [(f"M_{name}_p", "p", output, gate, "VDD", p, 0.18), (f"M_{name}_n", "n", output, gate, "VSS", n, 0.15)]
+
+
+def nand2(name, first, second, output, tags):
+    """A NAND2 of small devices, the first input's nfet next to the output."""
+    middle = f"{output.rsplit('_', 1)[0]}_S"
+    return [(f"M_{name}_{tags[0]}_p", "p", output, first, "VDD", 0.42, 0.18),
+            (f"M_{name}_{tags[0]}_n", "n", output, first, middle, 0.42, 0.15),
+            (f"M_{name}_{tags[1]}_n", "n", middle, second, "VSS", 0.42, 0.15),
+            (f"M_{name}_{tags[1]}_p", "p", output, second, "VDD", 0.42, 0.18)]
+
+
+def fingers(name, gate, output, count):
+    """A driver of several fingers, each drawn as its own pair of devices."""
+    devices = []
+    for finger in range(1, count + 1):
+        pair = inverter(name, gate, output)
+        devices += [(f"{device[0]}{finger}",) + device[1:] for device in pair]
+    return devices
+
+
+def port_enables(port):
+    low = port.lower()
+    return [*inverter(f"oe{low}", "OE_N", f"OE{port}"), *inverter(f"oe{low}_stage", "OE_N", f"OE{port}_M", SMALL),
+            *inverter(f"oe{low}_bar", f"OE{port}_M", f"OE{port}_N")]
+
+
 # Control cell groups: title and devices, each as in DECODER_GATES
 CONTROL_GROUPS = [
-    ("rw inverter", [
-        ("M_rw_p", "p", "RW_N", "RW", "VDD", 0.42, 0.18),
-        ("M_rw_n", "n", "RW_N", "RW", "VSS", 0.42, 0.15),
-    ]),
-    ("Read enable", [
-        ("M_ren_enable_p", "p", "REN_N", "RFEN", "VDD", 0.42, 0.18),
-        ("M_ren_enable_n", "n", "REN_N", "RFEN", "REN_S", 0.42, 0.15),
-        ("M_ren_read_n", "n", "REN_S", "RW_N", "VSS", 0.42, 0.15),
-        ("M_ren_read_p", "p", "REN_N", "RW_N", "VDD", 0.42, 0.18),
-        ("M_ren_out_p1", "p", "REN", "REN_N", "VDD", 0.8, 0.18),
-        ("M_ren_out_n1", "n", "REN", "REN_N", "VSS", 0.7, 0.15),
-        ("M_ren_out_p2", "p", "REN", "REN_N", "VDD", 0.8, 0.18),
-        ("M_ren_out_n2", "n", "REN", "REN_N", "VSS", 0.7, 0.15),
-    ]),
-    ("Write enable", [
-        ("M_wen_enable_p", "p", "WEN_N", "RFEN", "VDD", 0.42, 0.18),
-        ("M_wen_enable_n", "n", "WEN_N", "RFEN", "WEN_S", 0.42, 0.15),
-        ("M_wen_write_n", "n", "WEN_S", "RW", "VSS", 0.42, 0.15),
-        ("M_wen_write_p", "p", "WEN_N", "RW", "VDD", 0.42, 0.18),
-        ("M_wen_out_p", "p", "WEN", "WEN_N", "VDD", 0.8, 0.18),
-        ("M_wen_out_n", "n", "WEN", "WEN_N", "VSS", 0.7, 0.15),
-    ]),
-    ("Clock 2 buffer", [
-        ("M_clk2_p", "p", "CLK2_N", "CLK2", "VDD", 0.8, 0.18),
-        ("M_clk2_n", "n", "CLK2_N", "CLK2", "VSS", 0.7, 0.15),
-        ("M_clk2b_p1", "p", "CLK2B", "CLK2_N", "VDD", 0.8, 0.18),
-        ("M_clk2b_n1", "n", "CLK2B", "CLK2_N", "VSS", 0.7, 0.15),
-        ("M_clk2b_p2", "p", "CLK2B", "CLK2_N", "VDD", 0.8, 0.18),
-        ("M_clk2b_n2", "n", "CLK2B", "CLK2_N", "VSS", 0.7, 0.15),
-        ("M_clk2b_p3", "p", "CLK2B", "CLK2_N", "VDD", 0.8, 0.18),
-        ("M_clk2b_n3", "n", "CLK2B", "CLK2_N", "VSS", 0.7, 0.15),
-        ("M_clk2b_p4", "p", "CLK2B", "CLK2_N", "VDD", 0.8, 0.18),
-        ("M_clk2b_n4", "n", "CLK2B", "CLK2_N", "VSS", 0.7, 0.15),
-    ]),
+    ("rw inverter", inverter("rw", "RW", "RW_N", SMALL)),
+    ("Read enable", [*nand2("ren", "RFEN", "RW_N", "REN_N", ("enable", "read")), *fingers("ren_out", "REN_N", "REN", 2)]),
+    ("Write enable", [*nand2("wen", "RFEN", "RW", "WEN_N", ("enable", "write")), *inverter("wen_out", "WEN_N", "WEN")]),
+    ("Clock 2 buffer", [*inverter("clk2", "CLK2", "CLK2_N"), *fingers("clk2b", "CLK2_N", "CLK2B", 4)]),
     ("Output enable NAND3", [
         ("M_oe_clock_p", "p", "OE_N", "CLK2", "VDD", 0.42, 0.18),
         ("M_oe_clock_n", "n", "OE_N", "CLK2", "OE_S1", 0.42, 0.15),
@@ -313,40 +317,11 @@ CONTROL_GROUPS = [
         ("M_oe_enable_p", "p", "OE_N", "RFEN", "VDD", 0.42, 0.18),
         ("M_oe_read_p", "p", "OE_N", "RW_N", "VDD", 0.42, 0.18),
     ]),
-    ("Port A enables", [
-        ("M_oea_p", "p", "OEA", "OE_N", "VDD", 0.8, 0.18),
-        ("M_oea_n", "n", "OEA", "OE_N", "VSS", 0.7, 0.15),
-        ("M_oea_stage_p", "p", "OEA_M", "OE_N", "VDD", 0.42, 0.18),
-        ("M_oea_stage_n", "n", "OEA_M", "OE_N", "VSS", 0.42, 0.15),
-        ("M_oea_bar_p", "p", "OEA_N", "OEA_M", "VDD", 0.8, 0.18),
-        ("M_oea_bar_n", "n", "OEA_N", "OEA_M", "VSS", 0.7, 0.15),
-    ]),
-    ("Port B enables", [
-        ("M_oeb_p", "p", "OEB", "OE_N", "VDD", 0.8, 0.18),
-        ("M_oeb_n", "n", "OEB", "OE_N", "VSS", 0.7, 0.15),
-        ("M_oeb_stage_p", "p", "OEB_M", "OE_N", "VDD", 0.42, 0.18),
-        ("M_oeb_stage_n", "n", "OEB_M", "OE_N", "VSS", 0.42, 0.15),
-        ("M_oeb_bar_p", "p", "OEB_N", "OEB_M", "VDD", 0.8, 0.18),
-        ("M_oeb_bar_n", "n", "OEB_N", "OEB_M", "VSS", 0.7, 0.15),
-    ]),
-    ("Precharge drivers", [
-        ("M_pca_p", "p", "PCA_N", "CLK1", "VDD", 0.8, 0.18),
-        ("M_pca_n", "n", "PCA_N", "CLK1", "VSS", 0.7, 0.15),
-        ("M_pcb_p", "p", "PCB_N", "CLK1", "VDD", 0.8, 0.18),
-        ("M_pcb_n", "n", "PCB_N", "CLK1", "VSS", 0.7, 0.15),
-    ]),
-    ("Latch clocks", [
-        ("M_lat_bar_p", "p", "LAT_N", "CLK1", "VDD", 0.8, 0.18),
-        ("M_lat_bar_n", "n", "LAT_N", "CLK1", "VSS", 0.7, 0.15),
-        ("M_lat_p", "p", "LAT", "LAT_N", "VDD", 0.8, 0.18),
-        ("M_lat_n", "n", "LAT", "LAT_N", "VSS", 0.7, 0.15),
-    ]),
-    ("Input selects", [
-        ("M_sel_bar_p", "p", "SEL_N", "RFS", "VDD", 0.8, 0.18),
-        ("M_sel_bar_n", "n", "SEL_N", "RFS", "VSS", 0.7, 0.15),
-        ("M_sel_p", "p", "SEL", "SEL_N", "VDD", 0.8, 0.18),
-        ("M_sel_n", "n", "SEL", "SEL_N", "VSS", 0.7, 0.15),
-    ]),
+    ("Port A enables", port_enables("A")),
+    ("Port B enables", port_enables("B")),
+    ("Precharge drivers", [*inverter("pca", "CLK1", "PCA_N"), *inverter("pcb", "CLK1", "PCB_N")]),
+    ("Latch clocks", [*inverter("lat_bar", "CLK1", "LAT_N"), *inverter("lat", "LAT_N", "LAT")]),
+    ("Input selects", [*inverter("sel_bar", "RFS", "SEL_N"), *inverter("sel", "SEL_N", "SEL")]),
 ]
 CONTROL_INPUTS = ["CLK1", "CLK2", "RFEN", "RW", "RFS"]
 CONTROL_OUTPUTS = ["LAT", "LAT_N", "SEL", "SEL_N", "REN", "WEN", "CLK2B", "PCA_N", "OEA", "OEA_N", "PCB_N", "OEB", "OEB_N"]

@@ -46,8 +46,8 @@ ROUTE_LOW = 0.4
 ROUTE_PITCH = 0.65
 ROUTE_WIDTH = 0.34
 
-# Pin depth of the bottom pins in metal 3
-BOTTOM_PIN = 1.0
+# Depth below the ring at which the bottom inputs change to metal 3 pins
+BOTTOM_PIN = 0.6
 
 CONTROL_INPUTS = ["RFS", "RFEN", "RW", "CLK1", "CLK2"]
 
@@ -258,13 +258,14 @@ class Block:
         """Metal 1 from the edge to the stack, dropping to li1 where it passes a via pad at x = beside."""
         rules = self.rules
         half = (rules["ct.1"] + 2 * rules["m1.4"]) / 2
-        clear = rules["via.1a"] / 2 + rules["via.5a"] + rules["m1.2"] + rules["ct.1"] / 2 + rules["m1.5"]
-        before, after = sorted((_round(beside - clear), _round(beside + clear)), key=lambda x: abs(x - edge))
-        self.box("met1", edge, y - half, before + (rules["ct.1"] / 2 + rules["m1.5"]) * (1 if before > edge else -1), y + half)
-        self.box("met1", after - (rules["ct.1"] / 2 + rules["m1.5"]) * (1 if after > edge else -1), y - half, stack_x, y + half)
+        pad = rules["ct.1"] / 2 + rules["m1.5"]
         li = rules["ct.1"] / 2 + rules["li.5"]
-        self.box("li", before - li if before < after else before + li, y - rules["li.1"] / 2,
-                 after + li if before < after else after - li, y + rules["li.1"] / 2)
+        clear = rules["via.1a"] / 2 + rules["via.5a"] + rules["m1.2"] + pad
+        outward = 1 if stack_x > edge else -1
+        before, after = _round(beside - outward * clear), _round(beside + outward * clear)
+        self.box("met1", edge, y - half, before + outward * pad, y + half)
+        self.box("met1", after - outward * pad, y - half, stack_x, y + half)
+        self.box("li", before - outward * li, y - rules["li.1"] / 2, after + outward * li, y + rules["li.1"] / 2)
         self.mcon(before, y)
         self.mcon(after, y)
 
@@ -274,7 +275,7 @@ class Block:
         """The addresses and the control inputs from their metal 2 lines down to metal 3 pins on the bottom edge."""
         rules = self.rules
         line = rules["via.1a"] / 2 + rules["m2.4"]
-        y = _round(self.ring_outer[1] - 0.6)
+        y = _round(self.ring_outer[1] - BOTTOM_PIN)
         inputs = [(self.cells["decoder"], self.left, f"AD{port}[{bit}]") for port in "AB" for bit in range(decoder.BITS)]
         inputs += [(self.cells["control"], self.control_x, name) for name in CONTROL_INPUTS]
         for cell, offset, net in inputs:
