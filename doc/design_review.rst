@@ -33,7 +33,7 @@ First review
    * - R5. The CI budget was set in wall minutes on eight cores, which can take CI past its 60-minute limit on a machine with two cores.
      - Medium
      - CI is budgeted at 90 core-minutes at most, and ``taskset -c 0,1 bash .ci/run`` must end within 60 minutes. The signoff configurations run side by side, and each signoff run logs its wall and CPU time.
-     - Covered. make test logs the wall and CPU time of each signoff run (build/signoff-times.txt). ``taskset -c 0,1 bash .ci/run`` took 10 min 49 s and 17.4 CPU-minutes at commit 776a34e with the decoders, the control cell and the decode bench, against 7 min 22 s and 11.9 CPU-minutes with the slice and the array and 4 min 12 s and 7.2 CPU-minutes before them, with figures in doc/runs.rst, section CI time on two cores.
+     - Covered. make test logs the wall and CPU time of each signoff run (build/signoff-times.txt). ``taskset -c 0,1 bash .ci/run`` took 14 min 20 s and 23.4 CPU-minutes at commit 28b91f1 with the whole block, 10 min 49 s and 17.4 CPU-minutes at commit 776a34e with the decoders, the control cell and the decode bench, against 7 min 22 s and 11.9 CPU-minutes with the slice and the array and 4 min 12 s and 7.2 CPU-minutes before them, with figures in doc/runs.rst, section CI time on two cores.
    * - R6. Liberty characterisation and its check cannot fit in the CI budget at five corners.
      - Medium
      - Liberty is written for tt, ss_hot and ff_cold only, the three corners that static timing uses. The skewed corners are judged by the specification rows.
@@ -192,4 +192,4 @@ Findings of the block step
    * - V4. The decoder's stubs under the write port's lines were 1 um long, too short for the four metal 3 routes from the control cell to land on them one above the other.
      - Low
      - The stubs are 2.8 um long, and the routes run 0.65 um apart.
-     - ``signoff run signoff/regfile.toml`` passes drc and lvs on rf_8x8.
+     - ``signoff run signoff/regfile.toml`` passes drc and lvs on rf_8x8 (CI run at commit 28b91f1).

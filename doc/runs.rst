@@ -433,7 +433,7 @@ The hand sum takes the off currents of section Slice standby current. In the dec
 Whole block
 -----------
 
-rf_8x8 measures 67.74 x 59.11 um, 4004.1 um2 for 64 bits or 62.6 um2 a bit, of which the core (array, decoders and control) takes 54.74 x 54.11 um and the n+ strips, the guard ring, the straps and the pins the rest. ``signoff run signoff/regfile.toml`` on the cells of commit 28b91f1 passes drc, lvs (1397 devices and 633 nets, pins and sizes) and pex (1055.8 fF of wiring, with wire resistance) on rf_8x8, and catches both the fault read_bitlines_shorted (lvs) and tap_strip_deleted (make check-layout). ``make check-layout`` finds the guard ring closed around the core, every p diffusion within 9.703 um of an n tap and every n diffusion within 8.850 um of a p tap, against 15 um.
+rf_8x8 measures 67.74 x 59.11 um, 4004.1 um2 for 64 bits or 62.6 um2 a bit, of which the core (array, decoders and control) takes 54.74 x 54.11 um and the n+ strips, the guard ring, the straps and the pins the rest. ``signoff run signoff/regfile.toml`` in the CI run at commit 28b91f1 passes drc, lvs (1397 devices and 633 nets, pins and sizes) and pex (1055.8 fF of wiring, with wire resistance) on rf_8x8, and catches both the fault read_bitlines_shorted (lvs) and tap_strip_deleted (make check-layout). ``make check-layout`` finds the guard ring closed around the core, every p diffusion within 9.703 um of an n tap and every n diffusion within 8.850 um of a p tap, against 15 um.
 
 Standby current
 ~~~~~~~~~~~~~~~
@@ -476,6 +476,8 @@ At the crossings the block draws far less: 0.634 uA at ff 1.62 V 125 C, 0.046 uA
 
 CI time on two cores
 --------------------
+
+With the whole block, extracted with wire resistance, and its bitline-short fault, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 28b91f1 with an empty HOME ended green in 14 min 20 s of wall time and 23.4 CPU-minutes, within the plan's 90 core-minutes. Within it, ``signoff run signoff/regfile.toml`` took 13.5 min of wall time and 22.1 CPU-minutes, of which the specification rows took 625 s and the three faults 181 s, and ``signoff run signoff/primitives.toml`` took 0.4 min and 0.4 CPU-minutes, side by side.
 
 With the decoders, the control cell and the decode bench at the five table corners, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 776a34e with an empty HOME ended green in 10 min 49 s of wall time and 17.4 CPU-minutes. Within it, ``signoff run signoff/regfile.toml`` took 10.3 min of wall time and 16.5 CPU-minutes, of which the specification rows took 474 s, and ``signoff run signoff/primitives.toml`` took 0.3 min and 0.3 CPU-minutes, side by side.
 
