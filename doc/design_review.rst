@@ -136,7 +136,7 @@ The decoder step adds rf_decoder_8 (796.3 um2) and rf_control (473.1 um2) under 
      - Severity
      - Fix or reason for none
      - Test or run that covers it
-   * - U1. The first decode run took 0.76 ns at tt from clk2 to a wordline, 0.33 ns of it in the CLK2B driver, whose two fingers carried 24 wordline gate inputs and about 37 fF of wire. That would have left a read at ss_hot little of its 3 ns.
+   * - U1. The first decode run (``signoff sim signoff/regfile_study.toml decode --corner tt`` on the tree before the change, not committed, judged over the six cycles it finished) took 0.788 ns at tt from clk2 to a wordline. The same run's deck, probed at the control cell's inner nodes, put 0.33 ns of it in the CLK2B driver, whose two fingers carried 24 wordline gate inputs and about 37 fF of wire. That would have left a read at ss_hot little of its 3 ns.
      - Medium
      - The CLK2B driver has four fingers, and the clk2 inverter before it is of driver size.
      - The decode bench gives a rise of 0.642 ns at tt and 0.888 ns at ss_hot, and a stage-effort estimate gives 0.742 ns at tt (doc/runs.rst, sections Decode bench and Delay from clk2 to a wordline).

@@ -80,6 +80,26 @@ def rail_contact(sketch, x, edge, inward):
     return inner
 
 
+def lane(sketch, x, low, high):
+    """A metal 2 line at x from one via at y = low to another at y = high, enclosing both."""
+    rules = sketch.kit.RULES
+    half = rules["via.1a"] / 2 + rules["m2.4"]
+    end = rules["via.1a"] / 2 + rules["m2.5"]
+    sketch.box("met2", _round(x - half), _round(low - end), _round(x + half), _round(high + end))
+
+
+def label_rails(sketch, frame, count, x):
+    """Label every rail piece of a stack of count rows, mirrored in turn, VSS at the bottom."""
+    rail = frame.tracks["vss"][1]
+    for index in range(count + 1):
+        y = _round(index * frame.height)
+        if index == 0:
+            y = _round(rail / 2)
+        elif index == count:
+            y = _round(y - rail / 2)
+        sketch.label("met1", "VSS" if index % 2 == 0 else "VDD", x, y)
+
+
 def _centre(band):
     return _round((band[0] + band[1]) / 2)
 

@@ -147,3 +147,8 @@ def stack(layout, members, name, kit="sky130"):
     column.shapes(boundary).insert(db.Box(0, 0, width, y))
     pitch = heights.pop() if len(heights) == 1 else GRID
     return _checked(column, (width * layout.dbu, pitch * layout.dbu), (0.0, 0.0), kit)
+
+
+def stacked_y(index, height, y):
+    """A y inside member number index of a stack of equal members, odd ones mirrored, in the stack's coordinates."""
+    return round(index * height + y, 4) if index % 2 == 0 else round((index + 1) * height - y, 4)

@@ -2,7 +2,7 @@
 
 from rapidports.layout import tiler
 from rapidports.layout.common import Sketch, new_layout, snap_up
-from rapidports.layout.logic import Row, frame
+from rapidports.layout.logic import Row, frame, label_rails
 from rapidports.regfile.bitcell import Plan, Size, draw_tap, draw_tracks
 
 # Device sizes (um)
@@ -321,8 +321,7 @@ def _wire(sketch):
     column_x = lambda column: _round(tap_width + (column + 1) * plan.site_width)
     centre = lambda track: _round((tracks[track][0] + tracks[track][1]) / 2)
 
-    def strip_y(strip, y):
-        return _round(strip * plan.height + y) if strip % 2 == 0 else _round((strip + 1) * plan.height - y)
+    strip_y = lambda strip, y: tiler.stacked_y(strip, plan.height, y)
 
     # draw the metal 2 lanes
     half = rules["via.1a"] / 2 + rules["m2.4"]
@@ -345,11 +344,4 @@ def _wire(sketch):
             sketch.label("met1", net, 0.2, strip_y(strip, centre(track)))
 
     # label every rail piece
-    middle = snap_up(SITES * plan.site_width / 2)
-    for index in range(STRIPS + 1):
-        y = _round(index * plan.height)
-        if index == 0:
-            y = _round(plan.rail / 2)
-        elif index == STRIPS:
-            y = _round(y - plan.rail / 2)
-        sketch.label("met1", "VSS" if index % 2 == 0 else "VDD", middle, y)
+    label_rails(sketch, frame(plan, rules), STRIPS, snap_up(SITES * plan.site_width / 2))

@@ -1,8 +1,8 @@
 """Register file wordline decoders"""
 
 from rapidports.layout import tiler
-from rapidports.layout.common import LayoutError, Sketch, new_layout, snap_up
-from rapidports.layout.logic import Row, frame
+from rapidports.layout.common import LayoutError, Sketch, kit_rules, new_layout, snap_up
+from rapidports.layout.logic import Row, frame, label_rails, lane
 from rapidports.regfile import ports
 from rapidports.regfile.array import TAP_EVERY, WORDLINES
 from rapidports.regfile.bitcell import Plan, Size, draw_tap, draw_tracks
@@ -52,9 +52,9 @@ class Geometry:
             raise LayoutError(f"a decoder serves a whole number of {TAP_EVERY}-word groups, not {words!r} words")
         self.words = words
         self.kit = kit
-        sketch = Sketch(new_layout(), "plan", kit)
-        self.rules = sketch.kit.RULES
-        self.plan = Plan(self.rules, sketch.kit)
+        rules = kit_rules(kit)
+        self.rules = rules.RULES
+        self.plan = Plan(self.rules, rules)
         self.frame = frame(self.plan, self.rules)
         self.site = self.plan.site_width
         self.word_width = self.plan.width
@@ -87,13 +87,11 @@ class Geometry:
 
     def wordline_at(self, word, line):
         """The x where a wordline of a word leaves the decoder, under the array's own."""
-        x = self.wordline_x[line]
-        return _round(self.word_left(word) + (x if word % 2 == 0 else self.word_width - x))
+        return self.local_x(word, self.wordline_x[line])
 
     def strip_y(self, strip, y):
         """A y inside strip number strip in the decoder's coordinates."""
-        height = self.plan.height
-        return _round(strip * height + y) if strip % 2 == 0 else _round((strip + 1) * height - y)
+        return tiler.stacked_y(strip, self.plan.height, y)
 
     def lane(self, net):
         return LANES[net]
@@ -233,15 +231,15 @@ def gate_strip(geometry, layout, kind):
         enable_xs.append(row.x(word.col(3)))
 
         # select input from its lane, which may land beside the gate
-        lane = word.col(geometry.lane(select))
-        row.connect(chosen, "c", [(word.col(5), "g")], reach=row.x(lane))
-        row.via(chosen, "c", column=lane)
+        landing = word.col(geometry.lane(select))
+        row.connect(chosen, "c", [(word.col(5), "g")], reach=row.x(landing))
+        row.via(chosen, "c", column=landing)
 
         # output to its lane
         row.tie(word.col(0))
-        lane = word.col(geometry.lane(output))
-        row.connect(gate, "wbl", [(word.col(0), "n"), (word.col(4), "p")], reach=row.x(lane))
-        row.via(gate, "wbl", column=lane)
+        landing = word.col(geometry.lane(output))
+        row.connect(gate, "wbl", [(word.col(0), "n"), (word.col(4), "p")], reach=row.x(landing))
+        row.via(gate, "wbl", column=landing)
         row.supply(word.col(6), "n")
         row.supply(word.col(2), "p")
         row.supply(word.col(6), "p")
@@ -314,13 +312,6 @@ def decoder_cell(words=8, layout=None, kit="sky130"):
     return top
 
 
-def _metal2(sketch, geometry, x, low, high):
-    rules = geometry.rules
-    half = rules["via.1a"] / 2 + rules["m2.4"]
-    end = rules["via.1a"] / 2 + rules["m2.5"]
-    sketch.box("met2", _round(x - half), _round(low - end), _round(x + half), _round(high + end))
-
-
 def _wire(sketch, geometry):
     """Metal 2 lanes between the strips, the wordlines out of the top edge, and the port labels."""
     tracks = geometry.frame.tracks
@@ -338,7 +329,7 @@ def _wire(sketch, geometry):
         for net, places in ends.items():
             x = geometry.column_x(word, geometry.lane(net))
             ys = [geometry.strip_y(strip[kind], centre(track)) for kind, track in places]
-            _metal2(sketch, geometry, x, min(ys), max(ys))
+            lane(sketch, x, min(ys), max(ys))
 
     # wordlines from their drivers' vias through the top edge
     top = geometry.height
@@ -374,12 +365,4 @@ def _wire(sketch, geometry):
         sketch.label("met1", enable, x, geometry.strip_y(strip[kind], centre("f")))
 
     # rails, one label on each piece
-    rail = geometry.plan.rail
-    middle = snap_up(geometry.width / 2)
-    for index in range(len(STRIPS) + 1):
-        y = _round(index * geometry.plan.height)
-        if index == 0:
-            y = _round(rail / 2)
-        elif index == len(STRIPS):
-            y = _round(y - rail / 2)
-        sketch.label("met1", "VSS" if index % 2 == 0 else "VDD", middle, y)
+    label_rails(sketch, geometry.frame, len(STRIPS), snap_up(geometry.width / 2))
