@@ -16,10 +16,11 @@ vlat_n lat_n 0 pwl(0 0 1n 0 1.1n {vdd})
 vpca pca_n 0 pwl(0 0 3n 0 3.1n {vdd} 25n {vdd} 25.1n 0 28n 0 28.1n {vdd})
 vpcb pcb_n 0 pwl(0 0 3n 0 3.1n {vdd} 25n {vdd} 25.1n 0 28n 0 28.1n {vdd})
 
-* Evaluates of 20 ns from 4 and from 29 ns
+* Evaluates of 20 ns, port A's from 4 to 24 ns and port B's from 29 to 49 ns
 * Word 0 stores 0 and words 1 to 7 store 1. In the first evaluate port A reads
 * word 0 while port B reads word 7, so bitline B falls beside the floating
-* bitline A. In the second the ports swap roles.
+* bitline A. In the second the ports swap roles. rapidports.measure.droop holds
+* these windows as EVALUATES_NS, so move both together.
 vrwla0 rwla0 0 pwl(0 0 4n 0 4.1n {vdd} 24n {vdd} 24.1n 0)
 vrwlb7 rwlb7 0 pwl(0 0 4n 0 4.1n {vdd} 24n {vdd} 24.1n 0)
 vrwlb0 rwlb0 0 pwl(0 0 29n 0 29.1n {vdd} 49n {vdd} 49.1n 0)
@@ -58,23 +59,14 @@ rforce_b xdut.rblb force 1e15
 set wr_vecnames
 set wr_singlescale
 tran 10p 50n
-set evaluate = $curplot
 
-* Bitlines at the end of each evaluate, just before the wordlines fall
-meas tran a_end find v(xdut.rbla) at=24n
-meas tran b_end find v(xdut.rblb) at=49n
-meas tran a_supply find v(vdd) at=24n
-meas tran b_supply find v(vdd) at=49n
-meas tran a_low min v(xdut.rbla) from=4n to=24n
-meas tran b_low min v(xdut.rblb) from=29n to=49n
-
-* Write one row for each port
-* The first vector of a new plot becomes its scale, so port leads every row.
-setplot new
-compose port values 0 1
-compose bitline values {$evaluate}.a_end {$evaluate}.b_end
-compose supply values {$evaluate}.a_supply {$evaluate}.b_supply
-wrdata droop.dat bitline supply
+* Write the bitlines and supply
+* The post script takes each bitline's lowest point inside its port's evaluate,
+* not its value at the end, because the keeper restores the bitline by then.
+let bitline_a = v(xdut.rbla)
+let bitline_b = v(xdut.rblb)
+let supply = v(vdd)
+wrdata droop.dat bitline_a bitline_b supply
 
 * Sweep each sense inverter on its own bitline
 alter rforce_a = 1e-3

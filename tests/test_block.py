@@ -55,7 +55,7 @@ def test_data_pins_keep_slice_pitch(built):
 def test_block_size_and_core_place(built):
     _, cell, _ = built
     box = boundary_box(cell)
-    assert (box.width(), box.height()) == (67740, 59110)
+    assert (box.width(), box.height()) == (70460, 59110)
     (core,) = list(cell.each_inst())
     assert core.cell.name == "rf_core_8x8"
     assert core.trans.disp == db.Vector(round(block.MARGIN_SIDE * 1000), round(block.MARGIN_BOTTOM * 1000))

@@ -10,7 +10,8 @@ from rapidports.regfile import build, control
 from rapidports.tech import sky130
 
 LABEL_LAYERS = {purpose: layer for layer, purpose in sky130.LABELS.items()}
-READ_LINES = {"PCA_N": 2720, "OEA": 5440, "OEA_N": 6800, "PCB_N": 12920, "OEB": 15640, "OEB_N": 17000}
+READ_LINES = {"PCA_N": 2720, "OEA": 5440, "OEA_N": 6800, "PCB_N": 14280, "OEB": 17000, "OEB_N": 18360}
+WIDTH = 23120
 HEIGHT = 23190
 
 
@@ -40,7 +41,7 @@ def top_labels(cell):
 
 
 def test_outline(cell):
-    assert boundary_box(cell) == db.Box(0, 0, 20400, HEIGHT)
+    assert boundary_box(cell) == db.Box(0, 0, WIDTH, HEIGHT)
 
 
 def test_port_labels(cell):
@@ -57,7 +58,7 @@ def test_port_labels(cell):
 
 
 def test_read_port_lines(cell):
-    edge = region(cell, "met2") & db.Region(db.Box(0, HEIGHT - 5, 20400, HEIGHT))
+    edge = region(cell, "met2") & db.Region(db.Box(0, HEIGHT - 5, WIDTH, HEIGHT))
     lines = sorted(polygon.bbox() for polygon in edge.merged().each())
     centres = {(box.left + box.right) // 2: box.width() for box in lines}
     for net, x in READ_LINES.items():
@@ -82,7 +83,7 @@ def test_device_count(cell):
     schematic = Path(__file__).resolve().parents[1] / "xschem" / "rf_control.sch"
     devices = sum(line.startswith("C {sky130_fd_pr/") for line in schematic.read_text().splitlines())
     gates = region(cell, "poly") & region(cell, "diff")
-    assert gates.count() == devices == 56
+    assert gates.count() == devices == 69
 
 
 def test_build(tmp_path):

@@ -299,8 +299,7 @@ def fingers(name, gate, output, count):
 
 def port_enables(port):
     low = port.lower()
-    return [*inverter(f"oe{low}", "OE_N", f"OE{port}"), *inverter(f"oe{low}_stage", "OE_N", f"OE{port}_M", SMALL),
-            *inverter(f"oe{low}_bar", f"OE{port}_M", f"OE{port}_N")]
+    return [*fingers(f"oe{low}", "OE_N", f"OE{port}", 2), *fingers(f"oe{low}_bar", "OE_M", f"OE{port}_N", 2)]
 
 
 # Control cell groups: title and devices, each as in DECODER_GATES
@@ -308,15 +307,17 @@ CONTROL_GROUPS = [
     ("rw inverter", inverter("rw", "RW", "RW_N", SMALL)),
     ("Read enable", [*nand2("ren", "RFEN", "RW_N", "REN_N", ("enable", "read")), *fingers("ren_out", "REN_N", "REN", 2)]),
     ("Write enable", [*nand2("wen", "RFEN", "RW", "WEN_N", ("enable", "write")), *inverter("wen_out", "WEN_N", "WEN")]),
-    ("Clock 2 buffer", [*inverter("clk2", "CLK2", "CLK2_N"), *fingers("clk2b", "CLK2_N", "CLK2B", 4)]),
+    ("Clock 2 buffer", [*fingers("clk2", "CLK2", "CLK2_N", 2), *fingers("clk2b", "CLK2_N", "CLK2B", 6)]),
     ("Output enable NAND3", [
-        ("M_oe_clock_p", "p", "OE_N", "CLK2", "VDD", 0.42, 0.18),
-        ("M_oe_clock_n", "n", "OE_N", "CLK2", "OE_S1", 0.42, 0.15),
-        ("M_oe_enable_n", "n", "OE_S1", "RFEN", "OE_S2", 0.42, 0.15),
-        ("M_oe_read_n", "n", "OE_S2", "RW_N", "VSS", 0.42, 0.15),
+        ("M_oe_clock_p1", "p", "OE_N", "CLK2", "VDD", 0.8, 0.18),
+        ("M_oe_clock_p2", "p", "OE_N", "CLK2", "VDD", 0.8, 0.18),
+        ("M_oe_clock_n", "n", "OE_N", "CLK2", "OE_S1", 0.7, 0.15),
+        ("M_oe_enable_n", "n", "OE_S1", "RFEN", "OE_S2", 0.7, 0.15),
+        ("M_oe_read_n", "n", "OE_S2", "RW_N", "VSS", 0.7, 0.15),
         ("M_oe_enable_p", "p", "OE_N", "RFEN", "VDD", 0.42, 0.18),
         ("M_oe_read_p", "p", "OE_N", "RW_N", "VDD", 0.42, 0.18),
     ]),
+    ("Complement enable stage", inverter("oe_stage", "OE_N", "OE_M")),
     ("Port A enables", port_enables("A")),
     ("Port B enables", port_enables("B")),
     ("Precharge drivers", [*inverter("pca", "CLK1", "PCA_N"), *inverter("pcb", "CLK1", "PCB_N")]),

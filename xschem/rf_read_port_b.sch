@@ -64,6 +64,14 @@ N 1380 -80 1340 -80 {lab=NG}
 N 1420 -210 1420 -230 {lab=VDD}
 N 1420 -150 1420 -110 {lab=QB}
 N 1420 -50 1420 -30 {lab=VSS}
+N 1720 -180 1820 -180 {lab=VDD}
+N 1680 -180 1640 -180 {lab=PG}
+N 1720 -210 1720 -230 {lab=VDD}
+N 1720 -150 1720 -130 {lab=QB}
+N 2020 -180 2120 -180 {lab=VDD}
+N 1980 -180 1940 -180 {lab=PG}
+N 2020 -210 2020 -230 {lab=VDD}
+N 2020 -150 2020 -130 {lab=QB}
 C {devices/iopin.sym} -1020 -330 0 0 {name=p1 lab=RBLB}
 C {devices/iopin.sym} -1020 -300 0 0 {name=p2 lab=QA}
 C {devices/opin.sym} -1000 -270 0 0 {name=p3 lab=QB}
@@ -106,7 +114,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} -280 -180 0 1 {name=l5 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -80 0 0 {name=M_sense_n
-W=0.42
+W=0.7
 L=0.15
 nf=1
 mult=1
@@ -140,7 +148,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l11 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -80 0 0 {name=M_nand_sense_n
-W=0.42
+W=0.7
 L=0.15
 nf=1
 mult=1
@@ -155,7 +163,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -100 20 0 0 {name=M_nand_enable_n
-W=0.42
+W=0.7
 L=0.15
 nf=1
 mult=1
@@ -176,7 +184,7 @@ C {devices/lab_pin.sym} -80 -130 0 1 {name=l17 lab=PG}
 C {devices/lab_pin.sym} -80 -30 0 1 {name=l18 lab=X1}
 C {devices/lab_pin.sym} -80 70 0 1 {name=l19 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -180 0 0 {name=M_nand_enable_p
-W=0.42
+W=0.8
 L=0.18
 nf=1
 mult=1
@@ -245,7 +253,7 @@ C {devices/lab_pin.sym} 520 -230 0 1 {name=l30 lab=Y1}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l31 lab=NG}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -80 0 0 {name=M_nor_enable_n
-W=0.42
+W=0.7
 L=0.15
 nf=1
 mult=1
@@ -350,3 +358,39 @@ C {devices/lab_pin.sym} -680 -330 0 1 {name=lk1 lab=VDD}
 C {devices/lab_pin.sym} -680 -300 0 1 {name=lk2 lab=VDD}
 C {devices/lab_pin.sym} -720 -300 0 0 {name=lk3 lab=S}
 C {devices/lab_pin.sym} -680 -270 0 1 {name=lk4 lab=RBLB}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -180 0 0 {name=M_out_p3
+W=0.8
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 -180 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 1640 -180 0 0 {name=l52 lab=PG}
+C {devices/lab_pin.sym} 1720 -230 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l54 lab=QB}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -180 0 0 {name=M_out_p4
+W=0.8
+L=0.18
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -180 0 1 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 1940 -180 0 0 {name=l56 lab=PG}
+C {devices/lab_pin.sym} 2020 -230 0 1 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 2020 -130 0 1 {name=l58 lab=QB}

@@ -7,8 +7,16 @@ import numpy as np
 from rapidports.measure import wrdata
 from rapidports.measure.wrdata import MeasureError
 
-PORT, BITLINE, SUPPLY, SENSE = "port", "bitline", "supply", "sense"
+TIME, SUPPLY, BITLINE, SENSE = "time", "supply", "bitline", "sense"
 PORTS = ("A", "B")
+BITLINES = {"A": "bitline_a", "B": "bitline_b"}
+
+# Evaluate windows in ns
+# Each port's window is the evaluate in which its bitline floats beside the other
+# port's falling one. Outside it the bitline is precharged or read down on purpose,
+# so only these windows count. They follow the wordline pulses of benches/droop.sp.
+EVALUATES_NS = {"A": (4.0, 24.0), "B": (29.0, 49.0)}
+TOLERANCE_NS = 1e-3
 
 # Supply agreement
 # The evaluate and the trip sweeps are separate analyses, and a trip point taken at
@@ -16,13 +24,41 @@ PORTS = ("A", "B")
 SUPPLY_TOLERANCE = 0.01
 
 
-def endpoints(table):
-    """Bitline and supply in volts at the end of each port's evaluate, as {port: (bitline, supply)}."""
-    if sorted(table[PORT]) != [0.0, 1.0]:
-        listed = ", ".join(f"{value:g}" for value in table[PORT])
-        raise MeasureError(f"droop.dat: the port column holds {listed}, where one row each for 0 and 1 is expected")
-    return {PORTS[int(port)]: (bitline, supply)
-            for port, bitline, supply in zip(table[PORT], table[BITLINE], table[SUPPLY])}
+def waveform(path):
+    """The evaluate's columns with time in ns, checked to run forwards over both windows."""
+    table = wrdata.read(path, (TIME, *BITLINES.values(), SUPPLY))
+    time = table[TIME] * 1e9
+
+    # Allow repeated times
+    # wrdata rounds the time, so two of the tiny steps ngspice takes at a breakpoint
+    # can print as one time.
+    backwards = np.flatnonzero(np.diff(time) < 0)
+    if backwards.size:
+        row = backwards[0]
+        raise MeasureError(f"{path.name}: the time column runs backwards from {time[row]:.3f} ns "
+                           f"to {time[row + 1]:.3f} ns")
+
+    # Check that both windows are covered
+    for port in PORTS:
+        start, end = EVALUATES_NS[port]
+        if time[0] > start + TOLERANCE_NS:
+            raise MeasureError(f"{path.name} starts at {time[0]:.3f} ns, "
+                               f"after the evaluate of port {port} begins at {start:.3f} ns")
+        if time[-1] < end - TOLERANCE_NS:
+            raise MeasureError(f"{path.name} ends at {time[-1]:.3f} ns, "
+                               f"before the evaluate of port {port} ends at {end:.3f} ns")
+    table[TIME] = time
+    return table
+
+
+def lowest(time, bitline, start, end):
+    """The time in ns and the level in volts of a bitline's lowest point from start to end ns."""
+    # Take the window's edges between samples as well
+    inside = (time > start) & (time < end)
+    moments = np.concatenate(([start], time[inside], [end]))
+    levels = np.concatenate(([np.interp(start, time, bitline)], bitline[inside], [np.interp(end, time, bitline)]))
+    deepest = np.argmin(levels)
+    return moments[deepest], levels[deepest]
 
 
 def trip(bitline, sense, name):
@@ -57,23 +93,32 @@ def check_supply(port, supply, end):
 
 
 def measure(folder):
-    ends = endpoints(wrdata.read(folder / "droop.dat", (PORT, BITLINE, SUPPLY)))
+    waves = waveform(folder / "droop.dat")
+    time = waves[TIME]
 
-    # Find each port's trip point and margin
-    trips, margins = {}, {}
+    trips, lows, margins, notes = {}, {}, {}, []
     for port in PORTS:
+        # Find the lowest bitline in the port's evaluate
+        start, end = EVALUATES_NS[port]
+        bitline = waves[BITLINES[port]]
+        moment, level = lowest(time, bitline, start, end)
+        lows[port] = (moment, level)
+        notes.append(f"port {port}: the bitline is lowest at {level:.4f} V at {moment:.3f} ns, "
+                     f"and at {np.interp(end, time, bitline):.4f} V when the evaluate ends at {end:g} ns")
+
+        # Find the trip point and the margin
         name = f"trip_{port.lower()}.dat"
         sweep = wrdata.read(folder / name, (BITLINE, SENSE))
         trips[port] = trip(sweep[BITLINE], sweep[SENSE], name)
-        bitline, supply = ends[port]
-        check_supply(port, supply, sweep[BITLINE][-1])
-        margins[port] = bitline - trips[port]
+        check_supply(port, np.interp(moment, time, waves[SUPPLY]), sweep[BITLINE][-1])
+        margins[port] = level - trips[port]
 
     # Name the port that sets the figure
     setting = min(PORTS, key=margins.get)
     worst = margins[setting]
     side = "above" if worst >= 0 else "below"
-    note = f"port {setting} sets the figure, its bitline ends {1000 * abs(worst):.1f} mV {side} its trip point"
+    notes.append(f"port {setting} sets the figure, its lowest bitline is {1000 * abs(worst):.1f} mV {side} "
+                 f"its trip point, at {lows[setting][0]:.3f} ns")
 
     figures = {
         "droop_margin_mv": 1000 * worst,
@@ -81,10 +126,10 @@ def measure(folder):
         "margin_b_mv": 1000 * margins["B"],
         "trip_a_mv": 1000 * trips["A"],
         "trip_b_mv": 1000 * trips["B"],
-        "bitline_a_mv": 1000 * ends["A"][0],
-        "bitline_b_mv": 1000 * ends["B"][0],
+        "lowest_a_mv": 1000 * lows["A"][1],
+        "lowest_b_mv": 1000 * lows["B"][1],
     }
-    return figures, [note]
+    return figures, notes
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 from rapidports.layout import tiler
 from rapidports.layout.common import Sketch, new_layout, snap_up
 from rapidports.layout.logic import Row, frame, label_rails
+from rapidports.regfile import ports
 from rapidports.regfile.bitcell import Plan, Size, draw_tap, draw_tracks
 
 # Device sizes (um)
@@ -12,8 +13,19 @@ GATE_P = Size(0.42, 0.18)
 DRIVER_N = Size(0.7, 0.15)
 DRIVER_P = Size(0.8, 0.18)
 
+# Output enable NAND3
+# Its nfets and its clk2 pfet of two fingers are wide, because clk2 falling through
+# that pfet starts the release of both read buses.
+ENABLE_N = Size(0.7, 0.15)
+ENABLE_CLOCK_P = Size(0.8, 0.18)
+
+CLOCK_FINGERS = 6
+ENABLE_FINGERS = 2
+
 NAME = "rf_control"
-SITES = 60
+# The cell spans the two read ports above it
+PORT_SITES = ports.READ_COLUMNS + 3
+SITES = 2 * PORT_SITES
 STRIPS = 6
 TAP_SITES = 2
 COLUMNS = SITES - 2 * TAP_SITES - 1
@@ -42,9 +54,9 @@ LANES = {
     "PCA_N": (5, [(5, "a"), "top"]),
     "OEA": (13, [(5, "a"), "top"]),
     "OEA_N": (17, [(5, "a"), "top"]),
-    "PCB_N": (35, [(5, "a"), "top"]),
-    "OEB": (43, [(5, "a"), "top"]),
-    "OEB_N": (47, [(5, "a"), "top"]),
+    "PCB_N": (PORT_SITES + 5, [(5, "a"), "top"]),
+    "OEB": (PORT_SITES + 13, [(5, "a"), "top"]),
+    "OEB_N": (PORT_SITES + 17, [(5, "a"), "top"]),
 }
 
 # The slice's latch clocks and selects reach the write ports through the block's metal 3,
@@ -104,20 +116,23 @@ def input_strip(layout, kit):
     row.chain("n", 8, ["REN_N", "RFEN", None, "RW_N", "VSS"], GATE_N.w, GATE_N.l)
     row.chain("p", 8, ["REN_N", "RFEN", "VDD", "RW_N", "REN_N"], GATE_P.w, GATE_P.l)
 
-    # place the output enable NAND3
-    row.chain("n", 14, ["OE_N", "CLK2", None, "RFEN", None, "RW_N", "VSS"], GATE_N.w, GATE_N.l)
-    row.chain("p", 14, ["OE_N", "CLK2", "VDD", "RFEN", "OE_N", "RW_N", "VDD"], GATE_P.w, GATE_P.l)
+    # place the output enable NAND3, with a second clk2 pfet past the nfet stack
+    clock_p = ("CLK2", ENABLE_CLOCK_P.w, ENABLE_CLOCK_P.l)
+    row.chain("n", 14, ["OE_N", "CLK2", None, "RFEN", None, "RW_N", "VSS"], ENABLE_N.w, ENABLE_N.l)
+    row.chain("p", 14, ["OE_N", clock_p, "VDD", "RFEN", "OE_N", "RW_N", "VDD", clock_p, "OE_N"], GATE_P.w, GATE_P.l)
 
-    # place the clk2 inverter, sized to drive the four-finger clock driver
-    row.chain("n", 22, ["CLK2_N", "CLK2", "VSS"], DRIVER_N.w, DRIVER_N.l)
-    row.chain("p", 22, ["CLK2_N", "CLK2", "VDD"], DRIVER_P.w, DRIVER_P.l)
+    # place the clk2 inverter, sized to drive the clock driver
+    row.chain("n", 24, ["CLK2_N", "CLK2", "VSS", "CLK2", "CLK2_N"], DRIVER_N.w, DRIVER_N.l)
+    row.chain("p", 24, ["CLK2_N", "CLK2", "VDD", "CLK2", "CLK2_N"], DRIVER_P.w, DRIVER_P.l)
 
     # add gate contacts and supplies
-    for column, track in ((1, "wbl"), (3, "wbl"), (5, "c"), (9, "c"), (11, "e"), (15, "wbl"), (17, "c"), (19, "e"), (23, "wbl")):
+    for column, track in ((1, "wbl"), (3, "wbl"), (5, "c"), (9, "c"), (11, "e"), (15, "wbl"), (17, "c"), (19, "e"),
+                          (21, "wbl"), (25, "wbl"), (27, "wbl")):
         row.head(column, track)
-    for column, side in ((2, "n"), (2, "p"), (6, "p"), (10, "p"), (12, "n"), (16, "p"), (20, "n"), (20, "p"), (24, "n"), (24, "p")):
+    for column, side in ((2, "n"), (2, "p"), (6, "p"), (10, "p"), (12, "n"), (16, "p"), (20, "n"), (20, "p"),
+                         (26, "n"), (26, "p")):
         row.supply(column, side)
-    for column in (0, 8, 14, 22):
+    for column in (0, 8, 14, 24, 28):
         row.tie(column)
 
     # bring the inputs in
@@ -125,7 +140,7 @@ def input_strip(layout, kit):
     row.via("RW", "wbl", column=lane("RW"))
     row.connect("RFEN", "c", [(5, "g"), (9, "g"), (17, "g")])
     row.via("RFEN", "c", column=lane("RFEN"))
-    row.connect("CLK2", "wbl", [(15, "g"), (23, "g")])
+    row.connect("CLK2", "wbl", [(15, "g"), (21, "g"), (25, "g"), (27, "g")])
     row.via("CLK2", "wbl", column=lane("CLK2"))
     row.connect("RW_N", "e", [(0, "n"), (11, "g"), (19, "g")])
 
@@ -134,9 +149,9 @@ def input_strip(layout, kit):
     row.via("WEN_N", "a", column=lane("WEN_N"))
     row.connect("REN_N", "g", [(8, "p"), (12, "p")])
     row.via("REN_N", "g", column=lane("REN_N"))
-    row.connect("OE_N", "g", [(14, "p"), (18, "p")])
+    row.connect("OE_N", "g", [(14, "p"), (18, "p"), (22, "p")])
     row.via("OE_N", "g", column=lane("OE_N"))
-    row.connect("CLK2_N", "a", [(22, "n")])
+    row.connect("CLK2_N", "a", [(24, "n"), (28, "n")], reach=row.x(lane("CLK2_N")))
     row.via("CLK2_N", "a", column=lane("CLK2_N"))
     return _finish(sketch, plan, row)
 
@@ -180,7 +195,7 @@ def enable_strip(layout, kit):
 
 
 def clock_strip(layout, kit):
-    """The buffered clk2 driver, four fingers each way, and the read enable brought down to track f.
+    """The buffered clk2 driver, several fingers each way, and the read enable brought down to track f.
 
     The driver carries the 24 wordline gates of the decoder and their lines, which set
     most of the delay from clk2 to a wordline.
@@ -188,21 +203,26 @@ def clock_strip(layout, kit):
     sketch, plan, row = _strip(layout, 3, kit)
 
     # place the driver
-    pattern = ["CLK2B", "CLK2_N", "VSS", "CLK2_N", "CLK2B", "CLK2_N", "VSS", "CLK2_N", "CLK2B"]
-    row.chain("n", 17, pattern, DRIVER_N.w, DRIVER_N.l)
-    row.chain("p", 17, [net if net != "VSS" else "VDD" for net in pattern], DRIVER_P.w, DRIVER_P.l)
-    for column in (18, 20, 22, 24):
+    start = 17
+    pattern = ["CLK2B"]
+    for finger in range(CLOCK_FINGERS):
+        pattern += ["CLK2_N", "VSS" if finger % 2 == 0 else "CLK2B"]
+    row.chain("n", start, pattern, DRIVER_N.w, DRIVER_N.l)
+    row.chain("p", start, [net if net != "VSS" else "VDD" for net in pattern], DRIVER_P.w, DRIVER_P.l)
+    gates = list(range(start + 1, start + len(pattern), 2))
+    outputs = list(range(start, start + len(pattern), 4))
+    for column in gates:
         row.head(column, "c")
-    for column in (19, 23):
+    for column in range(start + 2, start + len(pattern), 4):
         row.supply(column, "n")
         row.supply(column, "p")
-    for column in (17, 21, 25):
+    for column in outputs:
         row.tie(column)
 
     # join input and output
-    row.connect("CLK2_N", "c", [(18, "g"), (20, "g"), (22, "g"), (24, "g")], reach=row.x(lane("CLK2_N")))
+    row.connect("CLK2_N", "c", [(column, "g") for column in gates], reach=row.x(lane("CLK2_N")))
     row.via("CLK2_N", "c", column=lane("CLK2_N"))
-    row.connect("CLK2B", "g", [(17, "p"), (21, "p"), (25, "p")], reach=0.0)
+    row.connect("CLK2B", "g", [(column, "p") for column in outputs], reach=0.0)
     row.via("CLK2B", "g", column=lane("CLK2B"))
 
     # Land REN on track wbl and jump to f in li1, because a via pad on f would touch CLK2B on g.
@@ -263,35 +283,66 @@ def write_strip(layout, kit):
 def port_strip(layout, kit):
     """Precharge and output enable drivers for the two read ports, under their control lines."""
     sketch, plan, row = _strip(layout, 5, kit)
-    clocks, enables = [], []
-    for port, base in (("A", 3), ("B", 33)):
-        precharge, enable, enable_n, middle = f"PC{port}_N", f"OE{port}", f"OE{port}_N", f"OE{port}_M"
+    clocks, enables, middles = [], [], []
+    middle = "OE_M"
+    for port, offset in (("A", 0), ("B", PORT_SITES)):
+        precharge, enable, enable_n = f"PC{port}_N", f"OE{port}", f"OE{port}_N"
 
-        # place precharge and enable drivers
+        # place the precharge driver
+        base = offset + 3
         row.chain("n", base, ["VSS", "CLK1", precharge], DRIVER_N.w, DRIVER_N.l)
         row.chain("p", base, ["VDD", "CLK1", precharge], DRIVER_P.w, DRIVER_P.l)
-        row.chain("n", base + 8, ["VSS", "OE_N", enable], DRIVER_N.w, DRIVER_N.l)
-        row.chain("p", base + 8, ["VDD", "OE_N", enable], DRIVER_P.w, DRIVER_P.l)
 
-        # place the complement enable pair
-        start = base + 14
-        row.chain("n", start, [enable_n, middle, "VSS", ("OE_N", GATE_N.w), middle], DRIVER_N.w, DRIVER_N.l)
-        row.chain("p", start, [enable_n, middle, "VDD", ("OE_N", GATE_P.w), middle], DRIVER_P.w, DRIVER_P.l)
+        # place the enable driver, its output on the lane's column
+        first = lane(enable) - 2 * ENABLE_FINGERS
+        pattern = [enable]
+        for finger in range(ENABLE_FINGERS):
+            pattern += ["OE_N", "VSS" if finger % 2 == 0 else enable]
+        row.chain("n", first, pattern, DRIVER_N.w, DRIVER_N.l)
+        row.chain("p", first, [net if net != "VSS" else "VDD" for net in pattern], DRIVER_P.w, DRIVER_P.l)
+
+        # place the complement driver from its lane
+        # The lane's via lands on an output column, because the rail pad of a supply column would crowd it.
+        start = lane(enable_n)
+        pattern = [enable_n]
+        for finger in range(ENABLE_FINGERS):
+            pattern += [middle, "VSS" if finger % 2 == 0 else enable_n]
+        row.chain("n", start, pattern, DRIVER_N.w, DRIVER_N.l)
+        row.chain("p", start, [net if net != "VSS" else "VDD" for net in pattern], DRIVER_P.w, DRIVER_P.l)
 
         # add gate contacts and supplies
-        for column, track in ((base + 1, "c"), (base + 9, "wbl"), (start + 1, "wblb"), (start + 3, "wbl")):
-            row.head(column, track)
-        for column in (base, base + 8, start + 2):
+        row.head(base + 1, "c")
+        clocks.append((base + 1, "g"))
+        for column in range(first + 1, lane(enable), 2):
+            row.head(column, "wbl")
+            enables.append((column, "g"))
+        for column in range(start + 1, start + len(pattern), 2):
+            row.head(column, "wblb")
+            middles.append((column, "g"))
+        supplies = [base, *range(first + 2, lane(enable), 4), *range(start + 2, start + len(pattern), 4)]
+        for column in supplies:
             row.supply(column, "n")
             row.supply(column, "p")
-        clocks.append((base + 1, "g"))
-        enables += [(base + 9, "g"), (start + 3, "g")]
 
-        # join the pair and raise outputs
-        row.tie(start + 4)
-        row.connect(middle, "wblb", [(start + 1, "g"), (start + 4, "n")])
-        for net in (precharge, enable, enable_n):
-            _output(row, net, lane(net))
+        # raise outputs
+        _output(row, precharge, lane(precharge))
+        for net, low, high in ((enable, first, lane(enable)), (enable_n, start, start + len(pattern) - 1)):
+            ends = list(range(low, high + 1, 4))
+            for column in ends:
+                row.tie(column)
+            row.connect(net, "a", [(column, "n") for column in ends], reach=row.x(lane(net)))
+            row.via(net, "a", column=lane(net))
+
+    # place one stage for both complement drivers, so that OE_N drives no more than five gates
+    stage = lane("OEA_N") + 2 * ENABLE_FINGERS + 2
+    row.chain("n", stage, [middle, "OE_N", "VSS"], DRIVER_N.w, DRIVER_N.l)
+    row.chain("p", stage, [middle, "OE_N", "VDD"], DRIVER_P.w, DRIVER_P.l)
+    row.head(stage + 1, "wbl")
+    enables.append((stage + 1, "g"))
+    row.supply(stage + 2, "n")
+    row.supply(stage + 2, "p")
+    row.tie(stage)
+    row.connect(middle, "wblb", [*middles, (stage, "n")])
 
     # run clk1 and OE_N along the row
     row.connect("CLK1", "c", clocks)

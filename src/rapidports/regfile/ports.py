@@ -15,12 +15,21 @@ WRITE_N = Size(0.7, 0.15)
 WRITE_P = Size(0.8, 0.18)
 PRECHARGE_P = Size(0.8, 0.18)
 KEEPER_P = Size(0.42, 1.0)
-SENSE_N = Size(0.42, 0.15)
+SENSE_N = Size(0.7, 0.15)
 SENSE_P = Size(0.42, 0.18)
 GATE_N = Size(0.42, 0.15)
 GATE_P = Size(0.42, 0.18)
 DRIVER_N = Size(0.7, 0.15)
 DRIVER_P = Size(0.8, 0.18)
+
+# Output path sizes
+# The NAND's nfets and enable pfet, and the NOR's enable nfet, are wider than the
+# other gate devices because they set the read of a 1 and the release of the bus.
+NAND_N = Size(0.7, 0.15)
+ENABLE_P = Size(0.8, 0.18)
+ENABLE_N = Size(0.7, 0.15)
+PULL_UP_FINGERS = 4
+PULL_DOWN_FINGERS = 2
 
 # Each read port reads its bitline from one track and drives its output out on the
 # same track, while the other track passes through: read bitline B passes port A,
@@ -33,7 +42,7 @@ READ = {
 }
 
 WRITE_COLUMNS = 24
-READ_COLUMNS = 27
+READ_COLUMNS = 31
 
 # Columns of the write port's control lines in metal 2
 WRITE_LINES = {"RFS": 2, "RFS_N": 4, "LAT": 8, "LAT_N": 12}
@@ -48,6 +57,14 @@ def _names(port):
 def _edge_track(sketch, net, band, x1, x2, label_x):
     sketch.box("met1", x1, band[0], x2, band[1])
     sketch.label("met1", net, label_x, snap_up((band[0] + band[1]) / 2))
+
+
+def _fingers(output, gate, rail, count):
+    """A chain pattern of count fingers that share their rail and output contacts."""
+    pattern = [output]
+    for finger in range(count):
+        pattern += [gate, rail if finger % 2 == 0 else output]
+    return pattern
 
 
 def write_port(kit="sky130", layout=None, name="rf_write_port"):
@@ -142,37 +159,49 @@ def read_port(port="A", kit="sky130", layout=None, name=None):
     row.chain("n", 6, ["VSS", "RBL", "S"], SENSE_N.w, SENSE_N.l)
 
     # NAND of sense and enable, driving the output pfet
-    row.chain("n", 10, ["PG", "S", None, "OE", "VSS"], GATE_N.w, GATE_N.l)
-    row.chain("p", 10, ["PG", "S", "VDD", "OE", "PG"], GATE_P.w, GATE_P.l)
+    row.chain("n", 10, ["PG", "S", None, "OE", "VSS"], NAND_N.w, NAND_N.l)
+    row.chain("p", 10, ["PG", "S", "VDD", ("OE", ENABLE_P.w, ENABLE_P.l), "PG"], GATE_P.w, GATE_P.l)
 
     # NOR of sense and the inverted enable, driving the output nfet
-    row.chain("n", 16, ["NG", "OE_N", "VSS", "S", "NG"], GATE_N.w, GATE_N.l)
+    row.chain("n", 16, ["NG", ("OE_N", ENABLE_N.w, ENABLE_N.l), "VSS", "S", "NG"], GATE_N.w, GATE_N.l)
     row.chain("p", 16, ["VDD", "OE_N", None, "S", "NG"], GATE_P.w, GATE_P.l)
 
-    # three-state output driver, two fingers each way
-    row.chain("n", 22, ["Q", "NG", "VSS", "NG", "Q"], DRIVER_N.w, DRIVER_N.l)
-    row.chain("p", 22, ["Q", "PG", "VDD", "PG", "Q"], DRIVER_P.w, DRIVER_P.l)
+    # three-state output driver, its pfet of more fingers than its nfet
+    start = 22
+    pull_down, pull_up = _fingers("Q", "NG", "VSS", PULL_DOWN_FINGERS), _fingers("Q", "PG", "VDD", PULL_UP_FINGERS)
+    row.chain("n", start, pull_down, DRIVER_N.w, DRIVER_N.l)
+    row.chain("p", start, pull_up, DRIVER_P.w, DRIVER_P.l)
+    outputs = [start + column for column in range(0, len(pull_up), 4)]
 
     # gate contacts
     for column, head in ((2, "wbl"), (5, "e"), (7, "c"), (11, "wbl"), (13, "wblb"), (17, "wblb"), (19, "wbl")):
         row.head(column, head)
-    for column in (23, 25):
-        row.head(column, "c", "n")
+    for column in range(start + 1, start + len(pull_up), 2):
+        if column < start + len(pull_down):
+            row.head(column, "c", "n")
         row.head(column, "e", "p")
 
     # supplies
-    for column, side in ((0, "p"), (6, "n"), (6, "p"), (12, "p"), (14, "n"), (16, "p"), (18, "n"), (24, "n"), (24, "p")):
+    for column, side in ((0, "p"), (6, "n"), (6, "p"), (12, "p"), (14, "n"), (16, "p"), (18, "n")):
         row.supply(column, side)
-    for column in (8, 10, 20, 22, 26):
+    for column in range(start + 2, start + len(pull_up), 4):
+        if column < start + len(pull_down):
+            row.supply(column, "n")
+        row.supply(column, "p")
+    for column in (8, 10, 20):
         row.tie(column)
+    for column in outputs:
+        if column < start + len(pull_down):
+            row.tie(column)
 
     # signal nets
     bitline, output = names["bitline"], names["output"]
     row.connect("RBL", track, [(4, "p"), (7, "g")], reach="left")
     row.connect("S", "wbl", [(2, "g"), (8, None), (11, "g"), (19, "g")])
-    row.connect("PG", "e", [(10, None), (14, "p"), (23, "gp"), (25, "gp")])
-    row.connect("NG", "c", [(16, "n"), (20, None), (23, "gn"), (25, "gn")])
-    row.connect("Q", track, [(22, None), (26, None)], reach="right")
+    gates = range(start + 1, start + len(pull_up), 2)
+    row.connect("PG", "e", [(10, None), (14, "p"), *((column, "gp" if column < start + len(pull_down) else "g") for column in gates)])
+    row.connect("NG", "c", [(16, "n"), (20, None), *((column, "gn") for column in gates if column < start + len(pull_down))])
+    row.connect("Q", track, [(column, None if column < start + len(pull_down) else "p") for column in outputs], reach="right")
 
     # control lines in metal 2
     for column, net, label in ((5, "PC_N", names["precharge"]), (13, "OE", names["enable"]), (17, "OE_N", names["enable_n"])):

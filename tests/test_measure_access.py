@@ -1,0 +1,323 @@
+"""Read access post script"""
+
+import importlib.util
+import os
+import subprocess
+import sys
+
+import postrun
+import pytest
+
+from rapidports.measure import access
+
+ROOT = postrun.ROOT
+CASES = postrun.CASES
+figures = postrun.figures
+MODULE = "rapidports.measure.access"
+TABLE = ROOT / "benches" / "access_reads.csv"
+NAMES = ["bus_release_ns", "read_0_ns", "read_1_ns", "read_access_ns", "reads_timed", "wordline_fall_ns", "wordline_rise_ns"]
+
+# Max of the project's bus release and wordline fall rows
+RELEASE_LIMIT = 1.0
+WORDLINE_LIMIT = 1.0
+
+
+def post(case, table=TABLE):
+    environment = os.environ | {"SIGNOFF_DIR": str(CASES / case)}
+    return subprocess.run([sys.executable, "-m", MODULE, str(table)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def own(case):
+    return CASES / case / "reads.csv"
+
+
+def access_limit():
+    return postrun.limit("access.read_access_ns", "max")
+
+
+def deck_script():
+    spec = importlib.util.spec_from_file_location("access_deck", ROOT / "benches" / "access_deck.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_hand_calculation():
+    # clk2 rises from 1.000 to 1.125 ns and from 11.000 to 11.125 ns, so it crosses 0.9 V at
+    # 1.0625 and 11.0625 ns, and it falls through 0.9 V at 5.0625 and 15.0625 ns.
+    # Each figure below comes from a straight ramp that passes 90% (1.62 V) or 10% (0.18 V) of
+    # the supply 0.9 of the way along.
+    # read_access_ns and read_1_ns: QA[7] reads 1 from word 7 in evaluation 1, rising from 0 at
+    #   12.5 ns to 1.8 V at 13.5 ns. It passes 1.62 V at 12.5 + 0.9 * 1.0 = 13.4 ns and stays there,
+    #   so it takes 13.4 - 11.0625 = 2.3375 ns.
+    # read_0_ns: QB[7] reads 0 from word 0 in evaluation 1, falling from 1.8 V at 12.8 ns to 0 at
+    #   13.4 ns. It passes 0.18 V at 12.8 + 0.9 * 0.6 = 13.34 ns, so it takes 13.34 - 11.0625 = 2.2775 ns.
+    # The other reads are faster. In evaluation 0 QA[0] passes at 2.45 ns (1.3875 ns), QA[7] at
+    #   2.38 ns (1.3175), QB[0] at 2.26 ns (1.1975) and QB[7] at 2.96 ns (1.8975); in evaluation 1
+    #   QA[0] passes at 12.36 ns (1.2975) and QB[0] at 12.16 ns (1.0975).
+    # bus_release_ns: after QB[0] reads 1 in evaluation 1, PGB0 rises from 0 at 15.3 ns to 1.8 V at
+    #   15.8 ns and passes 1.62 V at 15.3 + 0.9 * 0.5 = 15.75 ns, while NGB0 stays at 0, so the
+    #   release takes 15.75 - 15.0625 = 0.6875 ns.
+    # The other releases, in table order, take 0.4075, 0.2175, 0.3275, 0.2675, 0.3175, 0.2175 and
+    #   0.4075 ns.
+    # wordline_rise_ns and wordline_fall_ns: RWLB[7], read by port B in evaluation 0, rises from 0 at
+    #   1.5 ns to 1.8 V at 1.9 ns and crosses 0.9 V at 1.7 ns, 1.7 - 1.0625 = 0.6375 ns after clk2.
+    #   It falls from 1.8 V at 5.5 ns to 0 at 6.0 ns and passes 0.18 V at 5.5 + 0.9 * 0.5 = 5.95 ns,
+    #   5.95 - 5.0625 = 0.8875 ns after clk2. Every other wordline takes 0.6 and 0.7 ns.
+    # reads_timed: the bench table holds 8 reads.
+    print("access_hand: every figure against the hand calculation")
+    done = post("access_hand")
+    found = figures(done)
+    assert found["read_access_ns"] == pytest.approx(2.3375, abs=0.001)
+    assert found["read_1_ns"] == pytest.approx(2.3375, abs=0.001)
+    assert found["read_0_ns"] == pytest.approx(2.2775, abs=0.001)
+    assert found["bus_release_ns"] == pytest.approx(0.6875, abs=0.001)
+    assert found["reads_timed"] == 8
+    assert found["wordline_rise_ns"] == pytest.approx(0.6375, abs=0.001)
+    assert found["wordline_fall_ns"] == pytest.approx(0.8875, abs=0.001)
+    assert "QA[7] of word 7 in evaluation 1 sets read_access_ns at" in done.stderr
+    assert "the wordline of QB[0] of word 7 in evaluation 0 sets wordline_fall_ns at" in done.stderr
+    assert "QB[0] of word 0 in evaluation 1 sets bus_release_ns at" in done.stderr
+    assert "not valid" not in done.stderr
+    assert "still drives" not in done.stderr
+
+
+@pytest.mark.parametrize("case, expected, passes", [("access_2_999", 2.999, True), ("access_3_001", 3.001, False)])
+def test_read_access_next_to_the_limit(case, expected, passes):
+    # QB[7] reads 0 in evaluation 1 and every other read takes 1.200 ns.
+    print(f"{case}: read_access_ns of {expected} ns against the limit of {access_limit()} ns")
+    done = post(case)
+    found = figures(done)
+    assert found["read_access_ns"] == pytest.approx(expected, abs=0.001)
+    assert found["read_0_ns"] == pytest.approx(expected, abs=0.001)
+    assert found["read_1_ns"] == pytest.approx(1.200, abs=0.001)
+    assert (found["read_access_ns"] <= access_limit()) == passes
+    assert f"QB[7] of word 0 in evaluation 1 sets read_access_ns at {expected:.3f} ns" in done.stderr
+
+
+@pytest.mark.parametrize("case, expected, passes", [
+    ("access_release_0_999", 0.999, True),
+    ("access_release_1_001", 1.001, False),
+])
+def test_release_next_to_the_limit(case, expected, passes):
+    # NGA7 falls after QA[7] reads 0 in evaluation 0, and every other gate turns off in 0.300 ns.
+    print(f"{case}: bus_release_ns of {expected} ns against the limit of {RELEASE_LIMIT} ns")
+    done = post(case)
+    found = figures(done)
+    assert found["bus_release_ns"] == pytest.approx(expected, abs=0.001)
+    assert (found["bus_release_ns"] <= RELEASE_LIMIT) == passes
+    assert f"QA[7] of word 0 in evaluation 0 sets bus_release_ns at {expected:.3f} ns" in done.stderr
+
+
+@pytest.mark.parametrize("case, setting, other, read_1, read_0", [
+    ("access_evaluation_0", "QA[0] of word 0 in evaluation 0", "QA[7] of word 7 in evaluation 1", 2.0, 1.2),
+    ("access_evaluation_1", "QA[7] of word 7 in evaluation 1", "QA[0] of word 0 in evaluation 0", 2.0, 1.2),
+    ("access_port_a", "QA[0] of word 0 in evaluation 0", "QB[7] of word 7 in evaluation 0", 2.0, 1.2),
+    ("access_port_b", "QB[7] of word 7 in evaluation 0", "QA[0] of word 0 in evaluation 0", 2.0, 1.2),
+    ("access_read_1", "QA[0] of word 0 in evaluation 0", "QA[7] of word 0 in evaluation 0", 2.0, 1.6),
+    ("access_read_0", "QA[7] of word 0 in evaluation 0", "QA[0] of word 0 in evaluation 0", 1.6, 2.0),
+])
+def test_slower_read_sets_the_figure(case, setting, other, read_1, read_0):
+    # One read takes 2.000 ns, the other of the pair 1.600 ns and the remaining six 1.200 ns.
+    print(f"{case}: {setting} sets read_access_ns over {other}")
+    done = post(case)
+    found = figures(done)
+    assert found["read_access_ns"] == pytest.approx(2.0, abs=0.001)
+    assert found["read_1_ns"] == pytest.approx(read_1, abs=0.001)
+    assert found["read_0_ns"] == pytest.approx(read_0, abs=0.001)
+    assert f"{setting} sets read_access_ns at 2.000 ns" in done.stderr
+    assert f"{other} sets read_access_ns" not in done.stderr
+
+
+@pytest.mark.parametrize("case, setting", [
+    ("access_release_pg", "QA[0] of word 0 in evaluation 0"),
+    ("access_release_ng", "QA[0] of word 0 in evaluation 0"),
+    ("access_release_pg_other_read", "QA[0] of word 0 in evaluation 0"),
+    ("access_release_ng_other_read", "QA[7] of word 0 in evaluation 0"),
+    ("access_release_evaluation_0", "QB[7] of word 7 in evaluation 0"),
+    ("access_release_evaluation_1", "QB[0] of word 0 in evaluation 1"),
+])
+def test_later_release_sets_the_figure(case, setting):
+    # The later gate turns off 0.700 ns after clk2 falls, the earlier one 0.500 ns and the rest 0.300 ns.
+    # In the first two cases both gates of QA[0] move: PGA0 rises back and NGA0 twitches on and off.
+    print(f"{case}: {setting} sets bus_release_ns at 0.700 ns")
+    done = post(case)
+    found = figures(done)
+    assert found["bus_release_ns"] == pytest.approx(0.700, abs=0.001)
+    assert found["read_access_ns"] == pytest.approx(1.200, abs=0.001)
+    assert f"{setting} sets bus_release_ns at 0.700 ns" in done.stderr
+    assert "still drives" not in done.stderr
+
+
+def test_later_entry_of_a_glitching_output_counts():
+    # QA[0] passes 1.62 V 1.000 ns after clk2 rises, dips to 1.2 V, and passes again at 2.000 ns.
+    print("access_glitch: the second entry of QA[0] sets read_access_ns")
+    done = post("access_glitch")
+    found = figures(done)
+    assert found["read_access_ns"] == pytest.approx(2.000, abs=0.001)
+    assert found["read_1_ns"] == pytest.approx(2.000, abs=0.001)
+    assert "QA[0] of word 0 in evaluation 0 sets read_access_ns at 2.000 ns" in done.stderr
+
+
+def test_dip_after_clk2_falls_is_left_out():
+    # QA[0] passes 1.62 V 1.500 ns after clk2 rises and dips to 1.0 V from 5.2 ns, after clk2 falls.
+    print("access_dip_after_fall: a dip of QA[0] after clk2 falls does not count")
+    done = post("access_dip_after_fall")
+    found = figures(done)
+    assert found["read_access_ns"] == pytest.approx(1.500, abs=0.001)
+    assert "not valid" not in done.stderr
+
+
+def test_later_rise_of_a_bouncing_gate_counts():
+    # PGA7 passes 1.62 V 0.300 ns after clk2 falls, dips to 1.2 V, and passes again at 0.800 ns.
+    print("access_release_glitch: the second rise of PGA7 sets bus_release_ns")
+    done = post("access_release_glitch")
+    found = figures(done)
+    assert found["bus_release_ns"] == pytest.approx(0.800, abs=0.001)
+    assert "QA[7] of word 7 in evaluation 1 sets bus_release_ns at 0.800 ns" in done.stderr
+
+
+@pytest.mark.parametrize("case, name, expected", [
+    # QA[7] keeps its 1 where word 0 gives 0, from 1.0625 to the next rise at 11.0625 ns
+    ("access_wrong_value", "QA[7] of word 0 in evaluation 0", 10.0),
+    # QB[7] keeps its 1 where word 0 gives 0, from 11.0625 ns to the end of the data at 17 ns
+    ("access_wrong_value_last", "QB[7] of word 0 in evaluation 1", 5.9375),
+    # QB[0] reaches 0.18 V 0.250 ns after clk2 falls
+    ("access_late", "QB[0] of word 7 in evaluation 0", 10.0),
+])
+def test_read_not_valid_when_clk2_falls_counts_the_window(case, name, expected):
+    print(f"{case}: {name} counts {expected} ns")
+    done = post(case)
+    found = figures(done)
+    assert found["read_access_ns"] == pytest.approx(expected, abs=0.001)
+    assert found["read_0_ns"] == pytest.approx(expected, abs=0.001)
+    assert found["read_1_ns"] == pytest.approx(1.200, abs=0.001)
+    assert f"{name} is not valid when clk2 falls, so it counts the whole evaluation" in done.stderr
+    assert f"{name} sets read_access_ns" in done.stderr
+
+
+@pytest.mark.parametrize("case, name, expected", [
+    # PGA7 stays low from 11.5625 ns to the end of the data at 17 ns
+    ("access_stuck_last", "QA[7] of word 7 in evaluation 1", 17.0 - 15.0625),
+    # PGA0 rises back only at 11.3125 ns, after clk2 rises again at 11.0625 ns
+    ("access_stuck_first", "QA[0] of word 0 in evaluation 0", 11.0625 - 5.0625),
+])
+def test_driver_on_at_the_window_end_counts_the_window(case, name, expected):
+    print(f"{case}: {name} counts {expected} ns of bus release")
+    done = post(case)
+    found = figures(done)
+    assert found["bus_release_ns"] == pytest.approx(expected, abs=0.001)
+    assert found["read_access_ns"] == pytest.approx(1.200, abs=0.001)
+    assert f"{name} still drives its bus when the window ends, so it counts the whole window" in done.stderr
+    assert f"{name} sets bus_release_ns" in done.stderr
+
+
+def test_output_that_holds_its_value_counts_from_clk2():
+    # Only evaluation 1 is timed. QA[0] reads 1 from word 3 after reading 1 from word 0, and QB[0]
+    # reads 0 from word 7 twice, so both buses stay where evaluation 0 left them, past 2.2625 ns.
+    # A value that already holds when clk2 rises counts from clk2, so each read takes 0 ns. A
+    # crossing of the evaluation before must not count: it would give 2.2625 - 11.0625 = -8.8 ns.
+    print("access_held: buses that hold their value time 0 ns, not a crossing of the evaluation before")
+    done = post("access_held", own("access_held"))
+    found = figures(done)
+    assert found["reads_timed"] == 2
+    assert found["read_1_ns"] == pytest.approx(0.0, abs=0.001)
+    assert found["read_0_ns"] == pytest.approx(0.0, abs=0.001)
+    assert found["read_access_ns"] == pytest.approx(0.0, abs=0.001)
+    assert found["bus_release_ns"] == pytest.approx(0.300, abs=0.001)
+
+
+@pytest.mark.parametrize("case, expected, passes", [("access_wordline_0_999", 0.999, True), ("access_wordline_1_001", 1.001, False)])
+def test_wordline_fall_next_to_the_limit(case, expected, passes):
+    # RWLB[0] falls late in evaluation 1 and every other wordline falls 0.700 ns after clk2.
+    print(f"{case}: wordline_fall_ns of {expected} ns against the 1.0 ns row")
+    found = figures(post(case))
+    assert found["wordline_fall_ns"] == pytest.approx(expected, abs=0.001)
+    assert (found["wordline_fall_ns"] <= WORDLINE_LIMIT) == passes
+
+
+@pytest.mark.parametrize("case, setting", [("access_wordline_evaluation_0", "QA[0] of word 0 in evaluation 0"),
+                                           ("access_wordline_evaluation_1", "QA[0] of word 7 in evaluation 1")])
+def test_later_wordline_fall_sets_the_figure(case, setting):
+    print(f"{case}: the later of two wordline falls, 0.9 against 0.8 ns")
+    done = post(case)
+    assert figures(done)["wordline_fall_ns"] == pytest.approx(0.9, abs=0.001)
+    assert f"the wordline of {setting} sets wordline_fall_ns" in done.stderr
+
+
+def test_wordline_high_at_the_window_end_counts_the_window():
+    # RWLA[7] never falls after clk2 falls at 15.0625 ns, and the data ends at 17 ns.
+    print("access_wordline_stuck: a wordline still high at the end counts 1.9375 ns")
+    done = post("access_wordline_stuck")
+    assert figures(done)["wordline_fall_ns"] == pytest.approx(1.9375, abs=0.001)
+    assert "the read wordline of QA[0] of word 7 in evaluation 1 is still high when the window ends" in done.stderr
+
+
+def test_only_figures_on_stdout():
+    print("access_hand: stdout holds the seven figures and nothing else")
+    done = post("access_hand")
+    assert sorted(figures(done)) == NAMES
+    assert "access: reading" in done.stderr
+
+
+@pytest.mark.parametrize("case, table, message", [
+    ("access_missing", None, "access.dat: can't be read"),
+    ("access_garbled", None, "access.dat, line 101: a field is not a number"),
+    ("access_header", None, "access.dat: the header names no column pga7"),
+    ("access_no_wordline", None, "access.dat: the header names no column rwlb7"),
+    ("access_no_rise", None, "clk2 rises 1 and falls 2 times, where the read table holds 2 evaluations"),
+    ("access_backwards", None, "access.dat: the time column runs backwards"),
+    ("access_no_table", "reads.csv", "reads.csv: can't be read"),
+    ("access_bad_header", "reads.csv",
+     "the header reads evaluation,port,bit,address,value, where evaluation,port,bit,word,value is expected"),
+    ("access_bad_port", "reads.csv", "reads.csv, line 4: port is 'c', where a or b is expected"),
+    ("access_bad_value", "reads.csv", "reads.csv, line 7: value is 2, where 0 or 1 is expected"),
+    ("access_repeated", "reads.csv", "reads.csv: QA[0] of word 3 in evaluation 1 is listed twice"),
+])
+def test_bad_input_fails(case, table, message):
+    print(f"{case}: fails with '{message}'")
+    done = post(case, own(case) if table else TABLE)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert message in done.stderr
+
+
+def test_table_argument_is_needed():
+    print("access: no table argument gives the usage")
+    done = postrun.post(MODULE, CASES / "access_hand")
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "usage" in done.stderr
+
+
+def test_bench_table_flips_every_bus():
+    # Each measured output reads once in each evaluation, the opposite value the second time,
+    # so every read moves its bus and has a crossing to time.
+    print("benches/access_reads.csv: both ports, bits 0 and 7, opposite values in the two evaluations")
+    reads = access.reads(TABLE)
+    assert len(reads) == 8
+    assert {(read.evaluation, read.output) for read in reads} == {
+        (evaluation, f"q{port}{bit}") for evaluation in (0, 1) for port in "ab" for bit in (0, 7)}
+    first = {read.output: read.value for read in reads if read.evaluation == 0}
+    assert all(read.value != first[read.output] for read in reads if read.evaluation == 1)
+    assert sorted(read.value for read in reads) == [0, 0, 0, 0, 1, 1, 1, 1]
+
+
+def test_deck_is_current():
+    print("benches/access.sp and access_reads.csv against benches/access_deck.py")
+    script = deck_script()
+    assert (ROOT / script.DECK).read_text() == script.deck(), "run .venv/bin/python benches/access_deck.py"
+    assert (ROOT / script.TABLE).read_text() == script.table(), "run .venv/bin/python benches/access_deck.py"
+
+
+def test_deck_writes_the_columns_the_post_script_reads():
+    print("benches/access.sp: wrdata writes every column that the bench table needs")
+    lines = (ROOT / "benches" / "access.sp").read_text().splitlines()
+    written = next(line for line in lines if line.startswith("wrdata ")).split()
+    assert written[:2] == ["wrdata", "access.dat"]
+    needed = {access.SUPPLY, access.CLOCK}
+    for read in access.reads(TABLE):
+        needed |= {read.output, f"pg{read.port}{read.bit}", f"ng{read.port}{read.bit}"}
+    assert needed <= set(written[2:])
+    assert {"set wr_vecnames", "set wr_singlescale", "let supply = v(vdd)"} <= set(lines)

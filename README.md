@@ -9,13 +9,13 @@ The block is built one cell at a time. The cells drawn so far are listed below, 
 | rf_bitcell | 10T bitcell: a latch, two write access devices and two read stacks | 3.06 x 3.865 um |
 | rf_tap | Tap column of one slice, n tap to VDD and p tap to VSS, with the four bitlines running through | 0.68 x 3.865 um |
 | rf_write_port | Input multiplexer, input latch and the two write bitline drivers of one bit, with a tap column | 9.18 x 3.865 um |
-| rf_read_port_a | Keeper, precharge, sense inverter and three-state driver of read port A of one bit, with a tap column | 10.20 x 3.865 um |
-| rf_read_port_b | The same circuit for read port B | 10.20 x 3.865 um |
-| rf_slice_8 | One bit of all eight words: the write port, eight bitcells with a tap column between each group of four, and both read ports | 54.74 x 3.865 um |
-| rf_array_8x8 | Eight slices stacked and mirrored about their shared rails, with no decoders | 54.74 x 30.92 um |
+| rf_read_port_a | Keeper, precharge, sense inverter and three-state driver of read port A of one bit, with a tap column | 11.56 x 3.865 um |
+| rf_read_port_b | The same circuit for read port B | 11.56 x 3.865 um |
+| rf_slice_8 | One bit of all eight words: the write port, eight bitcells with a tap column between each group of four, and both read ports | 57.46 x 3.865 um |
+| rf_array_8x8 | Eight slices stacked and mirrored about their shared rails, with no decoders | 57.46 x 30.92 um |
 | rf_decoder_8 | Address buffers and decoders A and B with their wordline gates and drivers, one column under each word | 34.34 x 23.19 um |
-| rf_control | Read and write enables, output enables, precharge, latch clocks, input selects and the buffered clk2 | 20.40 x 23.19 um |
-| rf_8x8 | The whole block: the array over the decoders and the control cell, n+ strips and a p+ guard ring, supply straps and metal 3 pins | 67.74 x 59.11 um |
+| rf_control | Read and write enables, output enables, precharge, latch clocks, input selects and the buffered clk2 | 23.12 x 23.19 um |
+| rf_8x8 | The whole block: the array over the decoders and the control cell, n+ strips and a p+ guard ring, supply straps and metal 3 pins | 70.46 x 59.11 um |
 
 ## Using the project
 
@@ -28,7 +28,7 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 | `make check-layout` | Checks the latch-up taps of rf_8x8, rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, taps of both kinds inside every slice outline, and on rf_8x8 a closed p+ guard ring around everything else |
 | `make check-fanout` | Checks the schematics of rf_decoder_8 and rf_control: every inner net that drives more than five gates is driven by an inverter |
 
-The studies that CI does not run are in signoff/regfile_study.toml, which adds the crossing corners (ss 1.62 V at -40 C, ff 1.62 V at 125 C, ss with low resistance and capacitance, ff with high) and the slice benches to signoff/regfile.toml. Run one bench at one corner with, for example, `signoff sim signoff/regfile_study.toml slice_read --corner ss_hot --samples 0`. The deck benches/off_current.sp holds no cell of the project, so you run it with plain `ngspice -b benches/off_current.sp`.
+The studies that CI does not run are in signoff/regfile_study.toml, which adds the crossing corners (ss 1.62 V at -40 C, ff 1.62 V at 125 C, ss with low resistance and capacitance, ff with high), the slice benches and the spread of read access over 40 mismatch samples at ss_hot to signoff/regfile.toml. signoff/regfile_capacitance.toml runs the leakage and access benches on the block extracted with capacitance alone, for comparison with the rc netlist. Run one bench at one corner with, for example, `signoff sim signoff/regfile_study.toml slice_read --corner ss_hot --samples 0`. The deck benches/off_current.sp holds no cell of the project, so you run it with plain `ngspice -b benches/off_current.sp`.
 
 Each signoff run writes its log to build/signoff-NAME.log, and its wall and CPU time go to the CI log and to build/signoff-times.txt.
 
@@ -78,9 +78,10 @@ A slice holds one bit of every word. Data flows from left to right: the write po
 | Write driver nfet / pfet | 0.7/0.15, 0.8/0.18 |
 | Precharge pfet | 0.8/0.18 |
 | Keeper pfet | 0.42/1.0 |
-| Sense inverter nfet / pfet | 0.42/0.15, 0.42/0.18 |
-| NAND and NOR gates, nfets / pfets | 0.42/0.15, 0.42/0.18 |
-| Output driver nfet / pfet | 2 x 0.7/0.15, 2 x 0.8/0.18 |
+| Sense inverter nfet / pfet | 0.7/0.15, 0.42/0.18 |
+| NAND to the output pfet, nfets / pfets | 0.7/0.15, 0.42/0.18 with the enable pfet at 0.8/0.18 |
+| NOR to the output nfet, nfets / pfets | 0.42/0.15 with the enable nfet at 0.7/0.15, 0.42/0.18 |
+| Output driver nfet / pfet | 2 x 0.7/0.15, 4 x 0.8/0.18 |
 
 Every pfet that is off in standby is drawn at 0.18 um or longer. The sizes are named values at the top of src/rapidports/regfile/ports.py and literal values in the xschem schematics.
 
@@ -112,7 +113,8 @@ Each word column of the decoder holds, from the bottom up, the word select of de
 | Wordline gate nfets (a stack of three) / pfets | 0.7/0.15, 0.42/0.18, with the clk2 pfet at 0.8/0.18 |
 | Wordline driver nfet / pfet | 0.7/0.15, 0.8/0.18 |
 | Control gates, nfets / pfets | 0.42/0.15, 0.42/0.18 |
-| Control drivers, nfet / pfet | 0.7/0.15, 0.8/0.18, with four fingers for CLK2B and two for REN |
+| Output enable NAND3, nfets / pfets | 0.7/0.15, 0.42/0.18 with two clk2 pfets of 0.8/0.18 |
+| Control drivers, nfet / pfet | 0.7/0.15, 0.8/0.18, with six fingers for CLK2B and two for the clk2 inverter, REN and each output enable |
 
 The decoder's gate schematics, the decoder and the control schematic are typed out by xschem/arrays.py as well. The decode bench (benches/decode.sp, typed out by benches/decode_deck.py from benches/decode_cycles.csv) steps both decoders through every address in read and write cycles with rfen high and low, on the extracted decoder and control cell.
 
@@ -133,7 +135,21 @@ rf_8x8 places rf_array_8x8 over rf_decoder_8 and rf_control, which sit side by s
 | RFS, RFEN, RW, ADA[2:0], ADB[2:0], CLK1, CLK2 | bottom | Input select, enable, read or write, addresses and clocks |
 | VDD, VSS | top | Supply, the top ends of the left straps |
 
-The block holds 64 bits in 4004.1 um2, 62.6 um2 a bit. Its schematic xschem/rf_8x8.sch and the symbol xschem/rf_8x8.sym that integration takes are typed out by xschem/arrays.py. signoff extracts the block with wire resistance. The standby current bench runs on the block extracted with capacitance alone, in signoff/regfile_capacitance.toml, because ngspice finds no operating point of the netlist with resistance (signoff/pending).
+The block holds 64 bits in 4164.9 um2, 65.1 um2 a bit. Its schematic xschem/rf_8x8.sch and the symbol xschem/rf_8x8.sym that integration takes are typed out by xschem/arrays.py. signoff extracts the block with wire resistance, and every bench of the block runs on that netlist.
+
+### Block benches
+
+The block's timing and standby current are measured on the netlist that signoff extracts with wire resistance, about 10,000 unknowns. ngspice simulates it with its KLU solver. Each bench preloads the stored words, the read bitlines, the input latches and the buses with .ic and starts without uic, because KLU drops a .nodeset when it falls back to gmin stepping and leaves cells at their metastable point.
+
+| Bench | Deck | Figures and rows |
+|---|---|---|
+| access | benches/access.sp, typed out with its read table benches/access_reads.csv by benches/access_deck.py | read_access, and the project's bus_release (clk2 falling to both output devices off, at most 1.0 ns) and wordline_fall (clk2 falling to the read wordlines below 10% of VDD, at most 1.0 ns) |
+| write | benches/write.sp, typed out with benches/write_cells.csv by benches/write_deck.py | write_completion, and the peaks of the write wordlines that must stay low and of every read wordline |
+| leakage | benches/leakage.sp, typed out by benches/leakage_deck.py | standby_leakage and the current of each cell group |
+
+The access and write benches each run two evaluations in the block's own timing (clk2 high for 4 ns, inputs changing 1 ns after clk2 falls, 50 fF on every output), the first from the preloaded state. The access bench reads words 0 and 7 on both ports at once and then swaps them, so that bits 0 and 7 of each port see a read 0 and a read 1 from a bus left at the opposite value. The figures, the crossings and the runs that made them are in doc/runs.rst, section Read access, write and bus release.
+
+While clk2 is high, a read port drives its bus low from the moment its output enable rises until a stored 1 discharges the bitline and the sense output rises, so a bus that reads 1 twice in a row dips between the two reads. The bus is valid by the read access time, and the datapath samples it when clk2 falls.
 
 ## Repository
 
