@@ -1,6 +1,5 @@
 """Read access and bus release."""
 
-import csv
 import sys
 from functools import partial
 from pathlib import Path
@@ -43,28 +42,8 @@ class Read(NamedTuple):
 
 def reads(path):
     """The rows of a read table as a list of Read."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: can't be read ({getattr(error, 'strerror', None) or error})") from None
-
-    # Split the header from the rows
-    lines = [(number, [field.strip() for field in fields])
-             for number, fields in enumerate(csv.reader(text.splitlines()), start=1) if "".join(fields).strip()]
-    if not lines:
-        raise MeasureError(f"{path}: the table is empty")
-    if tuple(lines[0][1]) != COLUMNS:
-        raise MeasureError(f"{path}: the header reads {','.join(lines[0][1])}, where {','.join(COLUMNS)} is expected")
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: the table holds no read")
-
-    # Convert every row
     table = []
-    for number, fields in lines[1:]:
-        where = f"{path}, line {number}"
-        if len(fields) != len(COLUMNS):
-            raise MeasureError(f"{where}: {len(fields)} fields where the header has {len(COLUMNS)}")
+    for where, fields in wrdata.table(path, COLUMNS, "read"):
         values = dict(zip(COLUMNS, fields))
         if values["port"] not in PORTS:
             raise MeasureError(f"{where}: port is '{values['port']}', where a or b is expected")

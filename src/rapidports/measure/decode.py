@@ -1,6 +1,5 @@
 """Wordline decode through every address."""
 
-import csv
 import math
 import sys
 from functools import partial
@@ -70,30 +69,7 @@ def parse(fields, where):
 
 def cycles(path):
     """The rows of a cycle table as a list of Cycle, in cycle order from 0."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: can't be read ({getattr(error, 'strerror', None) or error})") from None
-
-    # Split the header from the rows
-    lines = [(number, [field.strip() for field in fields])
-             for number, fields in enumerate(csv.reader(text.splitlines()), start=1) if "".join(fields).strip()]
-    if not lines:
-        raise MeasureError(f"{path}: the table is empty")
-    header = lines[0][1]
-    if tuple(header) != COLUMNS:
-        raise MeasureError(f"{path}: the header reads {','.join(header)}, where {','.join(COLUMNS)} is expected")
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: the table holds no cycle")
-
-    # Convert every row
-    table = []
-    for number, fields in lines[1:]:
-        where = f"{path}, line {number}"
-        if len(fields) != len(COLUMNS):
-            raise MeasureError(f"{where}: {len(fields)} fields where the header has {len(COLUMNS)}")
-        table.append(parse(fields, where))
+    table = [parse(fields, where) for where, fields in wrdata.table(path, COLUMNS, "cycle")]
 
     # Check that the cycles run from 0 without a gap
     numbers = [cycle.number for cycle in table]

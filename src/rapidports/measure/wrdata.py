@@ -1,5 +1,6 @@
 """Bench data files and post scripts."""
 
+import csv
 import os
 import sys
 from pathlib import Path
@@ -43,6 +44,37 @@ def read(path, names):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: the data holds nan or inf")
     return {name: table[:, header.index(name)] for name in names}
+
+
+def table(path, columns, what):
+    """The rows of a comma-separated table with the header columns, as (where, fields) pairs.
+
+    what names one row in the message for a table with none, as in "holds no read".
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: can't be read ({getattr(error, 'strerror', None) or error})") from None
+
+    # Split the header from the rows
+    lines = [(number, [field.strip() for field in fields])
+             for number, fields in enumerate(csv.reader(text.splitlines()), start=1) if "".join(fields).strip()]
+    if not lines:
+        raise MeasureError(f"{path}: the table is empty")
+    if tuple(lines[0][1]) != tuple(columns):
+        raise MeasureError(f"{path}: the header reads {','.join(lines[0][1])}, where {','.join(columns)} is expected")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: the table holds no {what}")
+
+    # Check the width of every row
+    rows = []
+    for number, fields in lines[1:]:
+        where = f"{path}, line {number}"
+        if len(fields) != len(columns):
+            raise MeasureError(f"{where}: {len(fields)} fields where the header has {len(columns)}")
+        rows.append((where, fields))
+    return rows
 
 
 def run(bench, measure):

@@ -1,6 +1,5 @@
 """Write completion"""
 
-import csv
 import sys
 from functools import partial
 from pathlib import Path
@@ -50,28 +49,8 @@ def label(name):
 
 def written_cells(path):
     """The rows of a table of written cells as a list of Cell."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: can't be read ({getattr(error, 'strerror', None) or error})") from None
-
-    # Split the header from the rows
-    lines = [(number, [field.strip() for field in fields])
-             for number, fields in enumerate(csv.reader(text.splitlines()), start=1) if "".join(fields).strip()]
-    if not lines:
-        raise MeasureError(f"{path}: the table is empty")
-    if tuple(lines[0][1]) != COLUMNS:
-        raise MeasureError(f"{path}: the header reads {','.join(lines[0][1])}, where {','.join(COLUMNS)} is expected")
-    if len(lines) < 2:
-        raise MeasureError(f"{path}: the table holds no written cell")
-
-    # Convert every row
     table = []
-    for number, fields in lines[1:]:
-        where = f"{path}, line {number}"
-        if len(fields) != len(COLUMNS):
-            raise MeasureError(f"{where}: {len(fields)} fields where the header has {len(COLUMNS)}")
+    for where, fields in wrdata.table(path, COLUMNS, "written cell"):
         numbers = {}
         for name, field in zip(COLUMNS, fields):
             try:

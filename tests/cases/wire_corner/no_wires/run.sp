@@ -1,0 +1,3 @@
+Study run
+.include cells.spice
+.end
