@@ -5,7 +5,9 @@
 # with plain ngspice at another interconnect corner. signoff extracts the wires once, so
 # its res and cap corners change the kit's resistor and capacitor models but no wire.
 #   python3 benches/wire_corner.py RUN_FOLDER COPY --resistance 1.33 --capacitance 1.15
-#   (cd COPY && ngspice -b run.sp)
+#   (cd COPY && SPICE_USERINIT_DIR=OUT/spice ngspice -b run.sp)
+# where OUT is the signoff run's output folder, whose spice/.spiceinit selects the kit's
+# compatibility mode as signoff's own runs do.
 
 import argparse
 import re

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tables below follow every finding of the Design review of the register file plan (R1 to R11) and of its second review (S1 to S3). Each row gives the failing case, the fix that the plan now holds or the reason for none, and the test or run that covers it, or else the step of the order of work that will add that test. The steps are 1 bitcell and tap, 2 primitive library, 3 slice with its periphery, 4 decoders and control, 5 whole block, 6 hand-over views, 7 datasheet and 8 next release. The recorded figures are in doc/runs.rst.
+The tables below follow every finding of the Design review of the register file plan (R1 to R11), of its second review (S1 to S3) and of its third review (R12 to R15). Each row gives the failing case, the fix that the plan now holds or the reason for none, and the test or run that covers it, or else the step of the order of work that will add that test. The steps are 1 bitcell and tap, 2 primitive library, 3 slice with its periphery, 4 decoders and control, 5 whole block, 6 hand-over views, 7 datasheet and 8 next release. The recorded figures are in doc/runs.rst.
 
 First review
 ------------
@@ -33,7 +33,7 @@ First review
    * - R5. The CI budget was set in wall minutes on eight cores, which can take CI past its 60-minute limit on a machine with two cores.
      - Medium
      - CI is budgeted at 90 core-minutes at most, and ``taskset -c 0,1 bash .ci/run`` must end within 60 minutes. The signoff configurations run side by side, and each signoff run logs its wall and CPU time.
-     - Covered. make test logs the wall and CPU time of each signoff run (build/signoff-times.txt). ``taskset -c 0,1 bash .ci/run`` took 14 min 20 s and 23.4 CPU-minutes at commit 28b91f1 with the whole block, 10 min 49 s and 17.4 CPU-minutes at commit 776a34e with the decoders, the control cell and the decode bench, against 7 min 22 s and 11.9 CPU-minutes with the slice and the array and 4 min 12 s and 7.2 CPU-minutes before them, with figures in doc/runs.rst, section CI time on two cores.
+     - Covered. make test logs the wall and CPU time of each signoff run (build/signoff-times.txt). ``taskset -c 0,1 bash .ci/run`` took 33 min 5 s and 60.6 CPU-minutes at commit bfe3522 with the access, write and leakage benches on the rc block, 14 min 20 s and 23.4 CPU-minutes at commit 28b91f1 with the whole block, 10 min 49 s and 17.4 CPU-minutes at commit 776a34e with the decoders, the control cell and the decode bench, against 7 min 22 s and 11.9 CPU-minutes with the slice and the array and 4 min 12 s and 7.2 CPU-minutes before them, with figures in doc/runs.rst, section CI time on two cores.
    * - R6. Liberty characterisation and its check cannot fit in the CI budget at five corners.
      - Medium
      - Liberty is written for tt, ss_hot and ff_cold only, the three corners that static timing uses. The skewed corners are judged by the specification rows.
@@ -41,11 +41,11 @@ First review
    * - R7. Periphery pfets drawn at 0.15 um length leak enough at ff_hot to break the standby leakage budget.
      - High
      - Every pfet that is off in standby is drawn at L >= 0.18 um or stacked. The leakage budget at ff_hot is 1.0 uA for the array, 1.5 uA for the decoders and wordline drivers, 1.5 uA for the slice periphery and 0.5 uA for control.
-     - Covered for every cell and for the block. At ff_hot the block draws 0.863 uA against 5 uA, its array 0.228 uA, slice periphery 0.235 uA, decoders 0.283 uA and control 0.117 uA against their budgets, on the block extracted with capacitance alone (``signoff sim signoff/regfile_capacitance.toml leakage --corner ff_hot``, doc/runs.rst, section Whole block). The row standby_leakage stays in signoff/pending, because ngspice finds no operating point of the netlist with resistance (V2). Every pfet of these cells that is off in standby is drawn at 0.18 um (the keeper at 1.0 um). benches/slice_leakage.sp gives 28.5 nA for the eight bitcells and 29.4 nA for the port cells of one slice at ff_hot, so eight slices take 0.23 uA of the array's 1.0 uA and 0.24 uA of the periphery's 1.5 uA, against hand sums of 28.3 and 30.4 nA. ``signoff sim signoff/regfile_study.toml periphery_leakage --corner ff_hot`` on the cells of commit 776a34e gives 282.8 nA for rf_decoder_8 against its 1.5 uA and 117.0 nA for rf_control against its 0.5 uA, with hand sums of 281.0 and 116.9 nA. Figures in doc/runs.rst, sections Slice standby current and Decoder and control standby current.
+     - Covered for every cell and for the block. At ff_hot the block extracted with wire resistance draws 0.906 uA against 5 uA (row standby_leakage, ``signoff run signoff/regfile.toml`` in the CI run at commit bfe3522), its array 0.228 uA, slice periphery 0.235 uA, decoders 0.283 uA and control 0.160 uA against their budgets (doc/runs.rst, section Whole block). Every pfet of these cells that is off in standby is drawn at 0.18 um (the keeper at 1.0 um). benches/slice_leakage.sp gives 28.5 nA for the eight bitcells and 29.4 nA for the port cells of one slice at ff_hot, so eight slices take 0.23 uA of the array's 1.0 uA and 0.24 uA of the periphery's 1.5 uA, against hand sums of 28.3 and 30.4 nA. ``signoff sim signoff/regfile_study.toml periphery_leakage --corner ff_hot`` on the cells of commit 776a34e gives 282.8 nA for rf_decoder_8 against its 1.5 uA and 117.0 nA for rf_control (before its drivers were widened) against its 0.5 uA, with hand sums of 281.0 and 116.9 nA. Figures in doc/runs.rst, sections Slice standby current and Decoder and control standby current.
    * - R8. The halved read stack either gives a netlist that ngspice refuses, because nfet_01v8 has no model below 0.42 um, or slows the read too little to make read_access miss.
      - Medium
      - Each read-stack nfet is one finger of 0.84 um, so the halved device still simulates. If the fault does not make read_access miss, it is listed as a miss with its figure.
-     - Measured on the slice, predicted to be a miss. tests/faults/read_stack_half_width.patch builds, its copy passes LVS with the halved devices, and at ss_hot the read of a 1 takes 1.643 ns from the wordline against 1.413 ns with the drawn stacks (benches/slice_read.sp). Its [[fault]] entry against read_access comes with the block's access bench (step 5), listed in signoff/pending. Figures in doc/runs.rst, section Read delay from the wordline.
+     - A listed miss. tests/faults/read_stack_half_width.patch builds and its copy passes LVS with the halved devices. On the rc block it raises read_access from 2.112 to 2.337 ns at ss_hot and from 1.542 to 1.647 ns at tt (a copy of commit 5e7b00a), inside the 3 ns limit, so its [[fault]] entry against spec:read_access (release = true) is listed in signoff/pending as check:fault_read_stack_half_width. On the slice at commit 46bef48 the read of a 1 took 1.643 ns from the wordline at ss_hot against 1.413 ns. Figures in doc/runs.rst, sections Read access, write and bus release and Read delay from the wordline.
    * - R9. Doubling the length of both write access devices is predicted to leave write_trip far above its limit, so the planted fault would not be caught.
      - Low
      - No fix, because the cell is not weakened to catch a fault. The fault write_access_double_length does not make write_trip miss, and it stays listed as a miss in signoff/pending with both figures.
@@ -57,7 +57,7 @@ First review
    * - R11. A late write enable at clk2 falling can let a new address raise the next word's write wordline.
      - High
      - The clk2 term gates each wordline at its driver, so every wordline falls within a bounded delay of clk2 falling. The peak of every unselected write wordline must stay below 10% of VDD.
-     - Covered at the decoder, open for the block. benches/decode.sp changes the address 0.2 ns after clk2 falls after a write and after a read, and the highest peak of any wordline that must stay low is 0.126% of the supply at the table corners (row unselected_wl_peak_pct, ``signoff run signoff/regfile.toml`` at commit 776a34e) and 0.126% at the crossings. Every wordline falls below 10% within 0.811 ns of clk2 falling at ss_hot and 0.877 ns at ss_cold, which is the least address hold time that the Liberty may state. Figures in doc/runs.rst, section Decode bench. The write bench of the block, which prints the same peaks on the whole block, comes with step 5 and is listed in signoff/pending.
+     - Covered. benches/decode.sp changes the address 0.2 ns after clk2 falls after a write and after a read, and the highest peak of any wordline that must stay low is 0.126% of the supply at the table corners (row unselected_wl_peak_pct, ``signoff run signoff/regfile.toml`` at commit 776a34e) and 0.126% at the crossings. Every wordline falls below 10% within 0.811 ns of clk2 falling at ss_hot and 0.877 ns at ss_cold, which is the least address hold time that the Liberty may state. Figures in doc/runs.rst, section Decode bench. On the rc block the write bench changes the address 1 ns after clk2 falls, and the highest unselected write wordline peaks at 1.484% and the highest read wordline at 1.193% of the supply over the table corners (rows write_unselected_wwl_peak_pct and write_read_wl_peak_pct, CI run at commit bfe3522). The access bench's wordline_fall row holds every read wordline below 10% within 0.756 ns of clk2 falling at ss_hot, and 0.833 ns at the ss_cold crossing.
 
 Second review
 -------------
@@ -81,7 +81,37 @@ Second review
    * - S3. The droop bench leaves the other read port idle, so the coupling from its bitline is not exercised.
      - Medium
      - The droop bench reads a stored 1 on port B while port A holds a stored 0 on a floating bitline, then swaps the ports, and reports the smaller margin.
-     - Covered. benches/droop.sp reads word 0 (stored 0) on port A while port B reads word 7 (stored 1), then swaps the ports, and rapidports.measure.droop reports the smaller margin, with its cases in tests/test_measure_droop.py. read_droop is met at ff_hot over 40 samples with 978.5 mV, and was met with 635.5 mV before the keeper was added. An estimate of the coupling and leakage from the extracted capacitances is compared with one run in doc/runs.rst, section Droop estimate.
+     - Covered. benches/droop.sp reads word 0 (stored 0) on port A while port B reads word 7 (stored 1), then swaps the ports, and rapidports.measure.droop reports the smaller margin, with its cases in tests/test_measure_droop.py. read_droop, taken from the lowest bitline of each evaluate (W5), is met at ff_hot over 40 samples with 778.4 mV in the CI run at commit bfe3522. With the end-of-evaluate figure it was 978.5 mV, and 635.5 mV before the keeper was added. An estimate of the coupling and leakage from the extracted capacitances is compared with one run in doc/runs.rst, section Droop estimate.
+
+Third review
+------------
+
+The third review read the timing half of the plan (steps 5b and 5c), the bus release, the droop figure, the simulation of the rc block and the CI budget. The figures of step 5b are from the runs named in doc/runs.rst, section Read access, write and bus release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 32 33
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R12. With the access, write, pattern and all-words benches and the timing faults on the rc block, CI takes about 101 CPU-minutes more than before, past what two cores can do in the bound.
+     - High
+     - The plan's Build and CI section holds a budget table with one bound, 50 minutes for ``taskset -c 0,1 bash .ci/run``. Access and write run two evaluations of about 15 ns each, preloaded with .ic. The two timing fault entries (read-stack and write-access) carry release = true, because their ten rc runs, each about 3.6 CPU-minutes in CI, would add about 36 CPU-minutes to the 60.6 that CI takes without them. The pattern entry of the bitline short carries release = true as well, and the pattern and all-words runs come with step 5c.
+     - Open for step 5c. ``taskset -c 0,1 bash .ci/run`` at commit bfe3522, with the access, write and leakage benches on the rc block at their corners, ended green in 33 min 5 s of wall time and 60.6 CPU-minutes (doc/runs.rst, section CI time on two cores).
+   * - R13. A fixed access target near 2.4 ns would leave the halved read stack (about 0.23 ns more) inside 3 ns, so its fault could never be caught.
+     - Medium
+     - No fixed target. read_access holds at every table corner on the rc block and at the ss_cold crossing, and the worst of 40 mismatch samples at ss_hot stays inside 3 ns. Where two sizings met the rows alike, the one with the larger share of the bitline and sense stages was kept (the sense nfet of 0.7 um, attempt 2). The design is not slowed to catch the fault, which stays listed with both figures.
+     - Covered. read_access at ss_hot is 2.112 ns on the rc block (CI run at commit bfe3522) and 2.337 ns with the read stacks at half width (a copy of commit 5e7b00a), so the fault is a listed miss in signoff/pending (check:fault_read_stack_half_width). The 40-sample spread at ss_hot gives a worst of 2.180 ns and a standard deviation of 0.025 ns. Figures in doc/runs.rst, section Read access, write and bus release.
+   * - R14. The output devices stayed on 1.2 to 1.5 ns after clk2 fell at ss, so a read followed by a write or a disabled cycle kept driving the bus after rw or rfen had changed, and the wordlines fell about 0.9 ns after clk2 at ss_cold.
+     - High
+     - The enable path is faster: a clk2 inverter of two fingers, a CLK2B driver of six, output enable drivers of two fingers fed by one shared complement stage, wider NAND and NOR devices and an output pfet of four fingers. The access bench prints bus_release (clk2 falling to both output devices of every measured bit off) and wordline_fall, each a row of the project's own held at 1.0 ns at the five table corners.
+     - Covered. bus_release is 0.728 ns at ss_hot and wordline_fall 0.756 ns in ``signoff run signoff/regfile.toml`` in the CI run at commit bfe3522, and at the ss_cold crossing 0.864 and 0.833 ns, against 1.179 and 0.858 ns at ss_hot before the change (doc/runs.rst, section Read access, write and bus release). The pattern's release check comes with step 5c.
+   * - R15. A Liberty and an arcs check built on the capacitance-only block would state the clk2-to-output arc about 10% faster than the rc block.
+     - Medium
+     - Each Liberty comes with a late derate per corner for the clk2-to-output and disable arcs, the ratio of the rc access bench to the same bench on the capacitance-only block, with an own check against the rc figure.
+     - Open (step 6). signoff/regfile_capacitance.toml runs the access bench on the capacitance-only block for the ratio. ``signoff sim signoff/regfile_capacitance.toml access --corner tt,ss_hot --samples 0`` at commit bfe3522 gives read_access 1.345 and 1.906 ns and bus_release 0.484 and 0.659 ns, against 1.542 and 2.112 ns and 0.550 and 0.728 ns on the rc block in the CI run at the same commit: ratios of 1.15 and 1.11 for the access and 1.14 and 1.10 for the release (doc/runs.rst, section Read access, write and bus release).
 
 Findings of the slice step
 --------------------------
@@ -181,10 +211,10 @@ Findings of the block step
      - Medium
      - Metal that runs along an edge, longer there than it reaches inwards, has its port at the middle of its stretch of edge, where a neighbour's rail that abuts along the whole length has its own. A wire that crosses an edge keeps its port where its label projects.
      - tests/test_abutment.py holds rails labelled at different places in both orders, a rail that stops short by one grid, which fails, and the crossing wires of the probe cell. The tiler builds rf_core_8x8 with no violation.
-   * - V2. ngspice finds no operating point of the rf_8x8 netlist that signoff extracts with wire resistance. Neither gmin nor source stepping, the KLU solver, every resistor capped at 1 MOhm nor leaving out the .nodeset lines ended within 5 minutes, and a 20 ns transient from the initial conditions took 106 s without settling. The decoder and control cell extracted with resistance settle in seconds, and so does the block extracted with capacitance alone.
+   * - V2. ngspice found no operating point of the rf_8x8 netlist that signoff extracts with wire resistance. Neither gmin nor source stepping, the KLU solver, every resistor capped at 1 MOhm nor leaving out the .nodeset lines ended within 5 minutes, and a 20 ns transient from the initial conditions took 106 s without settling. The decoder and control cell extracted with resistance settle in seconds, and so does the block extracted with capacitance alone.
      - Medium
-     - No fix in the block, whose drc, lvs and pex pass. The row standby_leakage stays in signoff/pending with a reason that starts with tool:, and the leakage bench runs on the block extracted with capacitance alone (signoff/regfile_capacitance.toml), which leakage does not depend on.
-     - ``signoff sim signoff/regfile_capacitance.toml leakage --corner ff_hot`` gives 0.863 uA, and the per-cell figures of the earlier steps add up to the same (doc/runs.rst, section Whole block).
+     - The netlist was sound and the fault was the bench's: gmin stepping dropped the .nodeset lines and left bitcells at their metastable point. The benches preload with .ic, run under the KLU solver and take a short transient without uic, so the leakage bench runs on the rc block. The row's earlier reason in signoff/pending, which started with tool:, was not true and is removed.
+     - ``signoff run signoff/regfile.toml`` in the CI run at commit bfe3522 passes standby_leakage with 0.906 uA at ff_hot on the rc block, where the capacitance-only block gave 0.863 uA at commit 28b91f1 (doc/runs.rst, section Whole block).
    * - V3. QA and QB leave each slice on neighbouring metal 1 tracks, 0.37 um apart, closer than two metal 3 pins may run, and the via pad of one blocks the other's track.
      - Low
      - QB's via stack sits 1.2 um farther out than QA's, QB passes QA's via pad in li1, and each jogs in metal 3 to a pin of its own 0.45 um either side of the middle of its slice, QB on the side of its own track.
@@ -193,3 +223,39 @@ Findings of the block step
      - Low
      - The stubs are 2.8 um long, and the routes run 0.65 um apart.
      - ``signoff run signoff/regfile.toml`` passes drc and lvs on rf_8x8 (CI run at commit 28b91f1).
+
+Findings of the timing step
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 32 33
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - W1. The access bench at a 10 ps step took 10 min 22 s of CPU for one corner, which would not fit five corners and the write bench in the CI bound.
+     - Medium
+     - The benches step at 50 ps. At tt the read access moved from 1.933 to 1.936 ns and the release from 0.840 to 0.848 ns (the layout of commit 0005669), well inside the rows' margins.
+     - One access run at tt at each step, doc/runs.rst, section Read access, write and bus release.
+   * - W2. When a bus was already at the value read, the post script took the crossing before clk2 rose and printed a negative access time.
+     - Medium
+     - A bus that is at its final level when clk2 rises and stays there counts as a delay of 0, and the read table of the deck starts each bus at the opposite value, so the timed reads are real edges.
+     - tests/test_measure_access.py holds a bus held at its value, which gives 0, and access_reads_timed (at least 8) fails a run whose reads were not timed.
+   * - W3. While clk2 is high, a read port drives its bus low from the moment its output enable rises until a stored 1 has discharged the bitline, so a bus that reads 1 twice in a row dips between the two reads (NGA0 is up again 1.782 to 2.116 ns after clk2 rises at tt).
+     - Low
+     - No fix: the bus is valid by the read access time and the datapath samples it when clk2 falls, as in the reference clocking. The README states the dip. A sense path that holds the bus until the bitline settles would put the bitline stage back on the critical path twice.
+     - The pattern bench of step 5c samples the bus 3 ns after clk2 rises and prints its release; the dip is listed here until then.
+   * - W4. One complement stage OE_N fed both output-enable complement drivers and four other gates, a fanout of six, which make check-fanout refused.
+     - Low
+     - One shared stage OE_N to OE_M of driver size feeds both complement drivers. It costs 0.036 ns of release at ss_hot (0.693 to 0.729 ns).
+     - ``make check-fanout`` passes on rf_control (OE_N drives five gates).
+   * - W5. The droop figure took the bitline at the end of the evaluate, after the keeper had restored it, where the row asks for the margin through the evaluate.
+     - Medium
+     - rapidports.measure.droop takes the lowest bitline of each evaluate (lowest_a_mv, lowest_b_mv).
+     - tests/test_measure_droop.py holds a case whose lowest point lies inside the evaluate and a restored end. read_droop at ff_hot over 40 samples gives 778.4 mV in ``signoff run signoff/regfile.toml`` in the CI run at commit bfe3522, against 978.5 mV with the old figure.
+   * - W6. signoff extracts the wires of a cell once, so its res and cap corners change the kit's resistor and capacitor models but no wire, and the ss_hot_low_rc crossing gives the same access as ss_hot.
+     - Medium
+     - benches/wire_corner.py copies a run folder with every extracted wire resistor and capacitor scaled, and the copy runs with plain ngspice. The kit's interconnect corners put metal 1 at 1.33 times the nominal resistance and 1.15 times the coupling capacitance at their maximum.
+     - tests/test_wire_corner.py. With every wire resistor times 1.33 and capacitor times 1.15, the access bench gives read_access 2.292 ns at ss_hot and 2.640 ns at ss_cold, bus_release 0.791 and 0.939 ns and wordline_fall 0.828 and 0.920 ns, all inside their rows (doc/runs.rst, section Read access, write and bus release).

@@ -96,10 +96,12 @@ The figure falls by 27 mV at tt and 12 mV at ss_hot. Note that most of the fall 
 Slice benches
 -------------
 
-The slice figures come from ``signoff sim signoff/regfile_study.toml BENCH --corner CORNER`` at commit 46bef48, on the slice that Magic extracts, with nominal models (``--samples 0``) unless a row names its samples. The runs without the keeper apply tests/cases/slice/no_keeper.patch to a copy of the same commit.
+The slice figures come from ``signoff sim signoff/regfile_study.toml BENCH --corner CORNER`` at commit 46bef48, on the slice that Magic extracts, with nominal models (``--samples 0``) unless a row names its samples. The runs without the keeper apply tests/cases/slice/no_keeper.patch to a copy of the same commit. The read ports have changed since (section Read access, write and bus release), so the slice figures below are those of the ports at commit 46bef48, except where a row names another run.
 
 Read droop
 ~~~~~~~~~~
+
+The droop figure is the lowest bitline of each evaluate against the sense inverter's trip point. Before the block's timing step it was the bitline at the end of the evaluate, after the keeper had restored it (doc/design_review.rst, W5), and the read ports then had a sense nfet of 0.42 um. The first two rows are from that figure and those ports at commit 46bef48; the third is ``signoff run signoff/regfile.toml`` in the CI run at commit bfe3522, with the lowest-point figure and the sense nfet of 0.7 um.
 
 .. list-table::
    :header-rows: 1
@@ -108,16 +110,20 @@ Read droop
      - droop_margin_mv, worst of 40 samples
      - Lowest bitline A in its evaluate (V)
      - Bitline A at the end (V)
-   * - ff_hot, with the keeper
+   * - ff_hot, with the keeper, end-of-evaluate figure
      - 978.5
      - 1.651 to 1.656
      - 1.980
-   * - ff_hot, without the keeper
+   * - ff_hot, without the keeper, end-of-evaluate figure
      - 635.5
      - 1.582 (nominal)
      - 1.582 (nominal)
+   * - ff_hot, with the keeper, lowest-point figure, sense nfet 0.7 um
+     - 778.4 (sample 31)
+     - 1.662 (sample 31)
+     -
 
-The sense inverters trip between 812.0 and 1001.4 mV over the 40 samples at ff_hot (sigma 42 mV), so most of the spread of the figure comes from the trip point.
+At commit 46bef48 the sense inverters tripped between 812.0 and 1001.4 mV over the 40 samples at ff_hot (sigma 42 mV), so most of the spread of the figure comes from the trip point. The wider sense nfet lowers the trip point, which widens the margin for a given bitline, and the lowest point lies below the end of the evaluate, which narrows it; the worst sample's trip point is 883 mV.
 
 Droop estimate
 ~~~~~~~~~~~~~~
@@ -433,12 +439,12 @@ The hand sum takes the off currents of section Slice standby current. In the dec
 Whole block
 -----------
 
-rf_8x8 measures 67.74 x 59.11 um, 4004.1 um2 for 64 bits or 62.6 um2 a bit, of which the core (array, decoders and control) takes 54.74 x 54.11 um and the n+ strips, the guard ring, the straps and the pins the rest. ``signoff run signoff/regfile.toml`` in the CI run at commit 28b91f1 passes drc, lvs (1397 devices and 633 nets, pins and sizes) and pex (1055.8 fF of wiring, with wire resistance) on rf_8x8, and catches both the fault read_bitlines_shorted (lvs) and tap_strip_deleted (make check-layout). ``make check-layout`` finds the guard ring closed around the core, every p diffusion within 9.703 um of an n tap and every n diffusion within 8.850 um of a p tap, against 15 um.
+rf_8x8 measures 70.46 x 59.11 um, 4164.9 um2 for 64 bits or 65.1 um2 a bit (signoff's rf_8x8.area_um2 in the CI run at commit bfe3522). It grew from 67.74 x 59.11 um (4004.1 um2, commit 28b91f1) when the read ports took 31 columns in place of 27 for their wider output devices, and the control cell grew with them to 23.12 um (section Read access, write and bus release). ``signoff run signoff/regfile.toml`` in the CI run at commit bfe3522 passes drc, lvs and pex (1080.95 fF of wiring, with wire resistance) on rf_8x8, and catches the faults read_bitlines_shorted (lvs) and tap_strip_deleted (make check-layout). An earlier CI run at commit 28b91f1, before the timing step, found 1397 devices and 633 nets in LVS, and ``make check-layout`` the guard ring closed around the core, every p diffusion within 9.703 um of an n tap and every n diffusion within 8.850 um of a p tap, against 15 um; the figures of the current layout are not recorded here.
 
 Standby current
 ~~~~~~~~~~~~~~~
 
-``signoff sim signoff/regfile_capacitance.toml leakage --corner ff_hot`` holds the whole block with both clocks and rfen low, once with every word and input latch at 0 and once at 1, on the block extracted with capacitance alone (benches/leakage.sp, typed out by benches/leakage_deck.py). The group currents come from copies of one slice's cells, the decoders and the control cell on supplies of their own, the slice's multiplied by eight.
+benches/leakage.sp (typed out by benches/leakage_deck.py) holds the whole block with both clocks and rfen low, once with every word and input latch at 0 and once at 1. It runs on the block extracted with wire resistance, under the KLU solver, with the stored words preloaded by .ic and a transient of 5 ns without uic, whose last point gives the currents. The group currents come from copies of one slice's cells, the decoders and the control cell on supplies of their own, the slice's multiplied by eight. The figures are ``signoff run signoff/regfile.toml`` in the CI run at commit bfe3522 at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -460,22 +466,349 @@ Standby current
      - 0.283
      - 1.5
    * - Control
-     - 0.117
-     - 0.117
+     - 0.160
+     - 0.160
      - 0.5
    * - Whole block
-     - 0.846
-     - 0.863
+     - 0.889
+     - 0.906
      - 5.0 (standby_leakage)
 
-The groups add up to the whole block within 1 nA. The per-cell figures of the slice and decoder steps add up to the same: eight slices with every word at 1 take 8 x 57.9 nA = 0.463 uA (section Slice standby current), the decoder 0.283 uA and the control cell 0.117 uA (section Decoder and control standby current), 0.863 uA in all.
+The groups add up to the whole block within 1 nA. The control cell draws 0.160 uA where it drew 0.117 uA before the timing step, because its wider clock and enable drivers hold more pfet width off. Before, ngspice's default solver found no operating point of the rc block within 5 minutes, and the run stood on the block extracted with capacitance only: 0.846 and 0.863 uA at commit 28b91f1 (``signoff sim signoff/regfile_capacitance.toml leakage --corner ff_hot``). The cause was in the bench: gmin stepping dropped the .nodeset lines and left bitcells at their metastable point (doc/design_review.rst, V2).
 
-ngspice finds no operating point of the block as signoff extracts it with wire resistance, so the row standby_leakage stays listed in signoff/pending with the reason, and this run stands in for it.
+At the crossings (``signoff sim signoff/regfile_study.toml leakage --corner CORNER`` at commit bfe3522, on the rc block) the block draws 0.663 uA at ff 1.62 V 125 C, 0.048 uA at ss 1.62 V 125 C with low resistance and capacitance, 0.0023 uA at ff 1.98 V -40 C with high resistance and capacitance and 0.0012 uA at ss 1.62 V -40 C, each the larger of the two data states.
 
-At the crossings the block draws far less: 0.634 uA at ff 1.62 V 125 C, 0.046 uA at ss 1.62 V 125 C with low resistance and capacitance, 0.0023 uA at ff 1.98 V -40 C with high resistance and capacitance and 0.0012 uA at ss 1.62 V -40 C, each the larger of the two data states (``signoff sim signoff/regfile_capacitance.toml leakage --corner CORNER``).
+Read access, write and bus release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/access.sp and benches/write.sp run on rf_8x8 as signoff extracts it with wire resistance, under ngspice's KLU solver, with the stored words, bitlines, input latches and buses preloaded by .ic and a time step of 50 ps. Each runs two evaluations with clk2 high for 4 ns and the inputs changing 1 ns after clk2 falls, and puts 50 fF on every output. read_access is the latest of eight reads (read 0 and read 1 on words 0 and 7, bits 0 and 7, both ports) from clk2 at 50% to the output past 90% or 10% of VDD. bus_release is clk2 falling at 50% to both output devices of every measured bit off (pull-up gate above 90% and pull-down gate below 10% of VDD until the window ends), and wordline_fall clk2 falling to every addressed read wordline below 10%. write_completion is the write wordline at 50% to the later stored node within 10% of its rail.
+
+At a step of 10 ps the access bench took 10 min 22 s of CPU for one corner. At tt it gave 1.933 ns and a release of 0.840 ns where the 50 ps step gives 1.936 and 0.848 ns (the layout of commit 0005669), so the benches step at 50 ps (doc/design_review.rst, W1).
+
+Attempts at the read path
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each attempt is a sizing of the read ports and the control cell. Attempts 1 and 2 were trees that were not committed; attempt 3 is commit 5e7b00a. Each row is ``signoff sim signoff/regfile_study.toml access --corner ss_hot,ss_cold --samples 0`` on that tree. The share is the part of read_access at ss_hot taken from the read wordline at 50% to the sense output at 50%, the bitline and sense stages, which a weak read stack lengthens.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - read_access ss_hot (ns)
+     - bus_release ss_hot (ns)
+     - read_access ss_cold (ns)
+     - wordline_fall ss_cold (ns)
+     - Share of bitline and sense at ss_hot
+   * - 0. The block of commit 0005669
+     - 2.629
+     - 1.179
+     - 3.085
+     - 0.945
+     - 0.23
+   * - 1. clk2 inverter of two fingers and CLK2B driver of six; output enable drivers of two fingers with a wider enable NAND3; in the read ports an output pfet of four fingers of 0.8 um and an output nfet of two of 0.7 um, NAND and NOR nfets of 0.7 um and the NAND's enable pfet of 0.8 um (31 columns in place of 27)
+     - 2.096
+     - 0.693
+     - 2.406
+     - 0.833
+     - not taken
+   * - 2. Attempt 1 with a sense nfet of 0.7 um in place of 0.42 um, which lowers the sense trip point
+     - 2.111
+     - 0.693
+     - 2.420
+     - 0.833
+     - not taken
+   * - 3. Attempt 2 with one shared complement stage for both output-enable complement drivers (doc/design_review.rst, W4)
+     - 2.111
+     - 0.729
+     - 2.423
+     - 0.832
+     - 0.30
+
+Attempts 1 and 2 meet the rows alike. Attempt 2 was kept because its lower trip point moves delay into the bitline stage, where a weak read stack shows, and widens the droop margin. At ss_hot attempt 3 spends 0.782 ns from clk2 to the read wordline, 0.281 ns from the wordline to the bitline at 50%, 0.346 ns to the sense output at 50%, 0.182 ns to the output pfet's gate at 50% and 0.520 ns to the output at 90%; attempt 0 spent 0.913, 0.276, 0.328, 0.209 and 0.903 ns.
+
+Table corners
+^^^^^^^^^^^^^
+
+``signoff run signoff/regfile.toml`` in the CI run at commit bfe3522, on the rc block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_access (ns)
+     - read 0 (ns)
+     - bus_release (ns)
+     - wordline rise (ns)
+     - wordline_fall (ns)
+     - write_completion (ns)
+     - write 0 (ns)
+     - Highest unselected write wordline (% of VDD)
+     - Highest read wordline in a write (% of VDD)
+   * - tt
+     - 1.542
+     - 1.204
+     - 0.550
+     - 0.579
+     - 0.565
+     - 0.383
+     - 0.343
+     - 1.342
+     - 1.003
+   * - ss_hot
+     - 2.112
+     - 1.748
+     - 0.728
+     - 0.782
+     - 0.756
+     - 0.570
+     - 0.526
+     - 1.456
+     - 1.183
+   * - ff_cold
+     - 1.116
+     - 0.841
+     - 0.411
+     - 0.416
+     - 0.422
+     - 0.271
+     - 0.239
+     - 1.321
+     - 0.965
+   * - sf
+     - 1.645
+     - 1.244
+     - 0.576
+     - 0.614
+     - 0.577
+     - 0.378
+     - 0.321
+     - 1.226
+     - 0.817
+   * - fs
+     - 1.494
+     - 1.205
+     - 0.536
+     - 0.563
+     - 0.562
+     - 0.408
+     - 0.383
+     - 1.484
+     - 1.193
+
+Every read and write ends at its value (write_errors 0, eight reads and four writes timed at each corner). read_access keeps 0.888 ns of its 3 ns at ss_hot, write_completion 0.930 ns of its 1.5 ns, and the release and the wordline fall keep 0.272 and 0.244 ns of the 1 ns before the inputs change.
+
+Crossings
+^^^^^^^^^
+
+``signoff sim signoff/regfile_study.toml access write leakage --corner ss_cold,ff_low_hot,ss_hot_low_rc,ff_cold_high_rc --samples 0`` at commit bfe3522 (the design of commit 5e7b00a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_access (ns)
+     - read 0 (ns)
+     - bus_release (ns)
+     - wordline_fall (ns)
+     - write_completion (ns)
+     - Highest unselected write wordline (% of VDD)
+     - standby current (uA)
+   * - ss 1.62 V, -40 C, high RC (ss_cold)
+     - 2.423
+     - 1.821
+     - 0.864
+     - 0.833
+     - 0.623
+     - 0.965
+     - 0.0012
+   * - ff 1.62 V, 125 C, low RC (ff_low_hot)
+     - 1.493
+     - 1.201
+     - 0.531
+     - 0.555
+     - 0.366
+     - 1.387
+     - 0.663
+   * - ss 1.62 V, 125 C, low RC (ss_hot_low_rc)
+     - 2.110
+     - 1.747
+     - 0.729
+     - 0.756
+     - 0.568
+     - 1.464
+     - 0.048
+   * - ff 1.98 V, -40 C, high RC (ff_cold_high_rc)
+     - 1.116
+     - 0.841
+     - 0.411
+     - 0.422
+     - 0.270
+     - 1.311
+     - 0.0023
+
+Every row holds at the crossings, and nothing needed mending there. read_access at ss_cold, the slowest corner, keeps 0.577 ns of its 3 ns, and the release and the wordline fall keep 0.136 and 0.167 ns of the 1 ns before the inputs change. The run at ss_hot_low_rc gives the same figures as ss_hot within 1 ps, because signoff extracts the wires once and its res and cap corners change only the kit's resistor and capacitor models (doc/design_review.rst, W6).
+
+Capacitance-only block
+^^^^^^^^^^^^^^^^^^^^^^
+
+``signoff sim signoff/regfile_capacitance.toml access --corner tt,ss_hot --samples 0`` at commit bfe3522 runs the same bench on the block extracted with capacitance only. The ratios are the late derates that the Liberty step will take (doc/design_review.rst, R15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_access, capacitance only / rc (ns)
+     - Ratio
+     - bus_release, capacitance only / rc (ns)
+     - Ratio
+   * - tt
+     - 1.345 / 1.542
+     - 1.15
+     - 0.484 / 0.550
+     - 1.14
+   * - ss_hot
+     - 1.906 / 2.112
+     - 1.11
+     - 0.659 / 0.728
+     - 1.10
+
+Wire corners
+^^^^^^^^^^^^
+
+The kit's interconnect corners put metal 1 at 1.33 times its nominal resistance and 1.15 times its coupling capacitance at their maximum. signoff does not vary the extracted wires, so benches/wire_corner.py copied the access runs at ss_hot (the nominal run of the spread above) and at ss_cold (the crossings run above) with every extracted wire resistor times 1.33 and every wire capacitor times 1.15, and each copy ran again with plain ngspice and the start-up file of signoff's run (``SPICE_USERINIT_DIR=build/study/spread/spice ngspice -b run.sp`` in the copy), followed by the access post script. A copy with both factors at 1 gives the figures of the signoff run exactly (2.110, 0.729 and 0.756 ns at ss_hot), which rules out the set-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_access (ns)
+     - read 0 (ns)
+     - bus_release (ns)
+     - wordline rise (ns)
+     - wordline_fall (ns)
+   * - ss_hot, wires at nominal
+     - 2.110
+     - 1.747
+     - 0.729
+     - 0.782
+     - 0.756
+   * - ss_hot, wires at R x 1.33 and C x 1.15
+     - 2.292
+     - 1.871
+     - 0.791
+     - 0.857
+     - 0.828
+   * - ss_cold, wires at nominal
+     - 2.423
+     - 1.821
+     - 0.864
+     - 0.911
+     - 0.833
+   * - ss_cold, wires at R x 1.33 and C x 1.15
+     - 2.640
+     - 1.967
+     - 0.939
+     - 1.003
+     - 0.920
+
+With every wire at its worst at once, which overstates a real die, every row still holds: read_access keeps 0.360 ns of its 3 ns at ss_cold, and the release and the wordline fall keep 0.061 and 0.080 ns of the 1 ns before the inputs change. The release at ss_cold with the worst wires has the least margin of any figure of this section.
+
+Spread of access
+^^^^^^^^^^^^^^^^
+
+``signoff sim signoff/regfile_study.toml access --corner ss_hot --samples 40`` at commit bfe3522 (row read_access_spread, 40 mismatch samples with fixed seeds) gives read_access from 2.081 to 2.180 ns, a mean of 2.129 ns and a standard deviation of 0.025 ns, against 2.110 ns for the nominal run of the same command. The worst sample (12) keeps 0.820 ns of the 3 ns. bus_release over the same samples runs from 0.706 to 0.775 ns, which the post script printed again from each sample's folder.
+
+Planted faults
+^^^^^^^^^^^^^^
+
+Each fault was applied to a copy of commit 5e7b00a, built with make views and run with ``signoff sim signoff/regfile.toml access --corner tt,ss_hot`` (or write) in the copy. Both are listed misses in signoff/pending, and their [[fault]] entries run at a release only (release = true).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Figure
+     - tt, drawn / fault (ns)
+     - ss_hot, drawn / fault (ns)
+     - Limit (ns)
+   * - read_stack_half_width (both read stacks of every bitcell at half width)
+     - read_access
+     - 1.542 / 1.647
+     - 2.112 / 2.337
+     - 3.0
+   * - write_access_double_length (both write access devices at twice their length)
+     - write_completion
+     - 0.383 / 0.446
+     - 0.570 / 0.649
+     - 1.5
+
+The halved stacks add 0.225 ns at ss_hot and 0.105 ns at tt. The wordline rises 0.029 ns sooner in the fault's copy, because its stacks load the wordline with half the gate.
+
+Stage estimate at tt
+^^^^^^^^^^^^^^^^^^^^
+
+read_access at tt is compared with a stage-effort estimate of the read of a 1, with d = tau (f + p), tau = 20.7 ps and p = 0.38 of the reference inverter (section Delay from clk2 to a wordline), and the gate loads at 8.44 fF/um2 of gate. The wire loads are the extracted capacitances of the nets in the tt run of the access bench. The bitline counts the wire, the stack and precharge junctions and the sense gates, and the output stage goes to 90% rather than 50%, ln 10 / ln 2 = 3.32 times its 50% delay. The simulated stage delays are the crossings at 50% of each stage's node in the same run, the output at 90%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Drive against the reference
+     - Load (fF)
+     - Estimate (ps)
+     - Simulated (ps)
+   * - clk2 inverter in rf_control, falling (two nfets 0.7)
+     - 3.33
+     - 12.6 of CLK2B driver gates + 5.36 of wire
+     - 103
+     - 579 for the four stages to the wordline
+   * - CLK2B driver, rising (six pfets 0.8)
+     - 11.4
+     - 50.4 of 24 gate inputs + 37.8 of wire
+     - 144
+     -
+   * - Wordline gate, falling (three nfets 0.7 in series, p = 1.13)
+     - 0.56
+     - 2.10 of driver gates + 3.78 of wire
+     - 211
+     -
+   * - Wordline driver, rising (pfet 0.8)
+     - 1.90
+     - 8.51 of eight read-stack gates + 8.33 of wire
+     - 165
+     -
+   * - Read stack on the bitline, falling (two nfets 0.84 in series)
+     - 1.0
+     - 10.7 of wire + 5.7 of junctions and sense gates
+     - 299
+     - 180
+   * - Sense inverter, rising (pfet 0.42)
+     - 1.0
+     - 6.2 of keeper, NAND and NOR gates + 3.27 of wire
+     - 176
+     - 257
+   * - Output NAND, falling (two nfets 0.7 in series, p = 0.76)
+     - 0.83
+     - 4.86 of output pfet gates + 2.33 of wire
+     - 168
+     - 111
+   * - Output pfet into 50 fF, rising to 90% (four pfets 0.8)
+     - 7.62
+     - 50 + 3.08 of wire
+     - 436
+     - 414
+   * - Total
+     -
+     -
+     - 1702
+     - 1541
+
+The estimate is 1.10 times the simulated read access, close enough to catch a factor of 2. The first four stages add up to 623 ps against 579 ps simulated. The simulated bitline stage ends where the bitline crosses half the supply, but the sense inverter, with its nfet of 0.7 um, trips lower, so the rest of the bitline's fall counts in the simulated sense stage. The two stages together are 475 ps in the estimate and 437 ps simulated.
 
 CI time on two cores
 --------------------
+
+With the access, write and leakage benches on the rc block at their corners, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit bfe3522 with an empty HOME ended green in 33 min 5 s of wall time and 60.6 CPU-minutes (user and system time from /usr/bin/time), while six other cores of the machine ran study simulations. Within it, ``signoff run signoff/regfile.toml`` took 31.9 min of wall time and 59.1 CPU-minutes, of which the specification rows took 1758 s and the faults 155 s, and ``signoff run signoff/primitives.toml`` took 0.4 min and 0.4 CPU-minutes, side by side. Each run of the access bench took 214 to 239 s from its deck to the end of its log, each run of the write bench 182 to 224 s and the leakage bench 175 s, about 80 s of each to read the netlist and find the operating point; the two timing fault entries run only at a release.
 
 With the whole block, extracted with wire resistance, and its bitline-short fault, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 28b91f1 with an empty HOME ended green in 14 min 20 s of wall time and 23.4 CPU-minutes, within the plan's 90 core-minutes. Within it, ``signoff run signoff/regfile.toml`` took 13.5 min of wall time and 22.1 CPU-minutes, of which the specification rows took 625 s and the three faults 181 s, and ``signoff run signoff/primitives.toml`` took 0.4 min and 0.4 CPU-minutes, side by side.
 

@@ -28,7 +28,7 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 | `make check-layout` | Checks the latch-up taps of rf_8x8, rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, taps of both kinds inside every slice outline, and on rf_8x8 a closed p+ guard ring around everything else |
 | `make check-fanout` | Checks the schematics of rf_decoder_8 and rf_control: every inner net that drives more than five gates is driven by an inverter |
 
-The studies that CI does not run are in signoff/regfile_study.toml, which adds the crossing corners (ss 1.62 V at -40 C, ff 1.62 V at 125 C, ss with low resistance and capacitance, ff with high), the slice benches and the spread of read access over 40 mismatch samples at ss_hot to signoff/regfile.toml. signoff/regfile_capacitance.toml runs the leakage and access benches on the block extracted with capacitance alone, for comparison with the rc netlist. Run one bench at one corner with, for example, `signoff sim signoff/regfile_study.toml slice_read --corner ss_hot --samples 0`. The deck benches/off_current.sp holds no cell of the project, so you run it with plain `ngspice -b benches/off_current.sp`.
+The studies that CI does not run are in signoff/regfile_study.toml, which adds the crossing corners (ss 1.62 V at -40 C, ff 1.62 V at 125 C, ss with low resistance and capacitance, ff with high), the slice benches and the spread of read access over 40 mismatch samples at ss_hot to signoff/regfile.toml. signoff/regfile_capacitance.toml runs the leakage and access benches on the block extracted with capacitance alone, for comparison with the rc netlist. signoff extracts the wires once, so its res and cap corners move the kit's resistor and capacitor models but no wire; benches/wire_corner.py copies a run folder with every extracted wire resistor and capacitor scaled, to run a bench again at another interconnect corner with plain ngspice. Run one bench at one corner with, for example, `signoff sim signoff/regfile_study.toml slice_read --corner ss_hot --samples 0`. The deck benches/off_current.sp holds no cell of the project, so you run it with plain `ngspice -b benches/off_current.sp`.
 
 Each signoff run writes its log to build/signoff-NAME.log, and its wall and CPU time go to the CI log and to build/signoff-times.txt.
 
