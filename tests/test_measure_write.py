@@ -260,7 +260,7 @@ def test_deck_writes_the_columns_the_post_script_reads():
     assert not set(needed) - set(written[2:])
     assert "let supply = v(vdd)" in lines
     assert 'let wwl3 = v("xdut.wwl[3]")' in lines
-    assert "option klu" in lines
+    assert any(line.split()[:2] == ["option", "klu"] for line in lines)
     assert not any(line.startswith(".nodeset") or " uic" in line for line in lines)
 
 

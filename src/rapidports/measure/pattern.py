@@ -1,0 +1,272 @@
+"""The 16-cycle pattern and the all-words run."""
+
+import re
+import sys
+from functools import partial
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from rapidports.measure import wrdata
+from rapidports.measure.access import entry, settled
+from rapidports.measure.decode import crossings
+from rapidports.measure.wrdata import MeasureError
+
+WORDS, BITS = 8, 8
+PORTS = ("a", "b")
+FIELDS = ("rfen", "rw", "rfs", "ada", "adb", "md", "y")
+LARGEST = {"rfen": 1, "rw": 1, "rfs": 1, "ada": WORDS - 1, "adb": WORDS - 1, "md": 255, "y": 255}
+TIME, SUPPLY = "time", "supply"
+
+# Levels as fractions of the supply
+VALID_HIGH, VALID_LOW, HALF = 0.9, 0.1, 0.5
+OFF_HIGH, OFF_LOW = 0.9, 0.1
+WORDLINE_HIGH, PRECHARGE_ON = 0.1, 0.9
+
+# The bus level that the deck preloads with .ic, before the first cycle
+START_LEVEL = 0
+
+# Step of the grid on which the overlap of wordlines and precharge is summed (ns)
+GRID_NS = 0.001
+
+
+class Cycle(NamedTuple):
+    rfen: int
+    rw: int
+    rfs: int
+    ada: int
+    adb: int
+    md: int
+    y: int
+
+    @property
+    def kind(self):
+        """read, write or off (rfen low)."""
+        if not self.rfen:
+            return "off"
+        return "write" if self.rw else "read"
+
+    @property
+    def data(self):
+        """The word that the input latch holds: md while rfs is 1, else y."""
+        return self.md if self.rfs else self.y
+
+
+class Timing(NamedTuple):
+    """One cycle, in ns: the inputs change, clk1 rises lead ns later, then the gap, clk2, and the hold
+    from clk2 falling to the next cycle's input change."""
+    start: float
+    lead: float
+    clk1: float
+    gap: float
+    clk2: float
+    hold: float
+    sample: float
+
+    @property
+    def cycle(self):
+        return self.lead + self.clk1 + self.gap + self.clk2 + self.hold
+
+    def begin(self, number):
+        """The time at which cycle number (from 0) starts: the inputs change."""
+        return self.start + number * self.cycle
+
+    def clk1_rise(self, number):
+        return self.begin(number) + self.lead
+
+    def clk2_rise(self, number):
+        return self.clk1_rise(number) + self.clk1 + self.gap
+
+
+# Both runs keep the block's own timing of 10 ns cycles (the plan, section Timing used by
+# the benches): the inputs change 1 ns after clk2 falls and 1 ns before clk1 rises, clk1 is
+# high for 3 ns, and clk2 for 4 ns after a gap of 1 ns. The buses are sampled 3 ns after clk2
+# rises. Cycles of 5.5 ns, with clk1 high for 1 ns as the inputs change, lost writes at
+# ss_hot and reads at ss_cold (doc/design_review.rst, X1).
+TIMINGS = {
+    "pattern": Timing(start=0.5, lead=1.0, clk1=3.0, gap=1.0, clk2=4.0, hold=1.0, sample=3.0),
+    "all_words": Timing(start=0.5, lead=1.0, clk1=3.0, gap=1.0, clk2=4.0, hold=1.0, sample=3.0),
+}
+
+
+def cycles(path):
+    """The cycles of a pattern file: one line of seven hexadecimal fields a cycle, // starts a comment."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: can't be read ({getattr(error, 'strerror', None) or error})") from None
+    plan = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split("//", 1)[0].split()
+        if not fields:
+            continue
+        where = f"{path}, line {number}"
+        if len(fields) != len(FIELDS):
+            raise MeasureError(f"{where}: {len(fields)} fields where a cycle has {len(FIELDS)} ({' '.join(FIELDS)})")
+        values = {}
+        for name, field in zip(FIELDS, fields):
+            if not re.fullmatch(r"[0-9a-fA-F]+", field):
+                raise MeasureError(f"{where}: {name} is '{field}', which is not hexadecimal")
+            values[name] = int(field, 16)
+            if values[name] > LARGEST[name]:
+                raise MeasureError(f"{where}: {name} is {field}, above its largest value {LARGEST[name]:x}")
+        plan.append(Cycle(**values))
+    if not plan:
+        raise MeasureError(f"{path}: the file holds no cycle")
+    return plan
+
+
+def expected(plan):
+    """The words read in each cycle, {port: word}, or None where both buses must be released."""
+    words, reads = {}, []
+    for number, cycle in enumerate(plan, start=1):
+        if cycle.kind == "read":
+            for port, address in zip(PORTS, (cycle.ada, cycle.adb)):
+                if address not in words:
+                    raise MeasureError(f"cycle {number}: port {port} reads word {address} before any write to it")
+            reads.append({"a": words[cycle.ada], "b": words[cycle.adb]})
+        else:
+            reads.append(None)
+            if cycle.kind == "write":
+                words[cycle.ada] = cycle.data
+    return reads
+
+
+def checked_bits(plan):
+    """The data bits that the enabled reads compare, on both ports."""
+    return sum(len(PORTS) * BITS for read in expected(plan) if read is not None)
+
+
+def bias(plan):
+    """The rail (0 or 1) of each bus's weak bias in each cycle, as [{(port, bit): rail}].
+
+    In a read cycle the rail is the opposite of the bit read, so the driver must overcome
+    it. In a cycle whose buses are released it is the opposite of the level that the bus
+    holds as the cycle starts, so a released bus moves over to it and a driven one does not.
+    """
+    level = {(port, bit): START_LEVEL for port in PORTS for bit in range(BITS)}
+    rails = []
+    for read in expected(plan):
+        if read is None:
+            rail = {key: 1 - value for key, value in level.items()}
+            level = dict(rail)
+        else:
+            level = {(port, bit): read[port] >> bit & 1 for port in PORTS for bit in range(BITS)}
+            rail = {key: 1 - value for key, value in level.items()}
+        rails.append(rail)
+    return rails
+
+
+def edges(time, clock, supply, name, count):
+    rising = crossings(time, clock, HALF * supply, True)
+    falling = crossings(time, clock, HALF * supply, False)
+    if len(rising) != count:
+        raise MeasureError(f"{name} rises {len(rising)} times, where the pattern needs {count}")
+    return rising, falling
+
+
+def overlap(time, wordlines, precharge, supply):
+    """The time (ns) during which any of the wordlines is above 10% of the supply while the precharge is on."""
+    grid = np.arange(time[0], time[-1], GRID_NS)
+    on = np.interp(grid, time, precharge) < PRECHARGE_ON * supply
+    high = np.zeros_like(on)
+    for wordline in wordlines:
+        high |= np.interp(grid, time, wordline) > WORDLINE_HIGH * supply
+    return float(np.count_nonzero(on & high)) * GRID_NS
+
+
+def judge(data, plan, timing):
+    """The figures and notes of a run, from its columns in volts and seconds."""
+    time = data[TIME] * 1e9
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the time column runs backwards")
+    supply = float(np.median(data[SUPPLY]))
+    if not supply > 0:
+        raise MeasureError(f"the supply is {supply:.3f} V")
+    reads, rails = expected(plan), bias(plan)
+    up, down = edges(time, data["clk2"], supply, "clk2", len(plan))
+    if len(down) != len(plan) or np.any(down < up):
+        raise MeasureError(f"clk2 falls {len(down)} times, not once after each of its {len(plan)} rises")
+    starts, _ = edges(time, data["clk1"], supply, "clk1", len(plan) + 1)
+
+    mismatches = checked = hiz_errors = hiz_checked = 0
+    releases, notes = [], []
+    for number, (read, rail) in enumerate(zip(reads, rails)):
+        sample, following = up[number] + timing.sample, starts[number + 1]
+        if sample >= down[number]:
+            raise MeasureError(f"cycle {number + 1}: the sample at {sample:.3f} ns falls after clk2 falls")
+        for port in PORTS:
+            for bit in range(BITS):
+                name = f"q{port}{bit}"
+                level = float(np.interp(sample, time, data[name]))
+                label = f"cycle {number + 1}, Q{port.upper()}[{bit}]"
+                if read is None:
+                    # A released bus has moved more than half the supply towards its bias rail
+                    hiz_checked += 1
+                    if abs(level - rail[port, bit] * supply) >= HALF * supply:
+                        hiz_errors += 1
+                        notes.append(f"{label} is still driven at {level:.3f} V against its bias to {rail[port, bit]}")
+                    continue
+
+                # Compare the data bit with the 90% and 10% levels
+                value = read[port] >> bit & 1
+                checked += 1
+                if (value and level < VALID_HIGH * supply) or (not value and level > VALID_LOW * supply):
+                    mismatches += 1
+                    notes.append(f"{label} reads {level:.3f} V where {value} is expected")
+
+                # Time the release of both output devices, which must come before clk1 rises
+                pull_up, pull_down = data[f"pg{port}{bit}"], data[f"ng{port}{bit}"]
+                off_up = settled(time, pull_up, down[number], following, lambda v: v >= OFF_HIGH * supply)
+                off_down = settled(time, pull_down, down[number], following, lambda v: v <= OFF_LOW * supply)
+                if off_up is None or off_down is None:
+                    mismatches += 1
+                    notes.append(f"{label} still drives its bus when the next clk1 rises")
+                    releases.append((following - down[number], label))
+                    continue
+                times = [down[number]]
+                if off_up > down[number]:
+                    times.append(entry(time, pull_up, OFF_HIGH * supply, True, off_up))
+                if off_down > down[number]:
+                    times.append(entry(time, pull_down, OFF_LOW * supply, False, off_down))
+                releases.append((max(times) - down[number], label))
+
+    # Sum the overlap of each port's wordlines with its precharge
+    overlaps = sum(overlap(time, [data[f"rwl{port}{word}"] for word in range(WORDS)], data[f"pc{port}"], supply)
+                   for port in PORTS)
+    figures = {"mismatches": mismatches, "checked_bits": checked, "hiz_errors": hiz_errors,
+               "hiz_checked": hiz_checked, "precharge_overlap_ns": overlaps, "cycles": len(plan)}
+    if releases:
+        release = max(releases, key=lambda item: item[0])
+        figures["release_ns"] = release[0]
+        notes.insert(0, f"{release[1]} sets release_ns at {release[0]:.3f} ns")
+    return figures, notes
+
+
+def columns():
+    names = [TIME, SUPPLY, "clk1", "clk2"]
+    for port in PORTS:
+        names += [f"pc{port}", *(f"rwl{port}{word}" for word in range(WORDS))]
+        for bit in range(BITS):
+            names += [f"q{port}{bit}", f"pg{port}{bit}", f"ng{port}{bit}"]
+    return names
+
+
+def measure(folder, run, path):
+    plan = cycles(path)
+    data = wrdata.read(folder / f"{run}.dat", columns())
+    return judge(data, plan, TIMINGS[run])
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] not in TIMINGS:
+        print(f"usage: python -m rapidports.measure.pattern {{{','.join(TIMINGS)}}} PATTERN", file=sys.stderr)
+        return 2
+    run, path = arguments
+    return wrdata.run(run, partial(measure, run=run, path=Path(path)))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -146,8 +146,13 @@ The block's timing and standby current are measured on the netlist that signoff 
 | access | benches/access.sp, typed out with its read table benches/access_reads.csv by benches/access_deck.py | read_access, and the project's bus_release (clk2 falling to both output devices off, at most 1.0 ns) and wordline_fall (clk2 falling to the read wordlines below 10% of VDD, at most 1.0 ns) |
 | write | benches/write.sp, typed out with benches/write_cells.csv by benches/write_deck.py | write_completion, and the peaks of the write wordlines that must stay low and of every read wordline |
 | leakage | benches/leakage.sp, typed out by benches/leakage_deck.py | standby_leakage and the current of each cell group |
+| pattern | benches/pattern.sp, typed out from tests/cases/pattern/corner_words.mem by benches/pattern_deck.py | pattern_mismatches and pattern_checked, and the project's pattern_hiz_errors, pattern_hiz_checked, pattern_release and pattern_precharge_overlap |
+| all_words | benches/all_words.sp, typed out from tests/cases/pattern/all_words.mem by benches/pattern_deck.py | the project's all_words_mismatches, all_words_checked and all_words_hiz_errors, at tt |
+| clock_gap | benches/clock_gap.sp, typed out by benches/clock_gap_deck.py, in signoff/regfile_study.toml only | write_errors after a write whose next clk1 rises gap ns after clk2 falls with the opposite word at md, swept with --at gap=... |
 
 The access and write benches each run two evaluations in the block's own timing (clk2 high for 4 ns, inputs changing 1 ns after clk2 falls, 50 fF on every output), the first from the preloaded state. The access bench reads words 0 and 7 on both ports at once and then swaps them, so that bits 0 and 7 of each port see a read 0 and a read 1 from a bus left at the opposite value. The figures, the crossings and the runs that made them are in doc/runs.rst, section Read access, write and bus release.
+
+The pattern files hold one cycle a line in hexadecimal (rfen, rw, rfs, ada, adb, md, y), which both the ngspice stimulus and an Icarus testbench can read. The corner-word pattern has sixteen cycles: eight enabled reads, a read with rfen low, six enabled writes and a write with rfen low. It writes words 0 and 7 from md and from y and reads them on both ports at once, A and B on different words. The all-words run writes a different word to each address and reads every word on both ports. Both run in the block's own 10 ns cycle (clk1 high for 3 ns, clk2 for 4 ns, 1 ns gaps, the inputs changing 1 ns after clk2 falls); shorter cycles lost a write at ss_hot (doc/design_review.rst, X1). The post script (rapidports.measure.pattern) samples every bus 3 ns after clk2 rises against 90% and 10% of VDD, counts a bus whose output devices are still on when the next clk1 rises as a mismatch, and judges the write and disabled cycles through a 50 kOhm bias on each bus to the rail opposite the level it holds: a released bus follows it past half the supply by the sample and a driven one does not. It also sums the time during which a read wordline is above 10% of VDD while its port's precharge is on. The pattern and the all-words run step at most 250 ps, where the access and write benches step at 50 ps; doc/runs.rst, section Pattern and all-words run, compares the two.
 
 While clk2 is high, a read port drives its bus low from the moment its output enable rises until a stored 1 discharges the bitline and the sense output rises, so a bus that reads 1 twice in a row dips between the two reads. The bus is valid by the read access time, and the datapath samples it when clk2 falls.
 
