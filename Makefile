@@ -14,15 +14,15 @@ export PYTHONPATH := src
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LEFS := $(ROW_CELLS:%=build/lef/%.lef) build/lef/rf_site.lef
+LEFS := $(ROW_CELLS:%=build/lef/%.lef) build/lef/rf_site.lef build/lef/rf_8x8.lef
 
 XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all venv gds netlist lef views primitives test pytest check-ties check-layout check-fanout signoff pending clean
+.PHONY: all venv gds netlist lef verilog views primitives test pytest check-ties check-layout check-fanout check-verilog signoff pending clean
 
 all: views
 
-views: gds netlist lef primitives
+views: gds netlist lef verilog primitives
 
 # Primitives alone and as 4x4 arrays, with their schematics
 primitives: build/primitives/.stamp
@@ -85,15 +85,28 @@ FANOUT_CELLS := rf_decoder_8 rf_control
 check-fanout: $(FANOUT_CELLS:%=build/netlist/%.spice) $(STAMP)
 	$(foreach cell,$(FANOUT_CELLS),$(PY) -m rapidports.regfile.fanout build/netlist/$(cell).spice $(cell) &&) true
 
-# Each configuration runs in the background beside the others, and its wall and CPU time go to the log
+# Each configuration runs in the background beside the others, and its wall and CPU time go to the log.
+# The pattern post script writes the buses' samples to build/samples, which check-verilog reads,
+# so none of an earlier run's is left.
 signoff: views
+	rm -rf build/samples
 	$(PY) -m rapidports.timed build/signoff-times.txt signoff/regfile.toml signoff/primitives.toml
+
+# Behavioural Verilog from its template
+verilog: build/verilog/rf_8x8.v
+
+build/verilog/rf_8x8.v: src/rapidports/views/templates/rf_8x8.v.j2 $(SOURCES) $(STAMP)
+	$(PY) -m rapidports.views.verilog $@
+
+# Icarus runs the pattern files on the Verilog and must sample what the transistor runs of signoff sampled
+check-verilog: build/verilog/rf_8x8.v
+	$(PY) -m rapidports.views.check_verilog build/verilog/rf_8x8.v build/samples
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: views pytest check-ties check-layout check-fanout signoff pending
+test: views pytest check-ties check-layout check-fanout signoff check-verilog pending
 
 clean:
 	rm -rf build

@@ -1,5 +1,7 @@
 """The 16-cycle pattern and the all-words run."""
 
+import hashlib
+import os
 import re
 import sys
 from functools import partial
@@ -245,6 +247,49 @@ def judge(data, plan, timing):
     return figures, notes
 
 
+def samples(data, plan, timing):
+    """What each bus holds at each cycle's sample, as [(qa, qb)] of strings from bit 7 to bit 0.
+
+    A bit is 1 above 90% of the supply and 0 below 10%. In a cycle whose buses must be released
+    it is z where the bus has followed its bias past half the supply, and otherwise the level it
+    is held at; any other level is x.
+    """
+    time = data[TIME] * 1e9
+    supply = float(np.median(data[SUPPLY]))
+    up, _ = edges(time, data["clk2"], supply, "clk2", len(plan))
+    rails = bias(plan)
+    found = []
+    for number, cycle in enumerate(plan):
+        sample = up[number] + timing.sample
+        released = cycle.kind != "read"
+        words = []
+        for port in PORTS:
+            bits = ""
+            for bit in reversed(range(BITS)):
+                level = float(np.interp(sample, time, data[f"q{port}{bit}"]))
+                if released and abs(level - rails[number][port, bit] * supply) < HALF * supply:
+                    bits += "z"
+                elif level >= VALID_HIGH * supply:
+                    bits += "1"
+                elif level <= VALID_LOW * supply:
+                    bits += "0"
+                else:
+                    bits += "x"
+            words.append(bits)
+        found.append(tuple(words))
+    return found
+
+
+def write_samples(path, run, corner, source, plan_path, found):
+    """Write the samples of one run, with where they came from, for make check-verilog."""
+    digest = hashlib.sha256(Path(plan_path).read_bytes()).hexdigest()
+    lines = [f"run {run}", f"corner {corner}", f"folder {source}", f"pattern {plan_path} {digest}"]
+    lines += [f"cycle {number} {qa} {qb}" for number, (qa, qb) in enumerate(found, start=1)]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def columns():
     names = [TIME, SUPPLY, "clk1", "clk2"]
     for port in PORTS:
@@ -254,18 +299,29 @@ def columns():
     return names
 
 
-def measure(folder, run, path):
+def measure(folder, run, path, keep=None):
+    """The figures and notes of a run folder; with keep, also write its samples into that folder."""
     plan = cycles(path)
     data = wrdata.read(folder / f"{run}.dat", columns())
-    return judge(data, plan, TIMINGS[run])
+    figures, notes = judge(data, plan, TIMINGS[run])
+    if keep is not None:
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if not corner:
+            raise MeasureError("SIGNOFF_CORNER is not set, so the samples can't be named")
+        write_samples(Path(keep) / f"{run}-{corner}.txt", run, corner, folder, path, samples(data, plan, TIMINGS[run]))
+        notes.append(f"wrote the samples to {Path(keep) / f'{run}-{corner}.txt'}")
+    return figures, notes
 
 
 def main(arguments):
+    keep = None
+    if len(arguments) == 4 and arguments[2] == "--samples":
+        keep, arguments = arguments[3], arguments[:2]
     if len(arguments) != 2 or arguments[0] not in TIMINGS:
-        print(f"usage: python -m rapidports.measure.pattern {{{','.join(TIMINGS)}}} PATTERN", file=sys.stderr)
+        print(f"usage: python -m rapidports.measure.pattern {{{','.join(TIMINGS)}}} PATTERN [--samples FOLDER]", file=sys.stderr)
         return 2
     run, path = arguments
-    return wrdata.run(run, partial(measure, run=run, path=Path(path)))
+    return wrdata.run(run, partial(measure, run=run, path=Path(path), keep=keep))
 
 
 if __name__ == "__main__":

@@ -62,6 +62,15 @@ def block_ports(words=8, bits=8):
             *bus("QA", bits), *bus("QB", bits), "VDD", "VSS"]
 
 
+def directions(words=8, bits=8):
+    """The LEF direction of each port of the block: the read buses are three-state outputs."""
+    found = {}
+    for port in block_ports(words, bits):
+        name = port.split("[")[0]
+        found[port] = "OUTPUT TRISTATE" if name in ("QA", "QB") else "INOUT" if name in ("VDD", "VSS") else "INPUT"
+    return found
+
+
 def _places(cell, name, kit="sky130"):
     """Where a cell labels one name itself, as [(metal, x, y)] in um."""
     metals = {layer: metal for metal, layer in kit_rules(kit).LABELS.items()}

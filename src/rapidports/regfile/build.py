@@ -22,6 +22,7 @@ CELLS = {
 }
 PORTS = {"rf_bitcell": bitcell.PORTS, "rf_tap": bitcell.TAP_PORTS}
 DIRECTIONS = {"WWL": "INPUT", "RWLA": "INPUT", "RWLB": "INPUT"}
+BLOCKS = {"rf_8x8": lambda: block.block_ports(8, 8)}
 
 
 def write_gds(name, folder):
@@ -60,7 +61,10 @@ def main(argv=None):
             layout = new_layout()
             cell = CELLS[name](layout=layout)
             path = arguments.folder / f"{name}.lef"
-            path.write_text(lef.cell_lef(cell, bitcell.SITE, PORTS[name], directions=DIRECTIONS))
+            if name in BLOCKS:
+                path.write_text(lef.block_lef(cell, BLOCKS[name](), directions=block.directions()))
+            else:
+                path.write_text(lef.cell_lef(cell, bitcell.SITE, PORTS[name], directions=DIRECTIONS))
             print(f"build: wrote {path}")
     except (LayoutError, lef.LefError) as error:
         sys.exit(f"build: {error}")

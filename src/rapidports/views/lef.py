@@ -37,15 +37,18 @@ def site_lef(name, width, height):
     ])
 
 
-def cell_lef(cell, site, ports, kit="sky130", directions=None):
-    """The abstract of a row cell: its outline, one PIN for each port and OBS for other metal."""
+def _abstract(cell, ports, kit, pin_layers):
+    """The outline, the pin shapes {port: {layer: [box]}} and the obstructions {layer: [box]} of a cell.
+
+    A merged shape on a layer of pin_layers that holds a port's label is that port's pin; every
+    other shape of every metal is an obstruction.
+    """
     rules = tech.load(kit)
     layout = cell.layout()
     boundary = layout.find_layer(*rules.LAYERS["boundary"])
     if boundary is None or cell.bbox_per_layer(boundary).empty():
         raise LefError(f"{cell.name} has no outline on the boundary layer")
     outline = cell.bbox_per_layer(boundary)
-    directions = directions or {}
 
     pins = {port: {} for port in ports}
     obstructions = {}
@@ -56,7 +59,7 @@ def cell_lef(cell, site, ports, kit="sky130", directions=None):
         region = db.Region(cell.begin_shapes_rec(drawn)).merged()
         texts = []
         label_layer = layout.find_layer(*rules.LABELS[name])
-        if label_layer is not None:
+        if label_layer is not None and name in pin_layers:
             for shape in cell.each_shape(label_layer):
                 if shape.is_text():
                     texts.append(shape.text)
@@ -70,10 +73,11 @@ def cell_lef(cell, site, ports, kit="sky130", directions=None):
     missing = [port for port, shapes in pins.items() if not shapes]
     if missing:
         raise LefError(f"{cell.name}: no labelled metal for {', '.join(missing)}")
+    return outline, pins, obstructions
 
-    lines = ["VERSION 5.7 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", f"MACRO {cell.name}", "  CLASS CORE ;",
-             f"  ORIGIN {_um(-outline.left)} {_um(-outline.bottom)} ;",
-             f"  SIZE {_um(outline.width())} BY {_um(outline.height())} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
+
+def _body(ports, pins, obstructions, directions):
+    lines = []
     for port in ports:
         use = USES.get(port, "SIGNAL")
         direction = directions.get(port, "INOUT")
@@ -88,6 +92,28 @@ def cell_lef(cell, site, ports, kit="sky130", directions=None):
             lines.append(f"    LAYER {layer} ;")
             lines += [f"      {_rect(box)}" for box in boxes]
         lines.append("  END")
+    return lines
+
+
+def cell_lef(cell, site, ports, kit="sky130", directions=None):
+    """The abstract of a row cell: its outline, one PIN for each port and OBS for other metal."""
+    outline, pins, obstructions = _abstract(cell, ports, kit, tuple(LEF_LAYERS))
+    lines = ["VERSION 5.7 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", f"MACRO {cell.name}", "  CLASS CORE ;",
+             f"  ORIGIN {_um(-outline.left)} {_um(-outline.bottom)} ;",
+             f"  SIZE {_um(outline.width())} BY {_um(outline.height())} ;", "  SYMMETRY X Y ;", f"  SITE {site} ;"]
+    lines += _body(ports, pins, obstructions, directions or {})
+    lines += [f"END {cell.name}", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def block_lef(cell, ports, kit="sky130", directions=None, pin_layer="met3"):
+    """The abstract of a block: CLASS BLOCK, its outline, each port's pin on its labelled shape of
+    pin_layer, and every other shape of every metal as an obstruction, pin_layer's routes too."""
+    outline, pins, obstructions = _abstract(cell, ports, kit, (pin_layer,))
+    lines = ["VERSION 5.7 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", f"MACRO {cell.name}", "  CLASS BLOCK ;",
+             f"  ORIGIN {_um(-outline.left)} {_um(-outline.bottom)} ;",
+             f"  SIZE {_um(outline.width())} BY {_um(outline.height())} ;"]
+    lines += _body(ports, pins, obstructions, directions or {})
     lines += [f"END {cell.name}", "END LIBRARY", ""]
     return "\n".join(lines)
 

@@ -19,12 +19,13 @@ The block is built one cell at a time. The cells drawn so far are listed below, 
 
 ## Using the project
 
-You need the EDA tools and the process kit of the machine: Magic, netgen, xschem, ngspice, KLayout and sky130A under `PDK_ROOT`. You also need the sign-off command `signoff`, which judges every design of the project. Python 3.11 must be on the path as `python3.11`.
+You need the EDA tools and the process kit of the machine: Magic, netgen, xschem, ngspice, KLayout, Icarus Verilog and sky130A under `PDK_ROOT`. You also need the sign-off command `signoff`, which judges every design of the project. Python 3.11 must be on the path as `python3.11`.
 
 | Command | Does |
 |---|---|
-| `make` | Builds the views that exist so far into build/: layouts (build/gds), netlists from the xschem schematics (build/netlist) and LEF abstracts of the row cells (build/lef) |
-| `make test` | Builds everything from source, runs pytest, the own checks and `signoff run` on signoff/regfile.toml and signoff/primitives.toml side by side, and prints signoff/pending |
+| `make` | Builds the views that exist so far into build/: layouts (build/gds), netlists from the xschem schematics (build/netlist) and LEF abstracts of the row cells and of rf_8x8, a CLASS BLOCK abstract with every pin on its metal 3 shape and all other metal as obstructions (build/lef), and the behavioural Verilog of rf_8x8 (build/verilog/rf_8x8.v, from the template src/rapidports/views/templates/rf_8x8.v.j2) |
+| `make test` | Builds everything from source, runs pytest, the own checks and `signoff run` on signoff/regfile.toml and signoff/primitives.toml side by side, then `make check-verilog`, and prints signoff/pending |
+| `make check-verilog` | Runs the pattern file and the all-words sequence on the behavioural Verilog in Icarus and compares every sampled bit, z included, with the samples that the transistor runs of the last signoff run wrote to build/samples |
 | `make check-layout` | Checks the latch-up taps of rf_8x8, rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, taps of both kinds inside every slice outline, and on rf_8x8 a closed p+ guard ring around everything else |
 | `make check-fanout` | Checks the schematics of rf_decoder_8 and rf_control: every inner net that drives more than five gates is driven by an inverter |
 
@@ -135,7 +136,7 @@ rf_8x8 places rf_array_8x8 over rf_decoder_8 and rf_control, which sit side by s
 | RFS, RFEN, RW, ADA[2:0], ADB[2:0], CLK1, CLK2 | bottom | Input select, enable, read or write, addresses and clocks |
 | VDD, VSS | top | Supply, the top ends of the left straps |
 
-The block holds 64 bits in 4164.9 um2, 65.1 um2 a bit. Its schematic xschem/rf_8x8.sch and the symbol xschem/rf_8x8.sym that integration takes are typed out by xschem/arrays.py. signoff extracts the block with wire resistance, and every bench of the block runs on that netlist.
+The block holds 64 bits in 4164.9 um2, 65.1 um2 a bit. Its schematic xschem/rf_8x8.sch and the symbol xschem/rf_8x8.sym that integration takes are typed out by xschem/arrays.py, and its LEF abstract build/lef/rf_8x8.lef by rapidports.views.lef from the layout; tests/test_views.py holds the port names and order of the symbol, the schematic, the LEF and the layout against each other. signoff extracts the block with wire resistance, and every bench of the block runs on that netlist.
 
 ### Block benches
 
