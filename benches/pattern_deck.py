@@ -14,8 +14,15 @@ RUNS = {
     "all_words": ("tests/cases/pattern/all_words.mem", "Every word of rf_8x8 written and read on both ports"),
 }
 RAMP_NS = 0.125
-STEP = "50p"
-MAX_STEP = "250p"
+
+# Time step and tolerances of each run, which judge levels rather than time
+# (doc/runs.rst, section Pattern and all-words run, compares the settings). The pattern
+# keeps ngspice's default trtol, whose release figure reads late by about 0.1 ns; the
+# all-words run, which has no timing row, takes trtol=20.
+SETTINGS = {
+    "pattern": ("200p", "1n", "abstol=1e-10 vntol=1e-5"),
+    "all_words": ("200p", "1n", "abstol=1e-10 vntol=1e-5 trtol=20"),
+}
 HIGH = "{vdd}"
 LOAD = "50f"
 
@@ -73,6 +80,7 @@ def deck(run):
     source, title = RUNS[run]
     plan, timing = cycles(source), TIMINGS[run]
     rails = bias(plan)
+    step, max_step, options = SETTINGS[run]
     stop = timing.clk1_rise(len(plan)) + 2 * RAMP_NS
     lines = [
         title,
@@ -141,12 +149,11 @@ def deck(run):
     lines += [
         "",
         ".control",
-        "* Steps of up to 250 ps with ngspice's default trtol: the pattern judges levels, and",
-        "* its release figure reads about 0.05 ns late against 50 ps steps (doc/runs.rst).",
-        "option klu noopiter",
+        "* Long steps and loose tolerances: the run judges levels at its samples (doc/runs.rst).",
+        f"option klu noopiter {options}",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran {STEP} {ns(stop)} 0 {MAX_STEP}",
+        f"tran {step} {ns(stop)} 0 {max_step}",
         *lets,
         f"wrdata {run}.dat {' '.join(vectors)}",
         "quit",

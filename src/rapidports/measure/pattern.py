@@ -81,14 +81,15 @@ class Timing(NamedTuple):
         return self.clk1_rise(number) + self.clk1 + self.gap
 
 
-# Both runs keep the block's own timing of 10 ns cycles (the plan, section Timing used by
-# the benches): the inputs change 1 ns after clk2 falls and 1 ns before clk1 rises, clk1 is
-# high for 3 ns, and clk2 for 4 ns after a gap of 1 ns. The buses are sampled 3 ns after clk2
-# rises. Cycles of 5.5 ns, with clk1 high for 1 ns as the inputs change, lost writes at
-# ss_hot and reads at ss_cold (doc/design_review.rst, X1).
+# The pattern runs in 7 ns cycles: the inputs change as clk1 rises, clk1 is high for 2 ns,
+# clk2 rises 0.5 ns after clk1 falls and is high for 3.5 ns, and the next cycle starts 1 ns
+# after clk2 falls. The buses are sampled 3 ns after clk2 rises. Cycles of 5.5 ns, with clk1
+# high for 1 ns, lost writes at ss_hot and reads at ss_cold (doc/design_review.rst, X1). The
+# all-words run judges decoding at tt, where clk1 high for 1 ns and a sample 2 ns after clk2
+# rises keep their margins.
 TIMINGS = {
-    "pattern": Timing(start=0.5, lead=1.0, clk1=3.0, gap=1.0, clk2=4.0, hold=1.0, sample=3.0),
-    "all_words": Timing(start=0.5, lead=1.0, clk1=3.0, gap=1.0, clk2=4.0, hold=1.0, sample=3.0),
+    "pattern": Timing(start=0.5, lead=0.0, clk1=2.0, gap=0.5, clk2=3.5, hold=1.0, sample=3.0),
+    "all_words": Timing(start=0.5, lead=0.0, clk1=1.0, gap=0.3, clk2=2.2, hold=1.0, sample=2.0),
 }
 
 
