@@ -21,11 +21,11 @@ First review
    * - R2. At clk2 falling the precharge turns on while the read wordline and the output driver are still on, so it fights the read stack.
      - High
      - Precharge runs while clk1 is high, so the non-overlap gaps separate precharge from evaluation at both edges of clk2. The benches sample the outputs 3 ns after clk2 rises, with clk2 high for 4 ns.
-     - Open. The pattern bench's overlap and release-level figures are not built yet (step 5). The pattern bench is listed in signoff/pending.
+     - Covered. benches/pattern.sp prints precharge_overlap_ns, the time during which a read wordline is above 10% of VDD while its port's precharge is on (below 90% of VDD), and the row pattern_precharge_overlap holds it at 0; it is 0 at every table corner and crossing (``signoff sim signoff/regfile.toml pattern all_words --corner tt,ss_hot,ff_cold,sf,fs`` and the crossings, doc/runs.rst, section Pattern and all-words run). The post script also counts a bus whose output devices are still on when the next clk1 rises as a mismatch. tests/test_measure_pattern.py holds a wordline that stays high into the precharge.
    * - R3. The pattern cannot reach 128 compared bits, because eight reads that include the read with rfen low give only 112.
      - Medium
      - The sixteen cycles are eight enabled reads, one read with rfen low, six enabled writes and one write with rfen low. Only the data bits of enabled reads count toward checked_bits, and the high-impedance checks are counted in a figure of their own.
-     - Open. The test of the pattern file is not built yet (step 5). The pattern_checked row is listed in signoff/pending.
+     - Covered. tests/cases/pattern/corner_words.mem holds those sixteen cycles, and tests/test_measure_pattern.py counts 128 compared bits from the file alone, checks the kinds of its cycles, and fails a copy with one read fewer (112 bits). pattern_checked is 128 at every table corner.
    * - R4. The write trip sweeps one side only, so a sample whose WBLB-side access device is the weaker one reports the better side and the weak device is missed.
      - High
      - Each sample sweeps WBL with Q = 1 stored and WBLB with QB = 1 stored, and reports the smaller trip. Q and QB are labelled in the bitcell layout so that the benches can probe them under a layout fault.
@@ -73,11 +73,11 @@ Second review
    * - S1. No functional run addresses words 1 to 6, so a decoder with swapped address bits passes.
      - High
      - A transistor-level run writes a different value to each of the eight words and reads every word on both ports, and the Icarus testbench runs the same sequence. Both runs are gated.
-     - Open for the block. The decode bench judges every address of both decoders in read and write cycles with rfen high and low on the extracted decoder and control cell, so swapped address bits fail decode_errors at every table corner. The run that stores a different word at every address and reads it back on both ports comes with the block (step 5), listed in signoff/pending as check:all_words.
+     - Covered at transistor level, open for Icarus. benches/all_words.sp writes a different word to each address through the write port and reads every word on both ports, A and B on different words, on the rc block at tt, and the rows all_words_mismatches (0), all_words_checked (128) and all_words_hiz_errors (0) gate it. The decode bench judges every address of both decoders as well. The Icarus run of the same file comes with the behavioural Verilog (step 6), listed in signoff/pending as check:verilog.
    * - S2. The block states no minimum gap from clk2 falling to clk1 rising.
      - Medium
      - The least clk2-fall to clk1-rise gap is characterised at each corner with opposite data waiting at the input latch and stated in the datasheet and Liberty, and the pattern runs at that gap.
-     - Not built yet (steps 5 to 7), listed in signoff/pending.
+     - Covered by a study, open for the datasheet and the Liberty. benches/clock_gap.sp writes a word and raises clk1 gap ns after clk2 falls with the opposite word at md. At every table corner the word survives every gap from 0 to 0.6 ns and an overlap of 0.2 ns, and it is lost at an overlap of 0.4 ns at tt, ff_cold and sf, so the least gap is 0 with 0.2 ns of margin (doc/runs.rst, section Pattern and all-words run). The pattern runs at the block's own 1 ns gap. The datasheet and the Liberty come with steps 6 and 7, listed in signoff/pending.
    * - S3. The droop bench leaves the other read port idle, so the coupling from its bitline is not exercised.
      - Medium
      - The droop bench reads a stored 1 on port B while port A holds a stored 0 on a floating bitline, then swaps the ports, and reports the smaller margin.
@@ -99,7 +99,7 @@ The third review read the timing half of the plan (steps 5b and 5c), the bus rel
    * - R12. With the access, write, pattern and all-words benches and the timing faults on the rc block, CI takes about 101 CPU-minutes more than before, past what two cores can do in the bound.
      - High
      - The plan's Build and CI section holds a budget table with one bound, 50 minutes for ``taskset -c 0,1 bash .ci/run``. Access and write run two evaluations of about 15 ns each, preloaded with .ic. The two timing fault entries (read-stack and write-access) carry release = true, because their ten rc runs, each about 3.6 CPU-minutes in CI, would add about 36 CPU-minutes to the 60.6 that CI takes without them. The pattern entry of the bitline short carries release = true as well, and the pattern and all-words runs come with step 5c.
-     - Open for step 5c. ``taskset -c 0,1 bash .ci/run`` at commit bfe3522, with the access, write and leakage benches on the rc block at their corners, ended green in 33 min 5 s of wall time and 60.6 CPU-minutes (doc/runs.rst, section CI time on two cores).
+     - Covered. ``taskset -c 0,1 bash .ci/run`` at commit 7eb1e16, with the access, write, leakage, pattern and all-words benches on the rc block, ended green in 47 min 21 s of wall time and 90.8 CPU-minutes, of which the pattern took 42.0 and the all-words run 7.0 (doc/runs.rst, section CI time on two cores). The levers are in X4.
    * - R13. A fixed access target near 2.4 ns would leave the halved read stack (about 0.23 ns more) inside 3 ns, so its fault could never be caught.
      - Medium
      - No fixed target. read_access holds at every table corner on the rc block and at the ss_cold crossing, and the worst of 40 mismatch samples at ss_hot stays inside 3 ns. Where two sizings met the rows alike, the one with the larger share of the bitline and sense stages was kept (the sense nfet of 0.7 um, attempt 2). The design is not slowed to catch the fault, which stays listed with both figures.
@@ -237,7 +237,7 @@ Findings of the timing step
      - Test or run that covers it
    * - W1. The access bench at a 10 ps step took 10 min 22 s of CPU for one corner, which would not fit five corners and the write bench in the CI bound.
      - Medium
-     - The benches step at 50 ps. At tt the read access moved from 1.933 to 1.936 ns and the release from 0.840 to 0.848 ns (the layout of commit 0005669), well inside the rows' margins.
+     - The benches stepped at 50 ps. At tt the read access moved from 1.933 to 1.936 ns and the release from 0.840 to 0.848 ns (the layout of commit 0005669), well inside the rows' margins. From commit 545667f they step at most 250 ps with trtol=1 (X4).
      - One access run at tt at each step, doc/runs.rst, section Read access, write and bus release.
    * - W2. When a bus was already at the value read, the post script took the crossing before clk2 rose and printed a negative access time.
      - Medium
@@ -246,7 +246,7 @@ Findings of the timing step
    * - W3. While clk2 is high, a read port drives its bus low from the moment its output enable rises until a stored 1 has discharged the bitline, so a bus that reads 1 twice in a row dips between the two reads (NGA0 is up again 1.782 to 2.116 ns after clk2 rises at tt).
      - Low
      - No fix: the bus is valid by the read access time and the datapath samples it when clk2 falls, as in the reference clocking. The README states the dip. A sense path that holds the bus until the bitline settles would put the bitline stage back on the critical path twice.
-     - The pattern bench of step 5c samples the bus 3 ns after clk2 rises and prints its release; the dip is listed here until then.
+     - The pattern and the all-words run sample every bus 3 ns after clk2 rises and pass at every corner they run at; the all-words run reads 1 twice in a row on bits 1 and 7 of port A (its cycles 10 and 11). The depth of the dip is not measured.
    * - W4. One complement stage OE_N fed both output-enable complement drivers and four other gates, a fanout of six, which make check-fanout refused.
      - Low
      - One shared stage OE_N to OE_M of driver size feeds both complement drivers. It costs 0.036 ns of release at ss_hot (0.693 to 0.729 ns).
@@ -259,3 +259,32 @@ Findings of the timing step
      - Medium
      - benches/wire_corner.py copies a run folder with every extracted wire resistor and capacitor scaled, and the copy runs with plain ngspice. The kit's interconnect corners put metal 1 at 1.33 times the nominal resistance and 1.15 times the coupling capacitance at their maximum.
      - tests/test_wire_corner.py. With every wire resistor times 1.33 and capacitor times 1.15, the access bench gives read_access 2.292 ns at ss_hot and 2.640 ns at ss_cold, bus_release 0.791 and 0.939 ns and wordline_fall 0.828 and 0.920 ns, all inside their rows (doc/runs.rst, section Read access, write and bus release).
+
+Findings of the pattern step
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 32 33
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - X1. In cycles of 5.5 ns, with clk1 high for 1 ns from the moment the inputs change, the pattern lost a write at ss_hot and 50 read bits at the ss_cold crossing. The input latch clock LAT, one 0.8 um driver for the eight write ports, starts to rise 0.4 ns after clk1 and takes about 0.9 ns from 10% to 90% at ss_hot, and the input select SEL settles 1.3 ns after rfs changes, so the latch closed on the old word. The slow reads at ss_cold were not traced.
+     - Medium
+     - The pattern runs in 7 ns cycles, with clk1 high for 2 ns after the inputs change and 2.5 ns of setup before clk2 rises, and the all-words run at tt in 4.5 ns cycles. The block is not changed, because it meets its specification's 10 ns timing. The setup of md, y and rfs before clk1 falls, which these runs show to be over 1 ns at ss_hot, goes into the Liberty and the datasheet (steps 6 and 7); wider LAT and SEL drivers would shorten it.
+     - The pattern passes at the five table corners in 7 ns cycles in CI, at ss_cold in 7 ns cycles, and at the five table corners and four crossings in 10 ns cycles (doc/runs.rst, section Pattern and all-words run).
+   * - X2. The bitline-short fault's pattern entry can't run: under a layout fault signoff names only the nets labelled in the top cell, and the pattern bench preloads the stored words with .ic and probes the output devices, wordlines and precharge inside the block, so ngspice stops with '.ic syntax error'.
+     - Low
+     - No fix in the bench, whose .ic lines the rc block needs under KLU and whose inner probes give the release and overlap figures. The entry stays in signoff/regfile.toml with release = true and is listed in signoff/pending with a reason that starts with tool:. The LVS entry of the same fault catches it in CI.
+     - ``signoff sim signoff/regfile.toml pattern --corner tt`` in a copy with tests/faults/read_bitlines_shorted.patch applied stops with the error above.
+   * - X3. The pattern takes long steps with ngspice's default trtol, and its release figure reads late against the access bench's: with steps of at most 250 ps, 0.865 against 0.728 ns at ss_hot and 0.638 against 0.550 ns at tt in 10 ns cycles.
+     - Low
+     - The pattern judges levels at its samples and the release only against the next clk1, 1 ns after clk2 falls, so it keeps the cheaper steps; the late reading is on the safe side of pattern_release. The access bench's bus_release, with steps of at most 250 ps at trtol=1, is the figure for the datasheet.
+     - doc/runs.rst, section Pattern and all-words run, compares the settings at tt.
+   * - X4. With the pattern at five corners and the all-words run, CI took more than 50 minutes on two cores: each rc run factors its 10,000-node matrix about 5,700 times at about 0.1 s each, whatever the length of its cycles, and the access and write benches at 50 ps steps took 3.6 CPU-minutes a run.
+     - High
+     - The access and write benches take steps of at most 250 ps with trtol=1 and start the operating point from gmin stepping (noopiter): their figures move by at most 13 ps, and write_completion reads up to 50 ps late. The pattern and the all-words run take tstep 200 ps, steps of at most 1 ns and looser abstol and vntol, and the all-words run trtol=20; their verdicts do not change. The pattern's 7 ns cycle removes one clock edge of five from each cycle. The three timing faults run at a release.
+     - ``taskset -c 0,1 bash .ci/run`` at commit 7eb1e16 ended green in 47 min 21 s and 90.8 CPU-minutes, 2 min 39 s inside the bound; doc/runs.rst, sections Pattern and all-words run and CI time on two cores, compares the settings.
+

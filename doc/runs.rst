@@ -805,6 +805,290 @@ read_access at tt is compared with a stage-effort estimate of the read of a 1, w
 
 The estimate is 1.10 times the simulated read access, close enough to catch a factor of 2. The first four stages add up to 623 ps against 579 ps simulated. The simulated bitline stage ends where the bitline crosses half the supply, but the sense inverter, with its nfet of 0.7 um, trips lower, so the rest of the bitline's fall counts in the simulated sense stage. The two stages together are 475 ps in the estimate and 437 ps simulated.
 
+Pattern and all-words run
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/pattern.sp and benches/all_words.sp are typed out by benches/pattern_deck.py from tests/cases/pattern/corner_words.mem and tests/cases/pattern/all_words.mem, and rapidports.measure.pattern judges them. Both run on the rc block with .ic preloading. The pattern runs in 7 ns cycles: the inputs change as clk1 rises, clk1 stays high for 2 ns, clk2 rises 0.5 ns after clk1 falls and stays high for 3.5 ns, and the next cycle starts 1 ns after clk2 falls. The buses are sampled 3 ns after clk2 rises. The all-words run, at tt alone, runs in 4.5 ns cycles (clk1 for 1 ns, a gap of 0.3 ns, clk2 for 2.2 ns, 1 ns before the next cycle) and samples 2 ns after clk2 rises. Each bus carries 50 fF and 50 kOhm to a bias source at the rail opposite the level it holds.
+
+Cycle
+^^^^^
+
+Three cycles were run (the runs below, each on the tree named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Phases (ns): clk1, gap, clk2, to the next cycle; inputs change
+     - Result
+   * - 5.5 ns
+     - 1.0, 0.3, 3.2, 1.0; as clk1 rises
+     - fails: at ss_hot (and ss_hot_low_rc) 12 bits, at the ss_cold crossing 50 bits; passes at tt, ff_cold, sf, ff_low_hot and ff_cold_high_rc (tree of commit 545667f before its deck was changed, not committed)
+   * - 10 ns, the block's own
+     - 3.0, 1.0, 4.0, 1.0; 1 ns before clk1 rises
+     - passes at the five table corners and the four crossings (tree of commit 545667f)
+   * - 7 ns
+     - 2.0, 0.5, 3.5, 1.0; as clk1 rises
+     - passes at the five table corners and at ss_cold (tree of commit 043b3e6 with this cycle, steps of at most 250 ps)
+
+In the 5.5 ns cycles the write of word 7 in cycle 2 lost at ss_hot the four bits that had to turn to 1, so 12 reads of word 7 failed, and at ss_cold 50 read bits failed, most of them reads of 1 that had reached only 0.72 to 0.93 V at the sample. A copy of the ss_hot run with steps of 20 ps and more probes shows the write's cause: the input latch clock LAT starts to rise 0.4 ns after clk1 and takes about 0.9 ns from 10% to 90%, the input select SEL settles 1.3 ns after rfs changes, and the latch node of bit 1 reaches only 0.74 V before LAT falls again, so the latch keeps the old word. The cause of the slow reads at ss_cold was not traced (doc/design_review.rst, X1). The 7 ns cycle keeps clk1 high for 2 ns after rfs and the data change, 2.5 ns of address and control setup before clk2 rises, the sample 3 ns after clk2 rises with 0.5 ns to spare, and 1 ns for the release and the wordline fall. It is the cycle that the datasheet states for the pattern. The cost of a run follows its clock edges more than its length: at tt the 7 ns deck took 569 s of CPU against 710 s for the 10 ns deck, both with steps of at most 250 ps and the machine's other cores busy.
+
+Table corners
+^^^^^^^^^^^^^
+
+``signoff run signoff/regfile.toml`` in the CI run at commit 7eb1e16, on the rc block, in 7 ns cycles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mismatches of 128
+     - hiz_errors of 128
+     - precharge_overlap (ns)
+     - release (ns)
+   * - tt
+     - 0
+     - 0
+     - 0
+     - 0.615
+   * - ss_hot
+     - 0
+     - 0
+     - 0
+     - 0.866
+   * - ff_cold
+     - 0
+     - 0
+     - 0
+     - 0.460
+   * - sf
+     - 0
+     - 0
+     - 0
+     - 0.637
+   * - fs
+     - 0
+     - 0
+     - 0
+     - 0.610
+
+The all-words run in the same CI run, at tt in 4.5 ns cycles, gives 0 mismatches of 128 bits and 0 high-impedance errors of 128, with a release of 0.698 ns read with trtol=20. The release that the pattern prints is compared with a second simulation, the access bench's bus_release in the same CI run: 0.615 against 0.551 ns at tt. The two benches drive different words through different time steps, and the pattern's reads late (X3 in doc/design_review.rst), but they agree far closer than a factor of 2 and in the sense of the edge.
+
+Crossings
+^^^^^^^^^
+
+The crossings ran with the 10 ns deck, ``signoff sim signoff/regfile_study.toml pattern --corner ss_cold,ff_low_hot,ss_hot_low_rc,ff_cold_high_rc --samples 0`` on the tree of commit 545667f, and ss_cold again with the 7 ns deck at steps of at most 250 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mismatches of 128
+     - hiz_errors of 128
+     - precharge_overlap (ns)
+     - release (ns)
+   * - ss 1.62 V, -40 C, high RC (ss_cold), 10 ns
+     - 0
+     - 0
+     - 0
+     - 0.961
+   * - ss_cold, 7 ns
+     - 0
+     - 0
+     - 0
+     - 0.937
+   * - ff 1.62 V, 125 C, low RC (ff_low_hot), 10 ns
+     - 0
+     - 0
+     - 0
+     - 0.599
+   * - ss 1.62 V, 125 C, low RC (ss_hot_low_rc), 10 ns
+     - 0
+     - 0
+     - 0
+     - 0.866
+   * - ff 1.98 V, -40 C, high RC (ff_cold_high_rc), 10 ns
+     - 0
+     - 0
+     - 0
+     - 0.459
+
+The pattern passes at every crossing it ran at. The deck's final settings of the time step (below) were not run at the crossings. The release at ss_cold reads late like every release of the pattern (X3 in doc/design_review.rst); the access bench gives 0.864 ns there. The 10 ns run of ``signoff sim signoff/regfile.toml pattern all_words --corner tt,ss_hot,ff_cold,sf,fs`` also ran the all-words sequence at all five table corners, and it passed at each (0 mismatches and 0 high-impedance errors), where its rows ask for tt alone.
+
+Time step
+^^^^^^^^^
+
+The cost of an rc run is the factorisation of its matrix: at ss_hot the 10 ns pattern deck made 5673 Newton iterations over 1340 time points, and 575 of its 672 s went into factoring (``rusage all``). Runs of the pattern at tt on one core, with the machine's other cores busy, compare the settings (copies of the signoff run folder, ``SPICE_USERINIT_DIR=build/study/spread/spice ngspice -b run.sp``, and the pattern post script; CPU from /usr/bin/time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and setting
+     - CPU (s)
+     - Time points
+     - mismatches, hiz_errors, overlap
+     - release_ns
+   * - 5.5 ns, steps of at most 50 ps
+     - 981
+     -
+     - 0, 0, 0
+     - 0.562
+   * - 5.5 ns, at most 250 ps, trtol=1
+     - 863
+     -
+     - 0, 0, 0
+     - 0.563
+   * - 5.5 ns, at most 250 ps
+     - 548 (deck to post log in the signoff run)
+     -
+     - 0, 0, 0
+     - 0.612
+   * - 7 ns, at most 250 ps
+     - 569
+     - 1071
+     - 0, 0, 0
+     - 0.617
+   * - 7 ns, tstep 200 ps, at most 1 ns
+     - 534
+     - 987
+     - 0, 0, 0
+     - 0.617
+   * - 7 ns, at most 250 ps, abstol=1e-10, vntol=1e-5
+     - 549
+     - 1071
+     - 0, 0, 0
+     - 0.617
+   * - 7 ns, at most 1 ns, trtol=20
+     - 496
+     - 858
+     - 0, 0, 0
+     - 0.735
+
+Every setting gives the same verdicts. The pattern takes tstep 200 ps, steps of at most 1 ns and abstol=1e-10 with vntol=1e-5 at ngspice's default trtol, whose release reads about 0.06 ns late at tt against 50 ps steps. The all-words run, which has no timing row, also takes trtol=20. Gear integration (743 s against 682 s at ss_hot) and reltol=2e-3 (570 s against 548 s) cost more.
+
+For the access bench, on copies of the CI run at commit bfe3522:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU (s)
+     - read_access, bus_release, wordline rise, wordline_fall at tt (ns)
+   * - Steps of at most 50 ps (the CI run)
+     - 215
+     - 1.542, 0.550, 0.579, 0.565
+   * - 50 ps, noopiter
+     - 197
+     - 1.542, 0.550, 0.579, 0.565
+   * - At most 100 ps
+     - 165
+     - 1.561, 0.573, 0.588, 0.583
+   * - At most 250 ps
+     - 130
+     - 1.578, 0.592, 0.623, 0.624
+   * - At most 250 ps, trtol=3
+     - 137
+     - 1.547, 0.563, 0.592, 0.596
+   * - At most 250 ps, trtol=1
+     - 174
+     - 1.546, 0.549, 0.588, 0.557
+
+At ss_hot, steps of at most 250 ps with trtol=1 and noopiter give read_access 2.130, bus_release 0.740 and wordline_fall 0.764 ns in 144 s, against 2.112, 0.728 and 0.756 ns in the CI run's 232 s. noopiter, which starts the operating point from gmin stepping where KLU's first Newton solve fails anyway, changes no figure and saves about 20 s a run. So from commit 545667f the access and write benches take steps of at most 250 ps with trtol=1 and noopiter. In the CI runs at commits 043b3e6 and bfe3522 the two settings give the figures below (each pair is the new setting at commit 043b3e6, then 50 ps steps at commit bfe3522):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - read_access (ns)
+     - bus_release (ns)
+     - wordline_fall (ns)
+     - write_completion (ns)
+   * - tt
+     - 1.553 / 1.542
+     - 0.550 / 0.550
+     - 0.556 / 0.565
+     - 0.419 / 0.383
+   * - ss_hot
+     - 2.122 / 2.112
+     - 0.741 / 0.728
+     - 0.759 / 0.756
+     - 0.620 / 0.570
+   * - ff_cold
+     - 1.118 / 1.116
+     - 0.402 / 0.411
+     - 0.410 / 0.422
+     - 0.269 / 0.271
+   * - sf
+     - 1.658 / 1.645
+     - 0.574 / 0.576
+     - 0.574 / 0.577
+     - 0.404 / 0.378
+   * - fs
+     - 1.497 / 1.494
+     - 0.542 / 0.536
+     - 0.556 / 0.562
+     - 0.431 / 0.408
+
+The access figures move by at most 13 ps, in either direction. write_completion, the time to reach 10% of the rail on a slow tail, reads up to 50 ps (9%) late with the longer steps, on the safe side of its 1.5 ns limit. Every row holds with both settings.
+
+Clock gap after a write
+^^^^^^^^^^^^^^^^^^^^^^^
+
+benches/clock_gap.sp writes 0x55 into word 0, which holds 0xAA, with md at 0xAA waiting at the input latch, and clk1 then rises gap ns after clk2 falls (50% to 50%). rapidports.measure.clock_gap counts the bits of word 0 that do not end at the written value (write_errors), and checks that the latch did take the opposite word. ``signoff sim signoff/regfile_study.toml clock_gap --corner tt,ss_hot,ff_cold,sf,fs --at gap=0,0.1,0.2,0.3,0.4,0.6`` and ``--at gap=-0.2,-0.4,-0.6`` at the tree of this step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gaps of 0 to 0.6 ns
+     - Overlap of 0.2 ns (gap -0.2)
+     - Overlap of 0.4 ns
+     - Overlap of 0.6 ns
+   * - tt
+     - no error
+     - no error
+     - 4 bits
+     - 4 bits
+   * - ss_hot
+     - no error
+     - no error
+     - no error
+     - no error
+   * - ff_cold
+     - no error
+     - no error
+     - 4 bits
+     - 8 bits
+   * - sf
+     - no error
+     - no error
+     - 4 bits
+     - 4 bits
+   * - fs
+     - no error
+     - no error
+     - no error
+     - 4 bits
+
+The least gap from clk2 falling to clk1 rising is therefore 0 at every table corner: the clocks must not overlap, and a write survives an overlap of 0.2 ns at every corner. At a gap of 0 the write wordline is still at the full supply when clk1 rises, so it is the delay from clk1 through the latch and the write drivers, not the wordline fall, that protects the word. The datasheet and the Liberty state a least gap of 0 with this margin.
+
+Bitline-short fault in the pattern
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+tests/faults/read_bitlines_shorted.patch was applied to a copy of the tree of commit 545667f, built with make gds netlist, and ``signoff sim signoff/regfile.toml pattern --corner tt`` ran in the copy. signoff extracted the shorted layout, but under a layout fault it names only the nets labelled in the top cell, so the bench's .ic lines for the stored words found no node and ngspice stopped with '.ic syntax error' before the transient. The entry read_bitlines_shorted_pattern is neither caught nor missed, and stays in signoff/regfile.toml with release = true and in signoff/pending with a reason that starts with tool:. Its LVS entry catches the short in every CI run.
+
+CPU of the pattern in CI
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the pattern at five corners and the all-words run, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 7eb1e16 with an empty HOME ended green in 47 min 21 s of wall time and 90.8 CPU-minutes (/usr/bin/time), with the machine otherwise idle, inside the bound of 50 minutes by 2 min 39 s. Within it ``signoff run signoff/regfile.toml`` took 46.4 min of wall time and 89.6 CPU-minutes, of which the specification rows took 2633 s and the faults 152 s. The pattern's five runs took 460 to 606 s each, 42.0 CPU-minutes or 46% of the whole, and the all-words run 417 s, 7.0 CPU-minutes or 8%; the access runs took 115 to 132 s and the write runs 106 to 157 s. The levers were the release entries of the three timing faults, the access and write benches' steps of at most 250 ps with trtol=1 and noopiter, the pattern's 7 ns cycle with the inputs changing as clk1 rises, and the pattern's and all-words run's long steps and looser tolerances (doc/design_review.rst, X4). The same CI at commit 043b3e6, with the 10 ns pattern and steps of at most 250 ps, was stopped after 49 minutes, still running the pattern while six other cores of the machine ran studies.
+
+Hand-over views
+---------------
+
+``make lef`` writes build/lef/rf_8x8.lef from the layout with rapidports.views.lef: CLASS BLOCK, a size of 70.46 by 59.11 um, the 45 pins each on its metal 3 shape in the symbol's order, the read buses as OUTPUT TRISTATE, and every other shape of li1 and metals 1 to 3 as an obstruction. signoff's lef check passes it in the CI run at commit 7eb1e16: 45 pins, the size, and no piece of metal under no PIN or OBS.
+
+``make verilog`` writes build/verilog/rf_8x8.v from src/rapidports/views/templates/rf_8x8.v.j2. ``make check-verilog``, after signoff in make test, runs the pattern file and the all-words sequence on it in Icarus with the benches' timing and compares every sampled bit, z included, with the samples that the pattern post script of the same signoff run wrote to build/samples: the pattern at the five table corners and the all-words run at tt, 1536 bits in all. In the CI run at commit 7eb1e16 all 1536 agree, and the planted fault verilog_write_drives_bus (tests/faults/verilog_write_drives_bus.patch, a model that drives both buses in write cycles) is caught: 608 of the 1536 bits differ, each a bus driven in Verilog where the transistor run sampled z.
+
 CI time on two cores
 --------------------
 
