@@ -747,7 +747,7 @@ The halved stacks add 0.225 ns at ss_hot and 0.105 ns at tt. The wordline rises 
 Stage estimate at tt
 ^^^^^^^^^^^^^^^^^^^^
 
-read_access at tt is compared with a stage-effort estimate of the read of a 1, with d = tau (f + p), tau = 20.7 ps and p = 0.38 of the reference inverter (section Delay from clk2 to a wordline), and the gate loads at 8.44 fF/um2 of gate. The wire loads are the extracted capacitances of the nets in the tt run of the access bench. The bitline counts the wire, the stack and precharge junctions and the sense gates, and the output stage goes to 90% rather than 50%, ln 10 / ln 2 = 3.32 times its 50% delay. The simulated stage delays are the crossings at 50% of each stage's node in the same run, the output at 90%.
+read_access at tt is compared with a stage-effort estimate of the read of a 1, with d = tau (f + p), tau = 20.7 ps and p = 0.38 of the reference inverter (section Delay from clk2 to a wordline), and the gate loads at 8.44 fF/um2 of gate. The wire loads are the extracted capacitances of the nets in the tt run of the access bench on the tree of attempt 3 (``signoff sim signoff/regfile_study.toml access --corner tt,ss_hot,ss_cold,ff_cold,sf,fs --samples 0`` before it was committed as 5e7b00a, with 50 ps steps); that run's folder was not kept, and its tt figure, 1.541 ns, is 1 ps from the CI run's at commit bfe3522. The bitline counts the wire, the stack and precharge junctions and the sense gates, and the output stage goes to 90% rather than 50%, ln 10 / ln 2 = 3.32 times its 50% delay. The simulated stage delays are the crossings at 50% of each stage's node in the same run, the output at 90%.
 
 .. list-table::
    :header-rows: 1
