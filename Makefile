@@ -18,7 +18,7 @@ LEFS := $(ROW_CELLS:%=build/lef/%.lef) build/lef/rf_site.lef build/lef/rf_8x8.le
 
 XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all venv gds netlist lef verilog views primitives test pytest check-ties check-layout check-fanout check-verilog signoff pending clean
+.PHONY: all venv gds netlist lef verilog views primitives test pytest check-ties check-layout check-fanout check-verilog signoff release-check pending clean
 
 all: views
 
@@ -85,12 +85,21 @@ FANOUT_CELLS := rf_decoder_8 rf_control
 check-fanout: $(FANOUT_CELLS:%=build/netlist/%.spice) $(STAMP)
 	$(foreach cell,$(FANOUT_CELLS),$(PY) -m rapidports.regfile.fanout build/netlist/$(cell).spice $(cell) &&) true
 
-# Each configuration runs in the background beside the others, and its wall and CPU time go to the log.
+# Each configuration runs in the background beside the others, and its wall and CPU time go to the log,
+# beside the CPU time of the reference deck run alone before them.
 # The pattern post script writes the buses' samples to build/samples, which check-verilog reads,
 # so none of an earlier run's is left.
+REFERENCE := benches/stage_delay.sp
+
 signoff: views
 	rm -rf build/samples
-	$(PY) -m rapidports.timed build/signoff-times.txt signoff/regfile.toml signoff/primitives.toml
+	$(PY) -m rapidports.timed --reference $(REFERENCE) build/signoff-times.txt signoff/regfile.toml signoff/primitives.toml
+
+# The release bars, with every fault that runs only at a release; the verdict stays FAIL while
+# signoff/pending holds a row
+release-check: views
+	rm -rf build/samples
+	$(PY) -m rapidports.timed --release --reference $(REFERENCE) build/release-times.txt signoff/regfile.toml
 
 # Behavioural Verilog from its template
 verilog: build/verilog/rf_8x8.v

@@ -103,18 +103,27 @@ def deck():
             nodes.append(f"v(q{port}{bit})={level(not value)}")
     lines += [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, len(nodes), 4)]
 
-    # probes of the measured bits
+    # probes of the measured outputs
     vectors = ["supply", "clk2"]
     lets = ["let supply = v(vdd)"]
     for bit in MEASURED_BITS:
         for port in "ab":
-            vectors += [f"q{port}{bit}", f"pg{port}{bit}", f"ng{port}{bit}"]
+            vectors.append(f"q{port}{bit}")
+
+    # probes of every output stage, precharge and read wordline
+    for port in "ab":
+        for bit in range(BITS):
+            vectors += [f"pg{port}{bit}", f"ng{port}{bit}"]
             lets += [f"let pg{port}{bit} = v(xdut.xarray.xs{bit}.xr{port}.pg)",
                      f"let ng{port}{bit} = v(xdut.xarray.xs{bit}.xr{port}.ng)"]
-    for port in "ab":
-        for index in sorted({read[port] for read in READS}):
+        vectors.append(f"pc{port}")
+        lets.append(f"let pc{port} = v(xdut.pc{port}_n)")
+        for index in range(WORDS):
             vectors.append(f"rwl{port}{index}")
             lets.append(f'let rwl{port}{index} = v("xdut.rwl{port}[{index}]")')
+
+    # probes of bit 0 inside the array
+    for port in "ab":
         vectors += [f"rbl{port}0", f"s{port}0"]
         lets += [f"let rbl{port}0 = v(xdut.xarray.xs0.rbl{port})", f"let s{port}0 = v(xdut.xarray.xs0.xr{port}.s)"]
 

@@ -5,9 +5,10 @@
 # rapidports.measure.pattern judges. Run it from the project root after a change:
 # .venv/bin/python benches/pattern_deck.py
 
+import re
 from pathlib import Path
 
-from rapidports.measure.pattern import BITS, PORTS, START_LEVEL, TIMINGS, WORDS, bias, columns, cycles
+from rapidports.measure.pattern import BIAS_OHMS, BITS, LOAD_FARADS, PORTS, START_LEVEL, TIMINGS, bias, columns, cycles
 
 RUNS = {
     "pattern": ("tests/cases/pattern/corner_words.mem", "The 16-cycle corner-word pattern of rf_8x8"),
@@ -24,13 +25,14 @@ SETTINGS = {
     "all_words": ("200p", "1n", "abstol=1e-10 vntol=1e-5 trtol=20"),
 }
 HIGH = "{vdd}"
-LOAD = "50f"
+LOAD = f"{LOAD_FARADS * 1e15:g}f"
 
 # Weak bench bias of each bus, which a driven bus overcomes and a released one follows
-BIAS = "50k"
+BIAS = f"{BIAS_OHMS / 1e3:g}k"
 
-# Words that the run never writes
-OTHER = 0xFF
+# The nets of the deck's own sources and of the block's pins. Under a layout fault signoff
+# names only the nets labelled in the block's top cell, so the decks reach nothing else.
+PINS = re.compile(r"(vdd|vss|clk[12]|rfen|rw|rfs|ad[ab][0-2]|md[0-7]|y[0-7]|q[ab][0-7]|biasq[ab][0-7])")
 
 
 def ns(time):
@@ -42,8 +44,14 @@ def level(value):
     return HIGH if value else "0"
 
 
-def steps(name, levels, timing):
-    """A source that holds levels[k] through cycle k and moves as cycle k starts."""
+def steps(name, levels, timing, before=None):
+    """A source that holds levels[k] through cycle k and moves as cycle k starts.
+
+    With before, the source holds that level until the first cycle starts.
+    """
+    if before is not None:
+        levels = [before, *levels]
+        timing = timing._replace(start=timing.start - timing.cycle)
     points = [f"0 {level(levels[0])}"]
     for number in range(1, len(levels)):
         if levels[number] != levels[number - 1]:
@@ -65,15 +73,6 @@ def clocks(timing, count):
                 points += [f"{ns(rise + width)} {HIGH}", f"{ns(rise + width + RAMP_NS)} 0"]
         lines.append(f"v{name} {name} 0 pwl(" + " ".join(points) + ")")
     return lines
-
-
-def first_writes(plan):
-    """The first word written to each address."""
-    found = {}
-    for cycle in plan:
-        if cycle.kind == "write":
-            found.setdefault(cycle.ada, cycle.data)
-    return found
 
 
 def deck(run):
@@ -112,56 +111,54 @@ def deck(run):
         "+ rfs rfen rw ada0 ada1 ada2 adb0 adb1 adb2 clk1 clk2",
         "+ " + " ".join(f"qa{bit}" for bit in range(BITS)) + " " + " ".join(f"qb{bit}" for bit in range(BITS)) + " vdd vss rf_8x8",
         "",
-        f"* Bus loads, and a weak bias of {BIAS} to the rail opposite the level that each bus holds",
+        f"* Bus loads, and a weak bias of {BIAS} to the rail opposite the level that each bus holds.",
+        f"* Before the first cycle each bias holds its bus at {START_LEVEL}, which the operating point keeps.",
     ]
     for port in PORTS:
         for bit in range(BITS):
             bus = f"q{port}{bit}"
             lines += [f"c{bus} {bus} 0 {LOAD}", f"rbias{bus} {bus} bias{bus} {BIAS}",
-                      steps(f"bias{bus}", [rail[port, bit] for rail in rails], timing)]
+                      steps(f"bias{bus}", [rail[port, bit] for rail in rails], timing, before=START_LEVEL)]
 
-    # Preload the stored words, the precharged bitlines, the input latches and the buses
-    written = first_writes(plan)
-    nodes = []
-    for bit in range(BITS):
-        for word in range(WORDS):
-            value = (~written[word] if word in written else OTHER) >> bit & 1
-            nodes.append(f"v(xdut.xarray.xs{bit}.xw{word}.q)={level(value)} v(xdut.xarray.xs{bit}.xw{word}.qb)={level(not value)}")
-        nodes.append(f"v(xdut.xarray.xs{bit}.rbla)={HIGH} v(xdut.xarray.xs{bit}.rblb)={HIGH}")
-        nodes.append(f"v(xdut.xarray.xs{bit}.xwp.d)=0 v(xdut.xarray.xs{bit}.xwp.db)={HIGH}")
-    nodes += [f"v(q{port}{bit})={level(START_LEVEL)}" for port in PORTS for bit in range(BITS)]
-    lines += [
-        "",
-        "* Stored words (each the opposite of its first write, or ones), precharged bitlines,",
-        "* input latches and buses. The KLU solver keeps .ic through its gmin steps.",
-        *(".ic " + " ".join(nodes[start:start + 4]) for start in range(0, len(nodes), 4)),
-    ]
-
-    # Probes
-    lets = ["let supply = v(vdd)"]
-    for port in PORTS:
-        lets.append(f"let pc{port} = v(xdut.pc{port}_n)")
-        lets += [f'let rwl{port}{word} = v("xdut.rwl{port}[{word}]")' for word in range(WORDS)]
-        for bit in range(BITS):
-            lets += [f"let pg{port}{bit} = v(xdut.xarray.xs{bit}.xr{port}.pg)",
-                     f"let ng{port}{bit} = v(xdut.xarray.xs{bit}.xr{port}.ng)"]
     vectors = [name for name in columns() if name != "time"]
     lines += [
         "",
         ".control",
+        "* No node is preloaded: every word that the run reads, it writes first. The operating point",
+        "* comes from gmin stepping, where KLU's first Newton solve fails on the rc block anyway.",
         "* Long steps and loose tolerances: the run judges levels at its samples (doc/runs.rst).",
         f"option klu noopiter {options}",
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran {step} {ns(stop)} 0 {max_step}",
-        *lets,
+        "let supply = v(vdd)",
         f"wrdata {run}.dat {' '.join(vectors)}",
         "quit",
         ".endc",
         "",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    inner = inner_nets(text)
+    if inner:
+        raise ValueError(f"the {run} deck reaches inside the block: {inner[0]}")
+    return text
+
+
+def inner_nets(text):
+    """The lines of a deck that preload or probe a net other than its own and the block's pins."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() in (".ic", ".nodeset"):
+            found.append(line)
+            continue
+        nets = re.findall(r"\bv\(\s*\"?([^),\s\"]+)", line, flags=re.IGNORECASE)
+        if any(not PINS.fullmatch(net.lower()) for net in nets):
+            found.append(line)
+    return found
 
 
 if __name__ == "__main__":

@@ -15,9 +15,10 @@ CASES = postrun.CASES
 figures = postrun.figures
 MODULE = "rapidports.measure.access"
 TABLE = ROOT / "benches" / "access_reads.csv"
-NAMES = ["bus_release_ns", "read_0_ns", "read_1_ns", "read_access_ns", "reads_timed", "wordline_fall_ns", "wordline_rise_ns"]
+NAMES = ["all_buses_release_ns", "bus_release_ns", "precharge_overlap_ns", "read_0_ns", "read_1_ns", "read_access_ns",
+         "reads_timed", "wordline_fall_ns", "wordline_rise_ns"]
 
-# Max of the project's bus release and wordline fall rows
+# Max of the project's rows for the release of the read buses, of all buses and of the wordlines
 RELEASE_LIMIT = 1.0
 WORDLINE_LIMIT = 1.0
 
@@ -61,10 +62,21 @@ def test_hand_calculation():
     #   release takes 15.75 - 15.0625 = 0.6875 ns.
     # The other releases, in table order, take 0.4075, 0.2175, 0.3275, 0.2675, 0.3175, 0.2175 and
     #   0.4075 ns.
+    # all_buses_release_ns: NGB3, the pull-down of QB[3], which the table does not read, stays on in
+    #   evaluation 0 until 5.4 ns and falls to 0 at 5.9 ns. It passes 0.18 V at 5.4 + 0.9 * 0.5 = 5.85 ns,
+    #   5.85 - 5.0625 = 0.7875 ns after clk2, later than QB[0] above. The other buses of bits 1 to 6
+    #   release in 0.300 ns.
     # wordline_rise_ns and wordline_fall_ns: RWLB[7], read by port B in evaluation 0, rises from 0 at
     #   1.5 ns to 1.8 V at 1.9 ns and crosses 0.9 V at 1.7 ns, 1.7 - 1.0625 = 0.6375 ns after clk2.
     #   It falls from 1.8 V at 5.5 ns to 0 at 6.0 ns and passes 0.18 V at 5.5 + 0.9 * 0.5 = 5.95 ns,
     #   5.95 - 5.0625 = 0.8875 ns after clk2. Every other wordline takes 0.6 and 0.7 ns.
+    # precharge_overlap_ns: PCA and PCB fall from 1.8 V at 7.0625 ns to 0 at 7.1625 ns and rise back
+    #   from 10.0625 to 10.1625 ns, so both precharges are on (below 1.62 V) from 7.0625 + 0.1 * 0.1 =
+    #   7.0725 ns to 10.0625 + 0.9 * 0.1 = 10.1525 ns. RWLB[3], which no read selects, rises from 0 at
+    #   9.9 ns to 1.8 V at 10.025 ns and passes 0.18 V at 9.9 + 0.1 * 0.125 = 9.9125 ns. It falls only
+    #   from 10.5 ns, so it overlaps the precharge of port B for 10.1525 - 9.9125 = 0.240 ns, the 240
+    #   points from 9.913 to 10.152 ns of the 1 ps grid. The read wordlines are below 0.18 V by 5.95 ns
+    #   and rise again from 11.5 ns.
     # reads_timed: the bench table holds 8 reads.
     print("access_hand: every figure against the hand calculation")
     done = post("access_hand")
@@ -73,12 +85,15 @@ def test_hand_calculation():
     assert found["read_1_ns"] == pytest.approx(2.3375, abs=0.001)
     assert found["read_0_ns"] == pytest.approx(2.2775, abs=0.001)
     assert found["bus_release_ns"] == pytest.approx(0.6875, abs=0.001)
+    assert found["all_buses_release_ns"] == pytest.approx(0.7875, abs=0.001)
+    assert found["precharge_overlap_ns"] == pytest.approx(0.240, abs=0.001)
     assert found["reads_timed"] == 8
     assert found["wordline_rise_ns"] == pytest.approx(0.6375, abs=0.001)
     assert found["wordline_fall_ns"] == pytest.approx(0.8875, abs=0.001)
     assert "QA[7] of word 7 in evaluation 1 sets read_access_ns at" in done.stderr
     assert "the wordline of QB[0] of word 7 in evaluation 0 sets wordline_fall_ns at" in done.stderr
     assert "QB[0] of word 0 in evaluation 1 sets bus_release_ns at" in done.stderr
+    assert "QB[3] in evaluation 0 sets all_buses_release_ns at" in done.stderr
     assert "not valid" not in done.stderr
     assert "still drives" not in done.stderr
 
@@ -148,6 +163,80 @@ def test_later_release_sets_the_figure(case, setting):
     assert found["read_access_ns"] == pytest.approx(1.200, abs=0.001)
     assert f"{setting} sets bus_release_ns at 0.700 ns" in done.stderr
     assert "still drives" not in done.stderr
+
+
+@pytest.mark.parametrize("case, expected, passes", [
+    ("access_all_buses_0_999", 0.999, True),
+    ("access_all_buses_1_001", 1.001, False),
+])
+def test_all_buses_release_next_to_the_limit(case, expected, passes):
+    # NGB3 falls late after clk2 falls in evaluation 1, and every other gate turns off in 0.300 ns.
+    # QB[3] is not in the table, so bus_release_ns stays at 0.300 ns.
+    print(f"{case}: all_buses_release_ns of {expected} ns from QB[3] against the limit of {RELEASE_LIMIT} ns")
+    done = post(case)
+    found = figures(done)
+    assert found["all_buses_release_ns"] == pytest.approx(expected, abs=0.001)
+    assert (found["all_buses_release_ns"] <= RELEASE_LIMIT) == passes
+    assert found["bus_release_ns"] == pytest.approx(0.300, abs=0.001)
+    assert f"QB[3] in evaluation 1 sets all_buses_release_ns at {expected:.3f} ns" in done.stderr
+
+
+@pytest.mark.parametrize("case, setting, other", [
+    ("access_all_buses_evaluation_0", "QA[2] in evaluation 0", "QB[5] in evaluation 1"),
+    ("access_all_buses_evaluation_1", "QB[5] in evaluation 1", "QA[2] in evaluation 0"),
+])
+def test_later_release_of_any_bus_sets_the_figure(case, setting, other):
+    # One of the two unread buses turns off 0.700 ns after clk2 falls, the other 0.500 ns and the rest 0.300 ns.
+    print(f"{case}: {setting} sets all_buses_release_ns at 0.700 ns over {other}")
+    done = post(case)
+    found = figures(done)
+    assert found["all_buses_release_ns"] == pytest.approx(0.700, abs=0.001)
+    assert found["bus_release_ns"] == pytest.approx(0.300, abs=0.001)
+    assert f"{setting} sets all_buses_release_ns at 0.700 ns" in done.stderr
+    assert f"{other} sets all_buses_release_ns" not in done.stderr
+    assert "still drives" not in done.stderr
+
+
+def test_unread_driver_on_at_the_window_end_counts_the_window():
+    # NGA4 turns on in evaluation 1 and stays on from 11.5625 ns to the end of the data at 17 ns.
+    print("access_all_buses_stuck: QA[4] counts 17 - 15.0625 = 1.9375 ns of release")
+    done = post("access_all_buses_stuck")
+    found = figures(done)
+    assert found["all_buses_release_ns"] == pytest.approx(1.9375, abs=0.001)
+    assert found["bus_release_ns"] == pytest.approx(0.300, abs=0.001)
+    assert ("QA[4] in evaluation 1 still drives its bus when the window ends, so it counts the whole window"
+            in done.stderr)
+    assert "QA[4] in evaluation 1 sets all_buses_release_ns at 1.938 ns" in done.stderr
+
+
+def test_driven_read_bus_has_one_note():
+    # PGA7 stays on after QA[7] reads in evaluation 1, which the note of the read already names.
+    print("access_stuck_last: QA[7] sets all_buses_release_ns with no second note that it still drives")
+    done = post("access_stuck_last")
+    assert figures(done)["all_buses_release_ns"] == pytest.approx(17.0 - 15.0625, abs=0.001)
+    assert "QA[7] in evaluation 1 sets all_buses_release_ns" in done.stderr
+    assert "QA[7] in evaluation 1 still drives" not in done.stderr
+    assert done.stderr.count("still drives its bus") == 1
+
+
+@pytest.mark.parametrize("case, expected", [
+    # Every wordline is below 0.18 V from 5.7625 ns to 11.6225 ns, around the precharge from 7.0725
+    # to 10.1525 ns.
+    ("access_clean", 0.0),
+    # RWLA[0] passes 0.18 V at 7.3725 ns, 0.300 ns after PCA passes 1.62 V at 7.0625 + 0.1 * 0.1 =
+    # 7.0725 ns: the 300 points from 7.073 to 7.372 ns of the 1 ps grid.
+    ("access_precharge_late_wordline", 0.300),
+    # As above, and RWLB[7] passes 0.18 V at 7.2725 ns, 0.200 ns into the precharge of port B. The two
+    # overlap in time, but each port counts its own, so 0.300 + 0.200 ns where the union is 0.300 ns.
+    ("access_precharge_both_ports", 0.500),
+    # RWLA[0] passes 0.18 V at 7.0725 ns, as PCA passes 1.62 V. At 7.072 ns the wordline is high and
+    # the precharge off, at 7.073 ns the reverse.
+    ("access_precharge_just_clear", 0.0),
+])
+def test_precharge_overlap(case, expected):
+    print(f"{case}: precharge_overlap_ns of {expected} ns")
+    found = figures(post(case))
+    assert found["precharge_overlap_ns"] == pytest.approx(expected, abs=1e-6)
 
 
 def test_later_entry_of_a_glitching_output_counts():
@@ -255,7 +344,7 @@ def test_wordline_high_at_the_window_end_counts_the_window():
 
 
 def test_only_figures_on_stdout():
-    print("access_hand: stdout holds the seven figures and nothing else")
+    print("access_hand: stdout holds the nine figures and nothing else")
     done = post("access_hand")
     assert sorted(figures(done)) == NAMES
     assert "access: reading" in done.stderr
@@ -266,6 +355,8 @@ def test_only_figures_on_stdout():
     ("access_garbled", None, "access.dat, line 101: a field is not a number"),
     ("access_header", None, "access.dat: the header names no column pga7"),
     ("access_no_wordline", None, "access.dat: the header names no column rwlb7"),
+    ("access_no_precharge", None, "access.dat: the header names no column pca"),
+    ("access_no_gate", None, "access.dat: the header names no column pgb4"),
     ("access_no_rise", None, "clk2 rises 1 and falls 2 times, where the read table holds 2 evaluations"),
     ("access_backwards", None, "access.dat: the time column runs backwards"),
     ("access_no_table", "reads.csv", "reads.csv: can't be read"),
@@ -321,3 +412,19 @@ def test_deck_writes_the_columns_the_post_script_reads():
         needed |= {read.output, f"pg{read.port}{read.bit}", f"ng{read.port}{read.bit}"}
     assert needed <= set(written[2:])
     assert {"set wr_vecnames", "set wr_singlescale", "let supply = v(vdd)"} <= set(lines)
+
+
+def test_deck_probes_every_bus_precharge_and_wordline():
+    print("benches/access.sp: wrdata writes the gates of all sixteen buses, both precharges and every read wordline")
+    lines = (ROOT / "benches" / "access.sp").read_text().splitlines()
+    written = set(next(line for line in lines if line.startswith("wrdata ")).split()[2:])
+    for port in access.PORTS:
+        assert f"let pc{port} = v(xdut.pc{port}_n)" in lines
+        assert f"pc{port}" in written
+        for word in range(access.WORDS):
+            assert f'let rwl{port}{word} = v("xdut.rwl{port}[{word}]")' in lines
+            assert f"rwl{port}{word}" in written
+        for bit in range(access.BITS):
+            for gate in ("pg", "ng"):
+                assert f"let {gate}{port}{bit} = v(xdut.xarray.xs{bit}.xr{port}.{gate})" in lines
+                assert f"{gate}{port}{bit}" in written

@@ -125,16 +125,33 @@ def test_the_bias_opposes_the_bus():
 
 # A clean run
 
+def clean_release(waves, release=cases.RELEASE):
+    """The release that the post script reads from a bus released release ns after clk2 falls.
+
+    The cases hold a bus still from the start of the next cycle, just before clk1 passes 10%.
+    """
+    fall = waves.clk2_fall(0)
+    moving = waves.timing.begin(1) - fall - release
+    return waves.clk1_start(1) - fall - pattern.TAU_NS / cases.TAU * moving
+
+
 @pytest.mark.parametrize("run, path", [("pattern", cases.PATTERN), ("all_words", cases.ALL_WORDS)])
 def test_a_clean_run_passes(run, path):
-    figures, _ = judge(cases.Waves(run, path), run)
+    waves = cases.Waves(run, path)
+    figures, _ = judge(waves, run)
     assert figures["mismatches"] == 0
     assert figures["checked_bits"] == 128
     assert figures["hiz_errors"] == 0
     assert figures["hiz_checked"] == 128
-    assert figures["precharge_overlap_ns"] == 0
-    assert figures["release_ns"] == pytest.approx(cases.RELEASE, abs=0.02)
+    assert figures["bus_release_ns"] == pytest.approx(clean_release(waves), abs=0.002)
     assert figures["cycles"] == 16
+
+
+def test_the_bus_release_is_never_early():
+    # A bus loaded by more than the deck's 50 fF moves more slowly, so it reads late
+    waves = cases.Waves()
+    figures, _ = judge(waves)
+    assert cases.RELEASE < figures["bus_release_ns"] < cases.RELEASE + 0.1
 
 
 # Data bits just inside and just past the 90% and 10% levels
@@ -189,62 +206,61 @@ def test_a_bus_driven_through_a_write_is_caught():
     assert figures["hiz_errors"] == 1
 
 
-# Release before the next clk1, and the latest release
+# Release before the next clk1, judged on the bus alone, and the latest release
 
-def test_a_release_just_before_the_next_clk1_passes():
-    waves = cases.Waves()
+def driven_bit(waves, port, value):
     number, read = first(waves, "read")
-    bit = next(bit for bit in range(8) if read["a"] >> bit & 1)
-    fall, following = waves.clk2_fall(number), waves.clk1_rise(number + 1)
-    waves.hold(f"pga{bit}", fall, following - 0.03, 0.0)
-    figures, _ = judge(waves)
-    assert figures["mismatches"] == 0
-    assert figures["release_ns"] == pytest.approx(following - 0.03 - fall, abs=0.02)
+    bit = next(bit for bit in range(8) if (read[port] >> bit & 1) == value)
+    return number, bit
 
 
-def test_a_bus_still_driven_when_clk1_rises_is_a_mismatch():
+@pytest.mark.parametrize("moved, misses", [(0.011, 0), (0.009, 1)])
+@pytest.mark.parametrize("value", [0, 1])
+def test_a_bus_that_has_just_moved_towards_its_bias(moved, misses, value):
     waves = cases.Waves()
-    number, read = first(waves, "read")
-    bit = next(bit for bit in range(8) if not read["b"] >> bit & 1)
-    fall, following = waves.clk2_fall(number), waves.clk1_rise(number + 1)
-    waves.hold(f"ngb{bit}", fall, following + 0.03, VDD)
+    number, bit = driven_bit(waves, "a", value)
+    fall, judged = waves.clk2_fall(number), waves.clk1_start(number + 1)
+    toward = 1 if waves.rails[number]["a", bit] else -1
+    waves.hold(f"qa{bit}", fall, judged + 0.05, (value + toward * moved) * VDD)
+    figures, notes = judge(waves)
+    assert figures["mismatches"] == misses
+    if misses:
+        assert any(f"QA[{bit}] still drives its bus when the next clk1 rises" in note for note in notes)
+        assert figures["bus_release_ns"] == pytest.approx(judged - fall, abs=0.002)
+    else:
+        since = -pattern.TAU_NS * np.log(1 - moved)
+        assert figures["bus_release_ns"] == pytest.approx(judged - since - fall, abs=0.002)
+
+
+def test_a_bus_that_moves_away_from_its_bias_is_still_driven():
+    waves = cases.Waves()
+    number, bit = driven_bit(waves, "b", 0)
+    fall, judged = waves.clk2_fall(number), waves.clk1_start(number + 1)
+    toward = 1 if waves.rails[number]["b", bit] else -1
+    waves.hold(f"qb{bit}", fall, judged + 0.05, -toward * 0.2 * VDD)
     figures, notes = judge(waves)
     assert figures["mismatches"] == 1
     assert any(f"QB[{bit}] still drives its bus when the next clk1 rises" in note for note in notes)
 
 
-@pytest.mark.parametrize("late, later", [(("qa", 1), ("qb", 6)), (("qb", 6), ("qa", 1))])
+def test_a_bus_still_driven_when_clk1_rises_is_a_mismatch():
+    waves = cases.Waves()
+    number, bit = driven_bit(waves, "b", 0)
+    waves.hold(f"qb{bit}", waves.clk2_fall(number), waves.clk1_start(number + 1) + 0.05, 0.0)
+    figures, notes = judge(waves)
+    assert figures["mismatches"] == 1
+    assert any(f"QB[{bit}] still drives its bus when the next clk1 rises" in note for note in notes)
+
+
+@pytest.mark.parametrize("late, later", [(("a", 1), ("b", 6)), (("b", 6), ("a", 1))])
 def test_the_latest_release_is_reported_in_either_order(late, later):
     waves = cases.Waves()
-    number, read = first(waves, "read")
-    for (bus, bit), extra in ((late, 0.1), (later, 0.2)):
-        value = read[bus[1]] >> bit & 1
-        gate = f"{'pg' if value else 'ng'}{bus[1]}{bit}"
-        fall = waves.clk2_fall(number)
-        waves.hold(gate, fall, fall + cases.RELEASE + extra, 0.0 if value else VDD)
-    figures, notes = judge(waves)
-    assert figures["release_ns"] == pytest.approx(cases.RELEASE + 0.2, abs=0.02)
-    assert f"Q{later[0][1].upper()}[{later[1]}] sets release_ns" in notes[0]
-
-
-# Overlap of a wordline with the precharge
-
-@pytest.mark.parametrize("extra, overlapping", [(0.0, False), (0.5, True)])
-def test_a_wordline_into_the_precharge(extra, overlapping):
-    waves = cases.Waves()
     number, _ = first(waves, "read")
-    word = waves.plan[number].ada
-    fall = waves.clk2_fall(number)
-    following = waves.clk1_rise(number + 1)
-    if extra:
-        waves.hold(f"rwla{word}", fall, following + extra, 0.5 * VDD)
-    figures, _ = judge(waves)
-    if overlapping:
-        # The precharge counts as on below 90% of VDD, 0.4 of its ramp before the ramp's middle
-        on = following + cases.PRECHARGE_DELAY - 0.4 * cases.RAMP
-        assert figures["precharge_overlap_ns"] == pytest.approx(following + extra - on, abs=0.02)
-    else:
-        assert figures["precharge_overlap_ns"] == 0
+    for (port, bit), extra in ((late, 0.1), (later, 0.2)):
+        waves.release(number, port, bit, cases.RELEASE + extra)
+    figures, notes = judge(waves)
+    assert figures["bus_release_ns"] == pytest.approx(clean_release(waves, cases.RELEASE + 0.2), abs=0.002)
+    assert f"Q{later[0].upper()}[{later[1]}] sets bus_release_ns" in notes[0]
 
 
 # Broken runs
@@ -286,9 +302,9 @@ def test_a_missing_data_file_fails(tmp_path):
 def test_a_data_file_without_a_column_fails(tmp_path):
     data = cases.Waves().build()
     cases.write(tmp_path / "pattern.dat", data)
-    text = (tmp_path / "pattern.dat").read_text().replace("ngb7", "xxxx", 1)
+    text = (tmp_path / "pattern.dat").read_text().replace("qb7", "xxx", 1)
     (tmp_path / "pattern.dat").write_text(text)
-    with pytest.raises(MeasureError, match="names no column ngb7"):
+    with pytest.raises(MeasureError, match="names no column qb7"):
         pattern.measure(tmp_path, "pattern", cases.PATTERN)
 
 
@@ -381,3 +397,41 @@ def test_deck_writes_the_columns_the_post_script_reads(run):
     assert set(pattern.columns()) - {"time"} == set(written[2:])
     assert {"set wr_vecnames", "set wr_singlescale", "let supply = v(vdd)"} <= set(lines)
     assert any(line.split()[:2] == ["option", "klu"] for line in lines)
+
+
+@pytest.mark.parametrize("run", ["pattern", "all_words"])
+def test_deck_reaches_only_the_pins(run):
+    script = deck_script()
+    text = (ROOT / "benches" / f"{run}.sp").read_text()
+    assert script.inner_nets(text) == []
+    assert not any(line.split()[:1] in ([".ic"], [".nodeset"]) for line in text.splitlines())
+
+
+def test_a_preloaded_deck_fails():
+    # The pattern deck of commit 8b87ec3, before the bench kept to the block's pins
+    script = deck_script()
+    found = script.inner_nets((ROOT / "tests" / "cases" / "pattern" / "preloaded_pattern.sp").read_text())
+    assert any(line.startswith(".ic v(xdut.xarray.xs0.xw0.q)") for line in found)
+    assert any(line.startswith("let pga0 = v(xdut.xarray.xs0.xra.pg)") for line in found)
+    assert any(line.startswith('let rwla0 = v("xdut.rwla[0]")') for line in found)
+
+
+@pytest.mark.parametrize("line", [
+    ".ic v(qa0)=0",
+    ".nodeset v(qa0)=0",
+    "let pc = v(xdut.pca_n)",
+    'let wordline = v("xdut.rwla[3]")',
+    "let latch = V( xdut.xarray.xs2.xwp.d )",
+    "meas tran late when v(xdut_xarray_xs0_rbla)=0.9",
+])
+def test_a_deck_that_reaches_inside_the_block_fails(line):
+    script = deck_script()
+    text = (ROOT / "benches" / "pattern.sp").read_text().replace(".control\n", f".control\n{line}\n", 1)
+    assert script.inner_nets(text) == [line]
+
+
+def test_the_deck_script_refuses_an_inner_probe(monkeypatch):
+    script = deck_script()
+    monkeypatch.setattr(script, "columns", lambda: ["time", "supply", "v(xdut.pca_n)"])
+    with pytest.raises(ValueError, match="reaches inside the block"):
+        script.deck("pattern")

@@ -13,11 +13,16 @@ from rapidports.measure.wrdata import MeasureError
 
 COLUMNS = ("evaluation", "port", "bit", "word", "value")
 PORTS = ("a", "b")
+WORDS, BITS = 8, 8
 TIME, SUPPLY, CLOCK = "time", "supply", "clk2"
 
 # Levels as fractions of the supply
 VALID_HIGH, VALID_LOW, HALF = 0.9, 0.1, 0.5
 OFF_HIGH, OFF_LOW = 0.9, 0.1
+WORDLINE_HIGH, PRECHARGE_ON = 0.1, 0.9
+
+# Step of the grid on which the overlap of wordlines and precharge is summed (ns)
+GRID_NS = 0.001
 
 
 class Read(NamedTuple):
@@ -37,7 +42,11 @@ class Read(NamedTuple):
 
     @property
     def name(self):
-        return f"Q{self.port.upper()}[{self.bit}] of word {self.word} in evaluation {self.evaluation}"
+        return f"{bus(self.port, self.bit)} of word {self.word} in evaluation {self.evaluation}"
+
+
+def bus(port, bit):
+    return f"Q{port.upper()}[{bit}]"
 
 
 def reads(path):
@@ -91,6 +100,30 @@ def entry(time, values, level, rising, after):
     found = crossings(time, values, level, rising)
     found = found[found <= after + 1e-12]
     return float(found[-1]) if found.size else after
+
+
+def release(time, pull_up, pull_down, supply, start, stop):
+    """The time (ns) from start until both output devices stay off through stop, or None while one is on at stop."""
+    off_up = settled(time, pull_up, start, stop, lambda v: v >= OFF_HIGH * supply)
+    off_down = settled(time, pull_down, start, stop, lambda v: v <= OFF_LOW * supply)
+    if off_up is None or off_down is None:
+        return None
+    times = [start]
+    if off_up > start:
+        times.append(entry(time, pull_up, OFF_HIGH * supply, True, off_up))
+    if off_down > start:
+        times.append(entry(time, pull_down, OFF_LOW * supply, False, off_down))
+    return max(times) - start
+
+
+def overlap(time, wordlines, precharge, supply):
+    """The time (ns) on a 1 ps grid in which the precharge is on and any of the wordlines is above 10% of the supply."""
+    grid = np.arange(time[0], time[-1], GRID_NS)
+    on = np.interp(grid, time, precharge) < PRECHARGE_ON * supply
+    high = np.zeros_like(on)
+    for wordline in wordlines:
+        high |= np.interp(grid, time, wordline) > WORDLINE_HIGH * supply
+    return float(np.count_nonzero(on & high)) * GRID_NS
 
 
 def clock_edges(time, clock, supply, count):
@@ -149,37 +182,53 @@ def judge(data, table):
             accesses.append((entry(time, output, level, rising_edge, valid) - up, read))
 
         # Time the release from clk2 falling to both output devices off until the window ends
-        pull_up, pull_down = data[f"pg{read.port}{read.bit}"], data[f"ng{read.port}{read.bit}"]
-        off_up = settled(time, pull_up, down, end, lambda v: v >= OFF_HIGH * supply)
-        off_down = settled(time, pull_down, down, end, lambda v: v <= OFF_LOW * supply)
-        if off_up is None or off_down is None:
+        delay = release(time, data[f"pg{read.port}{read.bit}"], data[f"ng{read.port}{read.bit}"], supply, down, end)
+        if delay is None:
             notes.append(f"{read.name} still drives its bus when the window ends, so it counts the whole window")
-            releases.append((end - down, read))
-            continue
-        times = [down]
-        if off_up > down:
-            times.append(entry(time, pull_up, OFF_HIGH * supply, True, off_up))
-        if off_down > down:
-            times.append(entry(time, pull_down, OFF_LOW * supply, False, off_down))
-        releases.append((max(times) - down, read))
+            delay = end - down
+        releases.append((delay, read))
 
-    # Pick the worst read and release
+    # Time the release of every bus in every evaluation
+    table_buses = {(read.evaluation, read.port, read.bit) for read in table}
+    buses = []
+    for evaluation in range(count):
+        down, end = falling[evaluation], ends[evaluation]
+        for port in PORTS:
+            for bit in range(BITS):
+                name = f"{bus(port, bit)} in evaluation {evaluation}"
+                delay = release(time, data[f"pg{port}{bit}"], data[f"ng{port}{bit}"], supply, down, end)
+                if delay is None:
+                    # A bus that the table reads has its note from the read already.
+                    if (evaluation, port, bit) not in table_buses:
+                        notes.append(f"{name} still drives its bus when the window ends, so it counts the whole window")
+                    delay = end - down
+                buses.append((delay, name))
+
+    # Sum the overlap of each port's read wordlines with its precharge
+    overlaps = sum(overlap(time, [data[f"rwl{port}{word}"] for word in range(WORDS)], data[f"pc{port}"], supply)
+                   for port in PORTS)
+
+    # Pick the worst read and releases
     access = max(accesses, key=lambda item: item[0])
-    release = max(releases, key=lambda item: item[0])
+    slowest = max(releases, key=lambda item: item[0])
+    latest = max(buses, key=lambda item: item[0])
     ones = [delay for delay, read in accesses if read.value]
     zeros = [delay for delay, read in accesses if not read.value]
     rise = max(rises, key=lambda item: item[0])
     fall = max(falls, key=lambda item: item[0])
     notes = [f"{access[1].name} sets read_access_ns at {access[0]:.3f} ns",
-             f"{release[1].name} sets bus_release_ns at {release[0]:.3f} ns",
+             f"{slowest[1].name} sets bus_release_ns at {slowest[0]:.3f} ns",
+             f"{latest[1]} sets all_buses_release_ns at {latest[0]:.3f} ns",
              f"the wordline of {fall[1].name} sets wordline_fall_ns at {fall[0]:.3f} ns", *notes]
     figures = {
         "read_access_ns": access[0],
         "read_1_ns": max(ones) if ones else float("nan"),
         "read_0_ns": max(zeros) if zeros else float("nan"),
-        "bus_release_ns": release[0],
+        "bus_release_ns": slowest[0],
+        "all_buses_release_ns": latest[0],
         "wordline_rise_ns": rise[0],
         "wordline_fall_ns": fall[0],
+        "precharge_overlap_ns": overlaps,
         "reads_timed": len(accesses),
     }
     return {name: value for name, value in figures.items() if value == value}, notes
@@ -188,6 +237,9 @@ def judge(data, table):
 def measure(folder, table):
     plan = reads(table)
     names = {TIME, SUPPLY, CLOCK}
+    for port in PORTS:
+        names |= {f"pc{port}", *(f"rwl{port}{word}" for word in range(WORDS))}
+        names |= {f"{gate}{port}{bit}" for gate in ("pg", "ng") for bit in range(BITS)}
     for read in plan:
         names |= {read.output, read.wordline, f"pg{read.port}{read.bit}", f"ng{read.port}{read.bit}"}
     data = wrdata.read(folder / "access.dat", sorted(names))

@@ -11,7 +11,6 @@ from typing import NamedTuple
 import numpy as np
 
 from rapidports.measure import wrdata
-from rapidports.measure.access import entry, settled
 from rapidports.measure.decode import crossings
 from rapidports.measure.wrdata import MeasureError
 
@@ -23,14 +22,20 @@ TIME, SUPPLY = "time", "supply"
 
 # Levels as fractions of the supply
 VALID_HIGH, VALID_LOW, HALF = 0.9, 0.1, 0.5
-OFF_HIGH, OFF_LOW = 0.9, 0.1
-WORDLINE_HIGH, PRECHARGE_ON = 0.1, 0.9
+CLOCK_START = 0.1
 
-# The bus level that the deck preloads with .ic, before the first cycle
+# The level of every bus before the first cycle, which the bias sets in the operating point
 START_LEVEL = 0
 
-# Step of the grid on which the overlap of wordlines and precharge is summed (ns)
-GRID_NS = 0.001
+# Weak bias and load of each bus in the decks. A released bus moves towards the bias rail
+# with their time constant; its own drain and wire capacitance only slow it, so the
+# release that the time constant gives from the distance moved is never early.
+BIAS_OHMS, LOAD_FARADS = 50e3, 50e-15
+TAU_NS = BIAS_OHMS * LOAD_FARADS * 1e9
+
+# A bus that has moved less than this share of the supply towards its bias by the time
+# the next clk1 starts to rise is still driven
+MOVED = 0.01
 
 
 class Cycle(NamedTuple):
@@ -170,14 +175,20 @@ def edges(time, clock, supply, name, count):
     return rising, falling
 
 
-def overlap(time, wordlines, precharge, supply):
-    """The time (ns) during which any of the wordlines is above 10% of the supply while the precharge is on."""
-    grid = np.arange(time[0], time[-1], GRID_NS)
-    on = np.interp(grid, time, precharge) < PRECHARGE_ON * supply
-    high = np.zeros_like(on)
-    for wordline in wordlines:
-        high |= np.interp(grid, time, wordline) > WORDLINE_HIGH * supply
-    return float(np.count_nonzero(on & high)) * GRID_NS
+def released(time, bus, driven, rail, supply, start, stop):
+    """The release of a bus from the distance it has moved towards its bias rail by stop.
+
+    driven is the level that the bus held while it was driven, and start the time at which
+    clk2 fell. The result is the release after start in ns, or None while the bus has moved
+    less than MOVED of the supply.
+    """
+    toward = 1.0 if rail else -1.0
+    moved = toward * (float(np.interp(stop, time, bus)) - driven)
+    if moved < MOVED * supply:
+        return None
+    room = abs(rail * supply - driven)
+    since = -TAU_NS * np.log(1.0 - min(moved / room, 1.0 - 1e-9))
+    return max(stop - since - start, 0.0)
 
 
 def judge(data, plan, timing):
@@ -192,7 +203,11 @@ def judge(data, plan, timing):
     up, down = edges(time, data["clk2"], supply, "clk2", len(plan))
     if len(down) != len(plan) or np.any(down < up):
         raise MeasureError(f"clk2 falls {len(down)} times, not once after each of its {len(plan)} rises")
-    starts, _ = edges(time, data["clk1"], supply, "clk1", len(plan) + 1)
+    edges(time, data["clk1"], supply, "clk1", len(plan) + 1)
+    starts = crossings(time, data["clk1"], CLOCK_START * supply, True)
+    if len(starts) != len(plan) + 1:
+        raise MeasureError(f"clk1 passes {CLOCK_START:.0%} of the supply {len(starts)} times rising, "
+                           f"where the pattern needs {len(plan) + 1}")
 
     mismatches = checked = hiz_errors = hiz_checked = 0
     releases, notes = [], []
@@ -220,31 +235,21 @@ def judge(data, plan, timing):
                     mismatches += 1
                     notes.append(f"{label} reads {level:.3f} V where {value} is expected")
 
-                # Time the release of both output devices, which must come before clk1 rises
-                pull_up, pull_down = data[f"pg{port}{bit}"], data[f"ng{port}{bit}"]
-                off_up = settled(time, pull_up, down[number], following, lambda v: v >= OFF_HIGH * supply)
-                off_down = settled(time, pull_down, down[number], following, lambda v: v <= OFF_LOW * supply)
-                if off_up is None or off_down is None:
+                # The bus must follow its bias before the next clk1 rises
+                release = released(time, data[name], level, rail[port, bit], supply, down[number], following)
+                if release is None:
                     mismatches += 1
                     notes.append(f"{label} still drives its bus when the next clk1 rises")
                     releases.append((following - down[number], label))
-                    continue
-                times = [down[number]]
-                if off_up > down[number]:
-                    times.append(entry(time, pull_up, OFF_HIGH * supply, True, off_up))
-                if off_down > down[number]:
-                    times.append(entry(time, pull_down, OFF_LOW * supply, False, off_down))
-                releases.append((max(times) - down[number], label))
+                else:
+                    releases.append((release, label))
 
-    # Sum the overlap of each port's wordlines with its precharge
-    overlaps = sum(overlap(time, [data[f"rwl{port}{word}"] for word in range(WORDS)], data[f"pc{port}"], supply)
-                   for port in PORTS)
     figures = {"mismatches": mismatches, "checked_bits": checked, "hiz_errors": hiz_errors,
-               "hiz_checked": hiz_checked, "precharge_overlap_ns": overlaps, "cycles": len(plan)}
+               "hiz_checked": hiz_checked, "cycles": len(plan)}
     if releases:
         release = max(releases, key=lambda item: item[0])
-        figures["release_ns"] = release[0]
-        notes.insert(0, f"{release[1]} sets release_ns at {release[0]:.3f} ns")
+        figures["bus_release_ns"] = release[0]
+        notes.insert(0, f"{release[1]} sets bus_release_ns at {release[0]:.3f} ns")
     return figures, notes
 
 
@@ -292,12 +297,7 @@ def write_samples(path, run, corner, source, plan_path, found):
 
 
 def columns():
-    names = [TIME, SUPPLY, "clk1", "clk2"]
-    for port in PORTS:
-        names += [f"pc{port}", *(f"rwl{port}{word}" for word in range(WORDS))]
-        for bit in range(BITS):
-            names += [f"q{port}{bit}", f"pg{port}{bit}", f"ng{port}{bit}"]
-    return names
+    return [TIME, SUPPLY, "clk1", "clk2", *(f"q{port}{bit}" for port in PORTS for bit in range(BITS))]
 
 
 def measure(folder, run, path, keep=None):

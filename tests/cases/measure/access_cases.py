@@ -13,13 +13,22 @@ VDD = 1.8
 FINE, COARSE, MARGIN, END = 0.05, 0.25, 0.01, 17.0
 EDGE, RAMP = 0.125, 0.1
 CLK2 = ((1.0, 5.0), (11.0, 15.0))
+CLK1 = (7.0, 10.0)
 RISES = [rise + EDGE / 2 for rise, _ in CLK2]
 FALLS = [fall + EDGE / 2 for _, fall in CLK2]
 ACCESS, RELEASE, TURN_ON = 1.2, 0.3, 0.4
 WORDLINE_RISE, WORDLINE_FALL = 0.6, 0.7
 OUTPUTS = [f"{port}{bit}" for bit in (0, 7) for port in "ab"]
-NAMES = ["time", "supply", "clk2", *(f"{kind}{output}" for output in OUTPUTS for kind in ("q", "pg", "ng"))]
-WORDLINES = ["rwla0", "rwla7", "rwlb0", "rwlb7"]
+OTHERS = [f"{port}{bit}" for bit in range(1, 7) for port in "ab"]
+WORDLINES = [f"rwl{port}{word}" for port in "ab" for word in range(8)]
+NAMES = ["time", "supply", "clk2", *(f"{kind}{output}" for output in OUTPUTS for kind in ("q", "pg", "ng")),
+         *(f"{kind}{bus}" for bus in OTHERS for kind in ("pg", "ng")), "pca", "pcb", *WORDLINES]
+
+# Each precharge falls as clk1 passes half the supply and rises back as it falls, each in
+# RAMP ns, so it is on below 90% of the supply from 7.0725 to 10.1525 ns.
+PRECHARGE = [(CLK1[0] + EDGE / 2, VDD), (CLK1[0] + EDGE / 2 + RAMP, 0.0),
+             (CLK1[1] + EDGE / 2, 0.0), (CLK1[1] + EDGE / 2 + RAMP, VDD)]
+PRECHARGE_ON = CLK1[0] + EDGE / 2 + 0.1 * RAMP
 
 
 class Read(NamedTuple):
@@ -72,33 +81,35 @@ def clock(high_at_start=False):
     return points
 
 
-def wordlines(table):
-    return sorted({*WORDLINES, *(read.wordline for read in table)})
-
-
 def waves(table, access, release, shapes, falls=None):
-    """Corners in ns and volts of every output, gate and read wordline column.
+    """Corners in ns and volts of every output, gate, precharge and read wordline column.
 
     Each read moves its output from the level left by the evaluation before, turns its
     active gate on 0.4 ns after clk2 rises and off again after clk2 falls. Its wordline
-    crosses half the supply 0.6 ns after clk2 rises and 10% 0.7 ns after clk2 falls.
-    access and release set the delays of a read keyed by (evaluation, output), falls
-    the wordline fall keyed by (evaluation, wordline), and shapes replaces the corners
-    of a column in one evaluation, keyed by (evaluation, column).
+    crosses half the supply 0.6 ns after clk2 rises and 10% 0.7 ns after clk2 falls, and
+    the wordlines that no read selects stay at 0. In each evaluation the buses of bits 1
+    to 6 turn their pull-down on and off as a read of 0 does.
+    access sets the delay of a read and release the release of a bus, keyed by
+    (evaluation, output), falls the wordline fall keyed by (evaluation, wordline), and
+    shapes replaces the corners of a column in one evaluation, keyed by (evaluation, column).
     """
     falls = falls or {}
-    points = {name: [] for name in NAMES[3:] + wordlines(table)}
-    for name in wordlines(table):
+    evaluations = sorted({read.evaluation for read in table})
+    points = {name: [] for name in NAMES[3:]}
+    for name in WORDLINES:
         points[name].append((0.0, 0.0))
-    for evaluation in sorted({read.evaluation for read in table}):
+    for evaluation in evaluations:
         up, down = RISES[evaluation], FALLS[evaluation]
-        for name in sorted({read.wordline for read in table if read.evaluation == evaluation}):
+        selected = {read.wordline for read in table if read.evaluation == evaluation}
+        for name in WORDLINES:
             late = falls.get((evaluation, name), WORDLINE_FALL)
             piece = [*through(up + WORDLINE_RISE, 0.0, VDD, VDD / 2), *passing(down + late, VDD, 0.0)]
-            points[name] += shapes.get((evaluation, name), piece)
-    for output in OUTPUTS:
-        points[f"pg{output}"].append((0.0, VDD))
-        points[f"ng{output}"].append((0.0, 0.0))
+            points[name] += shapes.get((evaluation, name), piece if name in selected else [])
+    for bus in OUTPUTS + OTHERS:
+        points[f"pg{bus}"].append((0.0, VDD))
+        points[f"ng{bus}"].append((0.0, 0.0))
+    for port in "ab":
+        points[f"pc{port}"] = [(0.0, VDD), *PRECHARGE]
     for read in sorted(table):
         points[read.output] = points[read.output] or [(0.0, VDD * (1 - read.value))]
     for output in OUTPUTS:
@@ -117,6 +128,15 @@ def waves(table, access, release, shapes, falls=None):
         }
         for name, piece in pieces.items():
             points[name] += shapes.get((read.evaluation, name), piece)
+
+    # Pulse the pull-down of bits 1 to 6 in each evaluation
+    for evaluation in evaluations:
+        up, down = RISES[evaluation], FALLS[evaluation]
+        for bus in OTHERS:
+            late = release.get((evaluation, f"q{bus}"), RELEASE)
+            piece = [(up + TURN_ON, 0.0), (up + TURN_ON + RAMP, VDD), *passing(down + late, VDD, 0.0)]
+            points[f"ng{bus}"] += shapes.get((evaluation, f"ng{bus}"), piece)
+            points[f"pg{bus}"] += shapes.get((evaluation, f"pg{bus}"), [])
     return points
 
 
@@ -136,16 +156,14 @@ def samples(points):
 
 def write_data(path, points):
     grid = samples(points)
-    names = [*NAMES, *sorted(name for name in points if name.startswith("rwl"))]
-
     columns = [grid * 1e-9, np.full_like(grid, VDD)]
-    for name in names[2:]:
+    for name in NAMES[2:]:
         moments, levels = zip(*points[name])
         if np.any(np.diff(moments) <= 0):
             raise ValueError(f"{path}: the corners of {name} do not run forward in time")
         columns.append(np.interp(grid, moments, levels))
 
-    lines = ["".join(f" {name:<17}" for name in names).rstrip()]
+    lines = ["".join(f" {name:<17}" for name in NAMES).rstrip()]
     for row in zip(*columns):
         lines.append("".join(f" {value:.10e} " for value in row).rstrip())
     path.write_text("\n".join(lines) + "\n")
@@ -214,8 +232,11 @@ hand = {
     (1, "qb7"): [(12.8, VDD), (13.4, 0.0)],
     (1, "ngb7"): [(11.5, 0.0), (11.6, VDD), (15.2, VDD), (15.5, 0.0)],
     (0, "rwlb7"): [(1.5, 0.0), (1.9, VDD), (5.5, VDD), (6.0, 0.0)],
+    (0, "ngb3"): [(1.5, 0.0), (1.6, VDD), (5.4, VDD), (5.9, 0.0)],
+    (0, "rwlb3"): [(9.9, 0.0), (10.025, VDD), (10.5, VDD), (10.625, 0.0)],
 }
 case("hand", shapes=hand)
+case("clean")
 
 # Write the cases next to the limits
 case("2_999", access={(1, "qb7"): 2.999})
@@ -245,6 +266,19 @@ case("release_pg_other_read", release={(0, "qa0"): LATE, (0, "qa7"): LESS_LATE})
 case("release_ng_other_read", release={(0, "qa0"): LESS_LATE, (0, "qa7"): LATE})
 case("release_evaluation_0", release={(0, "qb7"): LATE, (1, "qb0"): LESS_LATE})
 case("release_evaluation_1", release={(0, "qb7"): LESS_LATE, (1, "qb0"): LATE})
+
+# Write the releases of buses that the table does not read
+case("all_buses_0_999", release={(1, "qb3"): 0.999})
+case("all_buses_1_001", release={(1, "qb3"): 1.001})
+case("all_buses_evaluation_0", release={(0, "qa2"): LATE, (1, "qb5"): LESS_LATE})
+case("all_buses_evaluation_1", release={(0, "qa2"): LESS_LATE, (1, "qb5"): LATE})
+case("all_buses_stuck", shapes={(1, "nga4"): turned_on(1, 0.0, VDD)})
+
+# Write the wordlines that reach into the precharge of clk1
+just_clear = PRECHARGE_ON - FALLS[0]
+case("precharge_late_wordline", falls={(0, "rwla0"): just_clear + 0.3})
+case("precharge_both_ports", falls={(0, "rwla0"): just_clear + 0.3, (0, "rwlb7"): just_clear + 0.2})
+case("precharge_just_clear", falls={(0, "rwla0"): just_clear})
 
 # Write the wordline falls next to the project's 1 ns and in both orders
 case("wordline_0_999", falls={(1, "rwlb0"): 0.999})
@@ -296,6 +330,10 @@ lines[100] = " ".join(fields)
 print(f"garbled {(garbled / 'access.dat').relative_to(HERE)}, line 101")
 header = case("header")
 edit(header / "access.dat", " pga7 ", " pg_a7 ")
+no_precharge = case("no_precharge")
+edit(no_precharge / "access.dat", " pca ", " pc_a ")
+no_gate = case("no_gate")
+edit(no_gate / "access.dat", " pgb4 ", " pg_b4 ")
 case("no_rise", clock_high=True)
 backwards = case("backwards")
 lines = (backwards / "access.dat").read_text().splitlines()

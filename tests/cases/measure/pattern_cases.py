@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rapidports.measure.pattern import BITS, PORTS, START_LEVEL, TIMINGS, WORDS, bias, columns, cycles, expected
+from rapidports.measure.pattern import BITS, PORTS, START_LEVEL, TIMINGS, bias, columns, cycles, expected
 
 ROOT = Path(__file__).resolve().parents[3]
 PATTERN = ROOT / "tests" / "cases" / "pattern" / "corner_words.mem"
@@ -17,8 +17,8 @@ ALL_WORDS = ROOT / "tests" / "cases" / "pattern" / "all_words.mem"
 VDD = 1.8
 STEP, EDGE, RAMP = 0.01, 0.125, 0.1
 ACCESS, RELEASE, TURN_ON = 1.5, 0.6, 0.3
-WORDLINE_RISE, WORDLINE_FALL = 0.5, 0.6
-PRECHARGE_DELAY = 0.1
+
+# Time constant of a released bus: the bias and load of the decks with 5 fF of the bus's own
 TAU = 2.75
 
 
@@ -45,23 +45,19 @@ class Waves:
     def sample(self, number):
         return self.clk2_rise(number) + self.timing.sample
 
+    def clk1_start(self, number):
+        """clk1 at 10% of the supply, where the post script judges the release."""
+        return self.clk1_rise(number) - 0.4 * RAMP
+
     def build(self):
         """The columns in volts and seconds, as wrdata would give them."""
         data = {"time": self.time * 1e-9, "supply": np.full_like(self.time, VDD)}
         data["clk1"] = self.pulses([(self.clk1_rise(n), self.clk1_rise(n) + self.timing.clk1) for n in range(len(self.plan))]
                                    + [(self.clk1_rise(len(self.plan)), self.stop + 1)])
         data["clk2"] = self.pulses([(self.clk2_rise(n), self.clk2_fall(n)) for n in range(len(self.plan))])
-        precharge = [(self.clk1_rise(n) + PRECHARGE_DELAY, self.clk1_rise(n) + self.timing.clk1 + PRECHARGE_DELAY)
-                     for n in range(len(self.plan) + 1)]
         for port in PORTS:
-            data[f"pc{port}"] = VDD - self.pulses(precharge)
-            for word in range(WORDS):
-                windows = [(self.clk2_rise(n) + WORDLINE_RISE, self.clk2_fall(n) + WORDLINE_FALL)
-                           for n, cycle in enumerate(self.plan)
-                           if cycle.kind == "read" and (cycle.ada if port == "a" else cycle.adb) == word]
-                data[f"rwl{port}{word}"] = self.pulses(windows)
             for bit in range(BITS):
-                data.update(self.bus(port, bit))
+                data[f"q{port}{bit}"] = self.bus(port, bit)
         for name, change in self.overrides.items():
             data[name] = change(self.time, data[name])
         missing = [name for name in columns() if name not in data]
@@ -76,37 +72,43 @@ class Waves:
             levels += [0.0, VDD, VDD, 0.0]
         return np.interp(self.time, times, levels)
 
-    def bus(self, port, bit):
-        """The bus and both output device gates of one bit."""
-        release = RELEASE
+    def bus(self, port, bit, release=RELEASE):
+        """One bus, which follows its bias whenever no read drives it."""
         bus = np.zeros_like(self.time)
-        pull_up = np.full_like(self.time, VDD)
-        pull_down = np.zeros_like(self.time)
         level = START_LEVEL * VDD
         for number, read in enumerate(self.reads):
             start, stop = self.timing.begin(number), self.timing.begin(number + 1)
-            inside = (self.time >= start) & (self.time < stop)
+            inside = (self.time >= start) & ((self.time < stop) | (number == len(self.reads) - 1))
+            rail = self.rails[number][port, bit] * VDD
             if read is None:
-                # Follow the bias from the level held as the cycle starts
-                rail = self.rails[number][port, bit] * VDD
                 bus[inside] = rail + (level - rail) * np.exp(-(self.time[inside] - start) / TAU)
                 level = rail + (level - rail) * np.exp(-(stop - start) / TAU)
                 continue
-            value = read[port] >> bit & 1
-            target = value * VDD
+
+            # Drive the read value from TURN_ON to the release, then follow the bias
+            target = (read[port] >> bit & 1) * VDD
             on, settle = self.clk2_rise(number) + TURN_ON, self.clk2_rise(number) + ACCESS
             off = self.clk2_fall(number) + release
             before = inside & (self.time < on)
             bus[before] = level
-            ramp = inside & (self.time >= on)
-            bus[ramp] = np.interp(self.time[ramp], [on, settle], [level, target])
-            gate = (self.time >= on) & (self.time < off)
-            if value:
-                pull_up[gate] = 0.0
-            else:
-                pull_down[gate] = VDD
-            level = target
-        return {f"q{port}{bit}": bus, f"pg{port}{bit}": pull_up, f"ng{port}{bit}": pull_down}
+            driven = inside & (self.time >= on) & (self.time < off)
+            bus[driven] = np.interp(self.time[driven], [on, settle], [level, target])
+            after = inside & (self.time >= off)
+            bus[after] = rail + (target - rail) * np.exp(-(self.time[after] - off) / TAU)
+            level = rail + (target - rail) * np.exp(-(stop - off) / TAU)
+        return bus
+
+    def release(self, number, port, bit, release):
+        """Release one bus of a read cycle release ns after clk2 falls."""
+        late = self.bus(port, bit, release)
+        inside = (self.time >= self.timing.begin(number)) & (self.time < self.clk2_rise(number + 1))
+        previous = self.overrides.get(f"q{port}{bit}", lambda time, values: values)
+
+        def change(time, values):
+            values = previous(time, values).copy()
+            values[inside] = late[inside]
+            return values
+        self.overrides[f"q{port}{bit}"] = change
 
     def hold(self, name, start, stop, volts):
         """Hold one column at volts from start to stop."""

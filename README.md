@@ -28,10 +28,11 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 | `make check-verilog` | Runs the pattern file and the all-words sequence on the behavioural Verilog in Icarus and compares every sampled bit, z included, with the samples that the transistor runs of the last signoff run wrote to build/samples |
 | `make check-layout` | Checks the latch-up taps of rf_8x8, rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, taps of both kinds inside every slice outline, and on rf_8x8 a closed p+ guard ring around everything else |
 | `make check-fanout` | Checks the schematics of rf_decoder_8 and rf_control: every inner net that drives more than five gates is driven by an inverter |
+| `make release-check` | Runs `signoff run signoff/regfile.toml --release`, which adds every planted fault that runs only at a release (the read-stack and write-access timing faults and the bitline short's pattern entry) and fails while signoff/pending holds a row. It takes about three times the CPU of make test's signoff runs, so CI does not run it |
 
 The studies that CI does not run are in signoff/regfile_study.toml, which adds the crossing corners (ss 1.62 V at -40 C, ff 1.62 V at 125 C, ss with low resistance and capacitance, ff with high), the slice benches and the spread of read access over 40 mismatch samples at ss_hot to signoff/regfile.toml. signoff/regfile_capacitance.toml runs the leakage and access benches on the block extracted with capacitance alone, for comparison with the rc netlist. signoff extracts the wires once, so its res and cap corners move the kit's resistor and capacitor models but no wire; benches/wire_corner.py copies a run folder with every extracted wire resistor and capacitor scaled, to run a bench again at another interconnect corner with plain ngspice. Run one bench at one corner with, for example, `signoff sim signoff/regfile_study.toml slice_read --corner ss_hot --samples 0`. The deck benches/off_current.sp holds no cell of the project, so you run it with plain `ngspice -b benches/off_current.sp`.
 
-Each signoff run writes its log to build/signoff-NAME.log, and its wall and CPU time go to the CI log and to build/signoff-times.txt.
+Each signoff run writes its log to build/signoff-NAME.log (build/release-NAME.log for make release-check), and its wall and CPU time go to the CI log and to build/signoff-times.txt (build/release-times.txt). Before the runs start, the same file gets the CPU time of one plain ngspice run of benches/stage_delay.sp, a small deck of the project's own, and each run's CPU is also given as a multiple of it. Machines of the project's kind differ several-fold in speed, so you compare CI times in these multiples.
 
 make creates a virtual environment in .venv and installs the package with its pinned packages (klayout, numpy, jinja2, spicelib and pytest), which all come from PyPI. The narrow targets `make gds`, `make netlist`, `make lef` and `make primitives` rebuild one kind of view. The layout primitives and their sign-off are described in doc/primitives.md.
 
@@ -140,20 +141,20 @@ The block holds 64 bits in 4164.9 um2, 65.1 um2 a bit. Its schematic xschem/rf_8
 
 ### Block benches
 
-The block's timing and standby current are measured on the netlist that signoff extracts with wire resistance, about 10,000 unknowns. ngspice simulates it with its KLU solver. Each bench preloads the stored words, the read bitlines, the input latches and the buses with .ic and starts without uic, because KLU drops a .nodeset when it falls back to gmin stepping and leaves cells at their metastable point.
+The block's timing and standby current are measured on the netlist that signoff extracts with wire resistance, about 10,000 unknowns. ngspice simulates it with its KLU solver. The access, write and leakage benches preload the stored words, the read bitlines, the input latches and the buses with .ic and start without uic, because KLU drops a .nodeset when it falls back to gmin stepping and leaves cells at their metastable point. The pattern and the all-words run reach the block through its pins alone, as a bench must that a layout fault reaches: under a layout fault signoff names only the nets labelled in the top cell. They preload nothing, and every word they read, they write first.
 
 | Bench | Deck | Figures and rows |
 |---|---|---|
-| access | benches/access.sp, typed out with its read table benches/access_reads.csv by benches/access_deck.py | read_access, and the project's bus_release (clk2 falling to both output devices off, at most 1.0 ns) and wordline_fall (clk2 falling to the read wordlines below 10% of VDD, at most 1.0 ns) |
+| access | benches/access.sp, typed out with its read table benches/access_reads.csv by benches/access_deck.py | read_access, and the project's bus_release (clk2 falling to both output devices off, at most 1.0 ns), wordline_fall (clk2 falling to the read wordlines below 10% of VDD, at most 1.0 ns), pattern_release (the release of all sixteen buses) and pattern_precharge_overlap (a read wordline above 10% of VDD while its port's precharge is on, none allowed) |
 | write | benches/write.sp, typed out with benches/write_cells.csv by benches/write_deck.py | write_completion, and the peaks of the write wordlines that must stay low and of every read wordline |
 | leakage | benches/leakage.sp, typed out by benches/leakage_deck.py | standby_leakage and the current of each cell group |
-| pattern | benches/pattern.sp, typed out from tests/cases/pattern/corner_words.mem by benches/pattern_deck.py | pattern_mismatches and pattern_checked, and the project's pattern_hiz_errors, pattern_hiz_checked, pattern_release and pattern_precharge_overlap |
+| pattern | benches/pattern.sp, typed out from tests/cases/pattern/corner_words.mem by benches/pattern_deck.py | pattern_mismatches and pattern_checked, and the project's pattern_hiz_errors and pattern_hiz_checked |
 | all_words | benches/all_words.sp, typed out from tests/cases/pattern/all_words.mem by benches/pattern_deck.py | the project's all_words_mismatches, all_words_checked and all_words_hiz_errors, at tt |
 | clock_gap | benches/clock_gap.sp, typed out by benches/clock_gap_deck.py, in signoff/regfile_study.toml only | write_errors after a write whose next clk1 rises gap ns after clk2 falls with the opposite word at md, swept with --at gap=... |
 
 The access and write benches each run two evaluations in the block's own timing (clk2 high for 4 ns, inputs changing 1 ns after clk2 falls, 50 fF on every output), the first from the preloaded state. The access bench reads words 0 and 7 on both ports at once and then swaps them, so that bits 0 and 7 of each port see a read 0 and a read 1 from a bus left at the opposite value. The figures, the crossings and the runs that made them are in doc/runs.rst, section Read access, write and bus release.
 
-The pattern files hold one cycle a line in hexadecimal (rfen, rw, rfs, ada, adb, md, y), which both the ngspice stimulus and an Icarus testbench can read. The corner-word pattern has sixteen cycles: eight enabled reads, a read with rfen low, six enabled writes and a write with rfen low. It writes words 0 and 7 from md and from y and reads them on both ports at once, A and B on different words. The all-words run writes a different word to each address and reads every word on both ports. The pattern runs in 7 ns cycles (the inputs change as clk1 rises, clk1 high for 2 ns, clk2 for 3.5 ns) and the all-words run at tt in 4.5 ns cycles; cycles of 5.5 ns lost a write at ss_hot (doc/design_review.rst, X1). The post script (rapidports.measure.pattern) samples every bus 3 ns after clk2 rises (2 ns in the all-words run) against 90% and 10% of VDD, counts a bus whose output devices are still on when the next clk1 rises as a mismatch, and judges the write and disabled cycles through a 50 kOhm bias on each bus to the rail opposite the level it holds: a released bus follows it past half the supply by the sample and a driven one does not. It also sums the time during which a read wordline is above 10% of VDD while its port's precharge is on. The pattern and the all-words run take steps of up to 1 ns with looser tolerances, and the access and write benches steps of up to 250 ps with trtol=1; doc/runs.rst, section Pattern and all-words run, compares the settings.
+The pattern files hold one cycle a line in hexadecimal (rfen, rw, rfs, ada, adb, md, y), which both the ngspice stimulus and an Icarus testbench can read. The corner-word pattern has sixteen cycles: eight enabled reads, a read with rfen low, six enabled writes and a write with rfen low. It writes words 0 and 7 from md and from y and reads them on both ports at once, A and B on different words. The all-words run writes a different word to each address and reads every word on both ports. The pattern runs in 7 ns cycles (the inputs change as clk1 rises, clk1 high for 2 ns, clk2 for 3.5 ns) and the all-words run at tt in 4.5 ns cycles; cycles of 5.5 ns lost a write at ss_hot (doc/design_review.rst, X1). The post script (rapidports.measure.pattern) samples every bus 3 ns after clk2 rises (2 ns in the all-words run) against 90% and 10% of VDD, and judges the write and disabled cycles through a 50 kOhm bias on each bus to the rail opposite the level it holds: a released bus follows it past half the supply by the sample and a driven one does not. The same bias judges the release after each read. A bus that has not moved 1% of the supply towards its bias by the time the next clk1 passes 10% is still driven, which counts as a mismatch. From the distance moved and the 2.5 ns of the bias and the 50 fF load, the post script also prints bus_release_ns, the latest release it implies. The bus's own drain and wire capacitance slow it, so this figure is never early, and the access bench times the output devices themselves. The pattern and the all-words run take steps of up to 1 ns with looser tolerances, and the access and write benches steps of up to 250 ps with trtol=1; doc/runs.rst, section Pattern and all-words run, compares the settings.
 
 While clk2 is high, a read port drives its bus low from the moment its output enable rises until a stored 1 discharges the bitline and the sense output rises, so a bus that reads 1 twice in a row dips between the two reads. The bus is valid by the read access time, and the datapath samples it when clk2 falls.
 
