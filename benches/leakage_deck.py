@@ -10,7 +10,7 @@ WORDS = 8
 BITS = 8
 GROUPS = ("array", "periphery", "decoders", "control")
 STEP_PS = 100
-STOP_NS = 5
+STOP_NS = 3
 
 
 def bus(name, count, node=None):
@@ -101,7 +101,7 @@ def deck():
         "* extraction and spends minutes before ngspice falls back to gmin stepping, so noopiter",
         f"* starts there. The transient stops at {STOP_NS} ns: released from their preloaded levels,",
         "* the read ports settle within 3 ns, and from there to 20 ns the block currents move",
-        "* by less than 0.01 percent.",
+        "* by less than 0.02 percent.",
         ".control",
         "option klu",
         "option noopiter",

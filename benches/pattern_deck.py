@@ -27,6 +27,9 @@ SETTINGS = {
 HIGH = "{vdd}"
 LOAD = f"{LOAD_FARADS * 1e15:g}f"
 
+# Supply and every source rise from 0 in this time, before the first cycle starts
+POWER_UP_NS = 0.4
+
 # Weak bench bias of each bus, which a driven bus overcomes and a released one follows
 BIAS = f"{BIAS_OHMS / 1e3:g}k"
 
@@ -80,6 +83,8 @@ def deck(run):
     plan, timing = cycles(source), TIMINGS[run]
     rails = bias(plan)
     step, max_step, options = SETTINGS[run]
+    if POWER_UP_NS >= timing.start:
+        raise ValueError(f"the {run} deck powers up in {POWER_UP_NS} ns, past the first cycle at {timing.start} ns")
     stop = timing.clk1_rise(len(plan)) + 2 * RAMP_NS
     lines = [
         title,
@@ -124,13 +129,15 @@ def deck(run):
     lines += [
         "",
         ".control",
-        "* No node is preloaded: every word that the run reads, it writes first. The operating point",
-        "* comes from gmin stepping, where KLU's first Newton solve fails on the rc block anyway.",
-        "* Long steps and loose tolerances: the run judges levels at its samples (doc/runs.rst).",
-        f"option klu noopiter {options}",
+        "* No node is preloaded: every word that the run reads, it writes first. The run starts",
+        f"* from power-up, every source ramped from 0 in the first {POWER_UP_NS:g} ns, before clk1 first rises,",
+        "* which costs less than an operating point through gmin stepping from the unwritten",
+        "* bitcells' metastable point. Long steps and loose tolerances: the run judges levels",
+        "* at its samples (doc/runs.rst).",
+        f"option klu {options} ramptime={ns(POWER_UP_NS)}",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran {step} {ns(stop)} 0 {max_step}",
+        f"tran {step} {ns(stop)} 0 {max_step} uic",
         "let supply = v(vdd)",
         f"wrdata {run}.dat {' '.join(vectors)}",
         "quit",

@@ -435,3 +435,20 @@ def test_the_deck_script_refuses_an_inner_probe(monkeypatch):
     monkeypatch.setattr(script, "columns", lambda: ["time", "supply", "v(xdut.pca_n)"])
     with pytest.raises(ValueError, match="reaches inside the block"):
         script.deck("pattern")
+
+
+@pytest.mark.parametrize("run", ["pattern", "all_words"])
+def test_deck_powers_up_before_the_first_cycle(run):
+    script = deck_script()
+    lines = (ROOT / "benches" / f"{run}.sp").read_text().splitlines()
+    option = next(line for line in lines if line.split()[:2] == ["option", "klu"])
+    assert f"ramptime={script.ns(script.POWER_UP_NS)}" in option.split()
+    assert next(line for line in lines if line.startswith("tran ")).split()[-1] == "uic"
+    assert script.POWER_UP_NS < pattern.TIMINGS[run].start
+
+
+def test_the_deck_script_refuses_a_power_up_into_the_first_cycle(monkeypatch):
+    script = deck_script()
+    monkeypatch.setattr(script, "POWER_UP_NS", pattern.TIMINGS["pattern"].start)
+    with pytest.raises(ValueError, match="past the first cycle"):
+        script.deck("pattern")

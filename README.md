@@ -141,7 +141,7 @@ The block holds 64 bits in 4164.9 um2, 65.1 um2 a bit. Its schematic xschem/rf_8
 
 ### Block benches
 
-The block's timing and standby current are measured on the netlist that signoff extracts with wire resistance, about 10,000 unknowns. ngspice simulates it with its KLU solver. The access, write and leakage benches preload the stored words, the read bitlines, the input latches and the buses with .ic and start without uic, because KLU drops a .nodeset when it falls back to gmin stepping and leaves cells at their metastable point. The pattern and the all-words run reach the block through its pins alone, as a bench must that a layout fault reaches: under a layout fault signoff names only the nets labelled in the top cell. They preload nothing, and every word they read, they write first.
+The block's timing and standby current are measured on the netlist that signoff extracts with wire resistance, about 10,000 unknowns. ngspice simulates it with its KLU solver. The access, write and leakage benches preload the stored words, the read bitlines, the input latches and the buses with .ic and start without uic, because KLU drops a .nodeset when it falls back to gmin stepping and leaves cells at their metastable point. The pattern and the all-words run reach the block through its pins alone, as a bench must that a layout fault reaches: under a layout fault signoff names only the nets labelled in the top cell. They preload nothing and start from power-up, every source ramped from 0 in 0.4 ns before the first cycle, and every word they read, they write first.
 
 | Bench | Deck | Figures and rows |
 |---|---|---|
