@@ -147,7 +147,7 @@ def test_a_clean_run_passes(run, path):
     assert figures["cycles"] == 16
 
 
-def test_the_bus_release_is_never_early():
+def test_a_bus_with_more_than_its_load_reads_late():
     # A bus loaded by more than the deck's 50 fF moves more slowly, so it reads late
     waves = cases.Waves()
     figures, _ = judge(waves)

@@ -28,8 +28,9 @@ CLOCK_START = 0.1
 START_LEVEL = 0
 
 # Weak bias and load of each bus in the decks. A released bus moves towards the bias rail
-# with their time constant; its own drain and wire capacitance only slow it, so the
-# release that the time constant gives from the distance moved is never early.
+# with their time constant. The release that it gives from the distance moved reads late
+# by the share of the bus's own drain and wire capacitance, and early by the time that a
+# driver still partly on lets the bus move.
 BIAS_OHMS, LOAD_FARADS = 50e3, 50e-15
 TAU_NS = BIAS_OHMS * LOAD_FARADS * 1e9
 

@@ -154,7 +154,7 @@ The block's timing and standby current are measured on the netlist that signoff 
 
 The access and write benches each run two evaluations in the block's own timing (clk2 high for 4 ns, inputs changing 1 ns after clk2 falls, 50 fF on every output), the first from the preloaded state. The access bench reads words 0 and 7 on both ports at once and then swaps them, so that bits 0 and 7 of each port see a read 0 and a read 1 from a bus left at the opposite value. The figures, the crossings and the runs that made them are in doc/runs.rst, section Read access, write and bus release.
 
-The pattern files hold one cycle a line in hexadecimal (rfen, rw, rfs, ada, adb, md, y), which both the ngspice stimulus and an Icarus testbench can read. The corner-word pattern has sixteen cycles: eight enabled reads, a read with rfen low, six enabled writes and a write with rfen low. It writes words 0 and 7 from md and from y and reads them on both ports at once, A and B on different words. The all-words run writes a different word to each address and reads every word on both ports. The pattern runs in 7 ns cycles (the inputs change as clk1 rises, clk1 high for 2 ns, clk2 for 3.5 ns) and the all-words run at tt in 4.5 ns cycles; cycles of 5.5 ns lost a write at ss_hot (doc/design_review.rst, X1). The post script (rapidports.measure.pattern) samples every bus 3 ns after clk2 rises (2 ns in the all-words run) against 90% and 10% of VDD, and judges the write and disabled cycles through a 50 kOhm bias on each bus to the rail opposite the level it holds: a released bus follows it past half the supply by the sample and a driven one does not. The same bias judges the release after each read. A bus that has not moved 1% of the supply towards its bias by the time the next clk1 passes 10% is still driven, which counts as a mismatch. From the distance moved and the 2.5 ns of the bias and the 50 fF load, the post script also prints bus_release_ns, the latest release it implies. The bus's own drain and wire capacitance slow it, so this figure is never early, and the access bench times the output devices themselves. The pattern and the all-words run take steps of up to 1 ns with looser tolerances, and the access and write benches steps of up to 250 ps with trtol=1; doc/runs.rst, section Pattern and all-words run, compares the settings.
+The pattern files hold one cycle a line in hexadecimal (rfen, rw, rfs, ada, adb, md, y), which both the ngspice stimulus and an Icarus testbench can read. The corner-word pattern has sixteen cycles: eight enabled reads, a read with rfen low, six enabled writes and a write with rfen low. It writes words 0 and 7 from md and from y and reads them on both ports at once, A and B on different words. The all-words run writes a different word to each address and reads every word on both ports. The pattern runs in 7 ns cycles (the inputs change as clk1 rises, clk1 high for 2 ns, clk2 for 3.5 ns) and the all-words run at tt in 4.5 ns cycles; cycles of 5.5 ns lost a write at ss_hot (doc/design_review.rst, X1). The post script (rapidports.measure.pattern) samples every bus 3 ns after clk2 rises (2 ns in the all-words run) against 90% and 10% of VDD, and judges the write and disabled cycles through a 50 kOhm bias on each bus to the rail opposite the level it holds: a released bus follows it past half the supply by the sample and a driven one does not. The same bias judges the release after each read. A bus that has not moved 1% of the supply towards its bias by the time the next clk1 passes 10% is still driven, which counts as a mismatch. From the distance moved and the 2.5 ns of the bias and the 50 fF load, the post script also prints bus_release_ns, the latest release it implies. It reads late by the share of the bus's own drain and wire capacitance and early by the time that a driver still partly on lets the bus move, so it is a cross-check only: the access bench times the output devices themselves. The pattern and the all-words run take steps of up to 1 ns with looser tolerances, and the access and write benches steps of up to 250 ps with trtol=1; doc/runs.rst, section Pattern and all-words run, compares the settings.
 
 While clk2 is high, a read port drives its bus low from the moment its output enable rises until a stored 1 discharges the bitline and the sense output rises, so a bus that reads 1 twice in a row dips between the two reads. The bus is valid by the read access time, and the datapath samples it when clk2 falls.
 
