@@ -162,7 +162,8 @@ def inner_nets(text):
         if words[0].lower() in (".ic", ".nodeset"):
             found.append(line)
             continue
-        nets = re.findall(r"\bv\(\s*\"?([^),\s\"]+)", line, flags=re.IGNORECASE)
+        probes = re.findall(r"\bv\(([^)]*)\)", line, flags=re.IGNORECASE)
+        nets = [net.strip().strip('"') for probe in probes for net in probe.split(",")]
         if any(not PINS.fullmatch(net.lower()) for net in nets):
             found.append(line)
     return found

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The tables below follow every finding of the Design review of the register file plan (R1 to R11), of its second review (S1 to S3) and of its third review (R12 to R15). Each row gives the failing case, the fix that the plan now holds or the reason for none, and the test or run that covers it, or else the step of the order of work that will add that test. The steps are 1 bitcell and tap, 2 primitive library, 3 slice with its periphery, 4 decoders and control, 5 whole block, 6 hand-over views, 7 datasheet and 8 next release. The recorded figures are in doc/runs.rst.
+The tables below follow every finding of the Design review of the register file plan (R1 to R11), of its second review (S1 to S3), of its third review (R12 to R15) and of its fourth review (R16 to R20). Each row gives the failing case, the fix that the plan now holds or the reason for none, and the test or run that covers it, or else the step of the order of work that will add that test. The steps are 1 bitcell and tap, 2 primitive library, 3 slice with its periphery, 4 decoders and control, 5 whole block, 6 hand-over views, 7 datasheet and 8 next release. The recorded figures are in doc/runs.rst.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
    * - R2. At clk2 falling the precharge turns on while the read wordline and the output driver are still on, so it fights the read stack.
      - High
      - Precharge runs while clk1 is high, so the non-overlap gaps separate precharge from evaluation at both edges of clk2. The benches sample the outputs 3 ns after clk2 rises, with clk2 high for 4 ns.
-     - Covered. benches/pattern.sp prints precharge_overlap_ns, the time during which a read wordline is above 10% of VDD while its port's precharge is on (below 90% of VDD), and the row pattern_precharge_overlap holds it at 0; it is 0 at every table corner and crossing (``signoff sim signoff/regfile.toml pattern all_words --corner tt,ss_hot,ff_cold,sf,fs`` and the crossings, doc/runs.rst, section Pattern and all-words run). The post script also counts a bus whose output devices are still on when the next clk1 rises as a mismatch. tests/test_measure_pattern.py holds a wordline that stays high into the precharge.
+     - Covered. benches/access.sp probes both precharges and all sixteen read wordlines, and its post script prints precharge_overlap_ns, the time during which a read wordline is above 10% of VDD while its port's precharge is on (below 90% of VDD); the row pattern_precharge_overlap holds it at 0, and it is 0 at the five table corners in ``make release-check`` at commit 145500e. Until commit ea92413 the pattern made this figure, 0 at every table corner and crossing (doc/runs.rst, section Pattern and all-words run); it now reaches the block through its pins alone (X2, Y1). The pattern counts a bus that has not left its driven level when the next clk1 rises as a mismatch. tests/test_measure_access.py holds a wordline that stays high into the precharge, one on each port, and one that clears as the precharge turns on.
    * - R3. The pattern cannot reach 128 compared bits, because eight reads that include the read with rfen low give only 112.
      - Medium
      - The sixteen cycles are eight enabled reads, one read with rfen low, six enabled writes and one write with rfen low. Only the data bits of enabled reads count toward checked_bits, and the high-impedance checks are counted in a figure of their own.
@@ -277,8 +277,8 @@ Findings of the pattern step
      - The pattern passes at the five table corners in 7 ns cycles in CI, at ss_cold in 7 ns cycles, and at the five table corners and four crossings in 10 ns cycles (doc/runs.rst, section Pattern and all-words run).
    * - X2. The bitline-short fault's pattern entry can't run: under a layout fault signoff names only the nets labelled in the top cell, and the pattern bench preloads the stored words with .ic and probes the output devices, wordlines and precharge inside the block, so ngspice stops with '.ic syntax error'.
      - Low
-     - No fix in the bench, whose .ic lines the rc block needs under KLU and whose inner probes give the release and overlap figures. The entry stays in signoff/regfile.toml with release = true and is listed in signoff/pending with a reason that starts with tool:. The LVS entry of the same fault catches it in CI.
-     - ``signoff sim signoff/regfile.toml pattern --corner tt`` in a copy with tests/faults/read_bitlines_shorted.patch applied stops with the error above.
+     - The pattern and the all-words decks reach the block through its pins alone: no node is preloaded, every word they read is written first, the run starts from power-up, and each bus's weak bias holds it at 0 before the first cycle. The release before the next clk1 is judged on the buses: a bus that has not moved 1% of the supply towards its bias when clk1 passes 10% is still driven. The precharge overlap and the release of the output devices moved to the access bench (rows pattern_precharge_overlap and pattern_release, the latter over all sixteen buses). The tool: row is gone.
+     - tests/test_measure_pattern.py fails the deck of commit 8b87ec3 (tests/cases/pattern/preloaded_pattern.sp), a deck with any one .ic, .nodeset or probe inside the block, and a deck script that would write one. ``make release-check`` at commit 145500e ran the entry read_bitlines_shorted_pattern through signoff's fault mechanism: caught, with 8 bits of bit 3 wrong at tt (doc/runs.rst, section The pattern on the block's pins).
    * - X3. The pattern takes long steps with ngspice's default trtol, and its release figure reads late against the access bench's: with steps of at most 250 ps, 0.865 against 0.728 ns at ss_hot and 0.638 against 0.550 ns at tt in 10 ns cycles.
      - Low
      - The pattern judges levels at its samples and the release only against the next clk1, 1 ns after clk2 falls, so it keeps the cheaper steps; the late reading is on the safe side of pattern_release. The access bench's bus_release, with steps of at most 250 ps at trtol=1, is the figure for the datasheet.
@@ -288,3 +288,58 @@ Findings of the pattern step
      - The access and write benches take steps of at most 250 ps with trtol=1 and start the operating point from gmin stepping (noopiter): their figures move by at most 13 ps, and write_completion reads up to 50 ps late. The pattern and the all-words run take tstep 200 ps, steps of at most 1 ns and looser abstol and vntol, and the all-words run trtol=20; their verdicts do not change. The pattern's 7 ns cycle removes one clock edge of five from each cycle. The three timing faults run at a release.
      - ``taskset -c 0,1 bash .ci/run`` at commit 7eb1e16 ended green in 47 min 21 s and 90.8 CPU-minutes, 2 min 39 s inside the bound; doc/runs.rst, sections Pattern and all-words run and CI time on two cores, compares the settings.
 
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 32 33
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R16. A timing fault that runs only at a release might reach the access bench as a layout fault, whose .ic lines and inner probes would then find no node, and give no figure.
+     - Medium
+     - None to the plan: the read-stack fault patches the layout and the schematic alike, so LVS matches and the schematic's names stand. The release check records each release fault's run through signoff's fault mechanism, so that a voided run shows.
+     - ``make release-check`` at commit 145500e: the read-stack and write-access entries each gave a figure at all five corners through the fault mechanism (read_access 2.356 ns and write_completion 0.685 ns at ss_hot, both listed misses), and the bitline short's pattern entry was caught (doc/runs.rst, section The pattern on the block's pins).
+   * - R17. The models check of the Liberty is neither in CI nor able to block a release.
+     - High
+     - make test runs every configuration except signoff/regfile_lib.toml; the release check is the only way to a release, and what fails in it goes into signoff/pending as a release: row.
+     - Open (step 6). ``make release-check`` exists and runs ``signoff run signoff/regfile.toml --release``; the models check joins it with the Liberty.
+   * - R18. The CI guard would pass an optimistic or stale Liberty.
+     - High
+     - Derates from 50%-to-50% delays, a disable arc of its own, a guard that fails below the rc figure or more than 5% above it, and a digest of the views.
+     - Open (step 6), listed in signoff/pending as views:liberty.
+   * - R19. The datasheet check has no source for some figures.
+     - Medium
+     - Every figure of the datasheet names its source, and the check fails on one with none.
+     - Open (step 7), listed in signoff/pending as check:datasheet.
+   * - R20. No timing is stated between the two clocks.
+     - Medium
+     - The Liberty states the least gap from clk2 falling to clk1 rising (0 ns at every table corner, doc/runs.rst, section Clock gap after a write) and from clk1 falling to clk2 rising, and the release constraint bench runs each at its value and 30% short of it.
+     - Open (step 6).
+
+Findings of the pattern's repair and the sign-off cost
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 32 33
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - Y1. The precharge overlap was judged in the 7 ns pattern, with gaps of 1 ns after clk2 falls and 0.5 ns before it rises. The access bench that now judges it runs the specification's own timing, with gaps of 2 ns and 1 ns, so a wordline that reaches into the precharge only in the shorter cycle is not measured.
+     - Low
+     - No change to the access bench, whose figures must stay where they are. The 7 ns pattern still reads every bit through both ports at every table corner, so an overlap there that disturbs a read shows as a mismatch; an overlap too short to disturb a read is not measured in that cycle.
+     - The rows pattern_precharge_overlap (access bench) and pattern_mismatches (pattern) at the five table corners, 0 at each in ``make release-check`` at commit 145500e (doc/runs.rst, section The pattern on the block's pins).
+   * - Y2. The release that the pattern reads from a bus is a cross-check, not a bound: it reads late by the share of the bus's own drain and wire capacitance, and early by the time that a driver still partly on lets the bus move.
+     - Low
+     - No fix. The rows bus_release and pattern_release take the access bench's timing of the output devices themselves; the pattern's figure only has to show a bus still driven at the next clk1, where a driver partly on still holds it within 1% of the supply.
+     - tests/test_measure_pattern.py holds a bus 0.011 and 0.009 of the supply from its driven level, one that moves away from its bias, and a bus loaded by more than 50 fF. In ``make release-check`` at commit 145500e the pattern reads 0.623 ns at tt where the access bench times its output devices off at 0.550 ns, late by 0.073 ns, and 0.725 against 0.741 ns at ss_hot, early by 0.016 ns (doc/runs.rst, section The pattern on the block's pins).
+   * - Y3. CI took 51 min 23 s and 98.1 CPU-minutes on two cores at commit 8b87ec3, past its bound of 50 minutes, on a machine on which each rc access run at tt takes about 135 s of CPU. A slower machine of the project's kind takes several times that CPU for the same run, so CI would not end within its hour there.
+     - High
+     - The pattern and the all-words run start from power-up with no operating point, and the standby current bench stops at 3 ns. Every other lever that was tried moved a figure by more than 1%, cost more, or changed no iteration count (doc/runs.rst, section Sign-off cost). The rest of the cost is the factorisation of a matrix that the coupling capacitances of the extraction fill, which no bench setting changes. The target of at most 30 CPU-minutes is not met and stands in signoff/pending (check:ci_cost). The CI log carries the CPU time of a speed reference deck and each signoff run's CPU as a multiple of it.
+     - ``taskset -c 0,1 bash .ci/run`` at commit 8b87ec3, before the levers (doc/runs.rst, section CI time on two cores). tests/test_timed.py holds the reference, a missing reference deck, a reference run that fails or prints no figure, and a failing signoff run.

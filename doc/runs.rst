@@ -808,7 +808,7 @@ The estimate is 1.10 times the simulated read access, close enough to catch a fa
 Pattern and all-words run
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/pattern.sp and benches/all_words.sp are typed out by benches/pattern_deck.py from tests/cases/pattern/corner_words.mem and tests/cases/pattern/all_words.mem, and rapidports.measure.pattern judges them. Both run on the rc block with .ic preloading. The pattern runs in 7 ns cycles: the inputs change as clk1 rises, clk1 stays high for 2 ns, clk2 rises 0.5 ns after clk1 falls and stays high for 3.5 ns, and the next cycle starts 1 ns after clk2 falls. The buses are sampled 3 ns after clk2 rises. The all-words run, at tt alone, runs in 4.5 ns cycles (clk1 for 1 ns, a gap of 0.3 ns, clk2 for 2.2 ns, 1 ns before the next cycle) and samples 2 ns after clk2 rises. Each bus carries 50 fF and 50 kOhm to a bias source at the rail opposite the level it holds.
+benches/pattern.sp and benches/all_words.sp are typed out by benches/pattern_deck.py from tests/cases/pattern/corner_words.mem and tests/cases/pattern/all_words.mem, and rapidports.measure.pattern judges them. Both run on the rc block. Until commit ea92413 they preloaded the stored words with .ic and probed the output devices, wordlines and precharges inside the block; from that commit they reach the block through its pins alone (section The pattern on the block's pins, below), and the records of this section before it name their commits. The pattern runs in 7 ns cycles: the inputs change as clk1 rises, clk1 stays high for 2 ns, clk2 rises 0.5 ns after clk1 falls and stays high for 3.5 ns, and the next cycle starts 1 ns after clk2 falls. The buses are sampled 3 ns after clk2 rises. The all-words run, at tt alone, runs in 4.5 ns cycles (clk1 for 1 ns, a gap of 0.3 ns, clk2 for 2.2 ns, 1 ns before the next cycle) and samples 2 ns after clk2 rises. Each bus carries 50 fF and 50 kOhm to a bias source at the rail opposite the level it holds.
 
 Cycle
 ^^^^^
@@ -1075,12 +1075,96 @@ The least gap from clk2 falling to clk1 rising is therefore 0 at every table cor
 Bitline-short fault in the pattern
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-tests/faults/read_bitlines_shorted.patch was applied to a copy of the tree of commit 545667f, built with make gds netlist, and ``signoff sim signoff/regfile.toml pattern --corner tt`` ran in the copy. signoff extracted the shorted layout, but under a layout fault it names only the nets labelled in the top cell, so the bench's .ic lines for the stored words found no node and ngspice stopped with '.ic syntax error' before the transient. The entry read_bitlines_shorted_pattern is neither caught nor missed, and stays in signoff/regfile.toml with release = true and in signoff/pending with a reason that starts with tool:. Its LVS entry catches the short in every CI run.
+tests/faults/read_bitlines_shorted.patch was applied to a copy of the tree of commit 545667f, built with make gds netlist, and ``signoff sim signoff/regfile.toml pattern --corner tt`` ran in the copy. signoff extracted the shorted layout, but under a layout fault it names only the nets labelled in the top cell, so the bench's .ic lines for the stored words found no node and ngspice stopped with '.ic syntax error' before the transient. The pattern now reaches the block through its pins alone, and the entry's run through the release check is in section The pattern on the block's pins, below. Its LVS entry catches the short in every CI run.
 
 CPU of the pattern in CI
 ^^^^^^^^^^^^^^^^^^^^^^^^
 
 With the pattern at five corners and the all-words run, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 7eb1e16 with an empty HOME ended green in 47 min 21 s of wall time and 90.8 CPU-minutes (/usr/bin/time), with the machine otherwise idle, inside the bound of 50 minutes by 2 min 39 s. Within it ``signoff run signoff/regfile.toml`` took 46.4 min of wall time and 89.6 CPU-minutes, of which the specification rows took 2633 s and the faults 152 s. The pattern's five runs took 460 to 606 s each, 42.0 CPU-minutes or 46% of the whole, and the all-words run 417 s, 7.0 CPU-minutes or 8%; the access runs took 115 to 132 s and the write runs 106 to 157 s. The levers were the release entries of the three timing faults, the access and write benches' steps of at most 250 ps with trtol=1 and noopiter, the pattern's 7 ns cycle with the inputs changing as clk1 rises, and the pattern's and all-words run's long steps and looser tolerances (doc/design_review.rst, X4). The same CI at commit 043b3e6, with the 10 ns pattern and steps of at most 250 ps, was stopped after 49 minutes, still running the pattern while six other cores of the machine ran studies.
+
+The pattern on the block's pins
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+From commit ea92413 the pattern and the all-words decks name no net inside the block: no .ic and no probe, as a bench must that a layout fault reaches. Every word that they read, they write first. Before the first cycle each bus's weak bias holds it at 0, and from commit 145500e each run starts from power-up, every source ramped from 0 in 0.4 ns with uic, before clk1 first rises at 0.5 ns. The post script judges everything on the buses. After each read, a bus that has not moved 1% of the supply towards its bias rail when the next clk1 passes 10% is still driven, which counts as a mismatch, and the distance moved, with the 2.5 ns time constant of the 50 kOhm bias and the 50 fF load, gives bus_release_ns. The access bench now probes the output devices of all sixteen buses, both precharges and all sixteen read wordlines, and makes the figures all_buses_release_ns and precharge_overlap_ns, which the rows pattern_release and pattern_precharge_overlap take.
+
+``make release-check`` in a clean clone of commit 145500e (``signoff run signoff/regfile.toml --release`` on eight cores) ran every row at its corners on the rc block. The figures of the pattern and of the access bench that took over its inner rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mismatches of 128
+     - hiz_errors of 128
+     - Bus-level release in the pattern (ns)
+     - pattern_release: all sixteen buses in the access bench (ns)
+     - bus_release in the access bench (ns)
+     - pattern_precharge_overlap (ns)
+   * - tt
+     - 0
+     - 0
+     - 0.623
+     - 0.552
+     - 0.550
+     - 0
+   * - ss_hot
+     - 0
+     - 0
+     - 0.725
+     - 0.743
+     - 0.741
+     - 0
+   * - ff_cold
+     - 0
+     - 0
+     - 0.511
+     - 0.402
+     - 0.402
+     - 0
+   * - sf
+     - 0
+     - 0
+     - 0.641
+     - 0.575
+     - 0.574
+     - 0
+   * - fs
+     - 0
+     - 0
+     - 0.613
+     - 0.543
+     - 0.541
+     - 0
+
+The all-words run at tt in the same run gives 0 mismatches of 128 bits, 0 high-impedance errors of 128 and a bus-level release of 0.589 ns. The bus-level release of the pattern is a second simulation of the release, on the buses alone and in another sequence of reads: it lies 0.018 to 0.109 ns from the access bench's timing of the output devices, on both sides of it, as its two sources of error allow (doc/design_review.rst, Y2), and never near a factor of 2. At ss_hot it reads 0.018 ns early, where a driver still partly on lets the bus move. QA[4] or QB[4] sets pattern_release at every corner, at most 2 ps after the latest of the bits 0 and 7 that bus_release measures.
+
+Without a preload the pattern costs more. At tt, each run alone on one core of an otherwise idle machine (section Sign-off cost, below), the pattern took 489.3 s of CPU and 4501 Newton iterations with the .ic preload of commit 8b87ec3, 541.1 s and 4759 iterations on the pins with its operating point found through gmin stepping, where the unwritten bitcells sit at their metastable point and draw 0.29 mA from the supply, and 490.2 s and 4537 iterations from power-up. Every one of the three gives 0 mismatches and 0 high-impedance errors at tt, and the power-up deck gives the same at ss_hot, ff_cold, sf and fs in runs of the tree of commit 145500e outside signoff, five at once on one machine.
+
+The same release check ran the planted faults with release = true through signoff's fault mechanism, each in a patched copy of the project. Its last line is SIGNOFF FAIL, because signoff/pending holds rows and a release allows none: the tool: row of rf_tap's LVS, and the three listed misses below. It took 65.8 min of wall time and 178.4 CPU-minutes, 2340 times the 4.57 s of the speed reference deck that it ran first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Entry
+     - Result
+   * - read_bitlines_shorted (RBLA and RBLB of slice 3 joined in the layout)
+     - read_bitlines_shorted_pattern, against spec:pattern_mismatches
+     - caught: at tt the pattern reads 8 bits wrong, all bit 3 of a word whose bit 3 is 0, read 1 because the other port's read of a stored 1 discharges both joined bitlines (QA[3] in cycles 3, 6, 11 and 15, QB[3] in cycles 4, 9, 14 and 16)
+   * - read_bitlines_shorted
+     - read_bitlines_shorted, against lvs:rf_8x8 (also in CI)
+     - caught
+   * - read_stack_half_width
+     - read_stack_half_width, against spec:read_access
+     - a listed miss: read_access 2.356 ns at ss_hot and 1.659 ns at tt, against 2.125 and 1.546 ns drawn, inside 3 ns
+   * - write_access_double_length
+     - write_access_double_length_completion, against spec:write_completion
+     - a listed miss: write_completion 0.685 ns at ss_hot and 0.504 ns at tt, against 0.621 and 0.418 ns drawn, inside 1.5 ns
+   * - write_access_double_length
+     - against spec:write_trip (also in CI)
+     - a listed miss, as before
+   * - tap_strip_deleted and verilog_write_drives_bus
+     - against make check-layout and make check-verilog (also in CI)
+     - caught
 
 Hand-over views
 ---------------
@@ -1089,8 +1173,136 @@ Hand-over views
 
 ``make verilog`` writes build/verilog/rf_8x8.v from src/rapidports/views/templates/rf_8x8.v.j2. ``make check-verilog``, after signoff in make test, runs the pattern file and the all-words sequence on it in Icarus with the benches' timing and compares every sampled bit, z included, with the samples that the pattern post script of the same signoff run wrote to build/samples: the pattern at the five table corners and the all-words run at tt, 1536 bits in all. In the CI run at commit 7eb1e16 all 1536 agree, and the planted fault verilog_write_drives_bus (tests/faults/verilog_write_drives_bus.patch, a model that drives both buses in write cycles) is caught: 608 of the 1536 bits differ, each a bus driven in Verilog where the transistor run sampled z.
 
+Sign-off cost
+-------------
+
+Every rc run of the block spends most of its CPU factoring its matrix. A 2 ns run of the access bench at tt with ``rusage all`` gives 13,537 equations with 121,272 nonzeros, of which factoring makes 871,422 more, and about 0.1 s for each factorisation, 80% of the run's CPU. The fill comes from the coupling capacitances that signoff extracts with the wires. In a copy of that run's netlist with every coupling capacitor split into two capacitors to ground, a diagnosis and not a bench, the fill fell to 255,850 and each factorisation took a twelfth of the time; without the 626 resistors above 1 MOhm, which tie the bodies of the devices through the wells, it fell only to 824,822. No setting of a bench changes this matrix, so the levers below cut the count of Newton iterations or the start-up.
+
+Levers
+~~~~~~
+
+Each lever ran alone on one core of an otherwise idle machine, on a copy of the run folder of the CI run at commit 8b87ec3 with the deck edited, under signoff's start-up file (``SPICE_USERINIT_DIR=build/signoff/regfile/spice ngspice -b run.sp``), with the CPU from /usr/bin/time and the Newton iterations from ``rusage all``, and its post script ran on the copy. CPU is user and system time. Two runs with the same count of iterations took 507.1 and 541.1 s, so single CPU figures on this machine differ by up to 7% from run to run, while the counts of iterations repeat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt and setting
+     - CPU (s)
+     - Newton iterations
+     - Figures
+     - Taken
+   * - access, steps of at most 250 ps with trtol=1 (as in CI)
+     - 135.2
+     - 1079
+     - read_access 1.546, bus_release 0.551, wordline_fall 0.557 ns
+     -
+   * - access, 0.01 ns of transient (reading the netlist and the operating point alone)
+     - 24.2
+     - 119
+     -
+     - a share of 18%
+   * - access with bypass=1
+     - 141.7
+     - 1088
+     - unchanged
+     - no, it costs more
+   * - access with a save line naming only the 60 vectors that its post script reads
+     - 136.4
+     - 1079
+     - unchanged
+     - no, the same CPU
+   * - access with ngspice's Sparse 1.3 solver in place of KLU
+     - stopped at 878 s, still in gmin stepping
+     -
+     -
+     - no
+   * - pattern with the .ic preload of the deck of commit 8b87ec3
+     - 489.3
+     - 4501
+     - 0 mismatches, 0 high-impedance errors, bus release 0.622 ns
+     -
+   * - pattern on the block's pins, operating point through gmin stepping
+     - 541.1
+     - 4759
+     - 0, 0, 0.623 ns
+     -
+   * - the same, 0.01 ns of transient
+     - 31.4
+     - 235
+     -
+     - a share of 6%
+   * - pattern on the block's pins from power-up: ramptime=0.4n and uic
+     - 490.2
+     - 4537
+     - 0, 0, 0.623 ns
+     - yes
+   * - the same with a save line naming only the 19 vectors that its post script reads
+     - 517.8
+     - 4537
+     - unchanged
+     - no, within the spread of the CPU; of its CPU 445 s went to factoring
+   * - the same with abstol=1e-9 and vntol=1e-4
+     - 510.4
+     - 4428
+     - 0, 0, 0.623 ns
+     - no, within the spread of the CPU
+   * - the same with trtol=10
+     - 523.7
+     - 4414
+     - 0, 0, 0.642 ns (+3.0%)
+     - no
+   * - pattern with trtol=20
+     - 460.0
+     - 4349
+     - 0, 0, 0.581 ns (-6.7%)
+     - no
+   * - pattern with chgtol=1e-13
+     - 527.0
+     - 4300
+     - 0, 0, 0.646 ns (+3.7%)
+     - no
+   * - pattern with steps of at most 2 ns
+     - 507.1
+     - 4754
+     - unchanged
+     - no, no fewer iterations
+   * - pattern with every source a B-source of pwl(time), which sets no breakpoints
+     - 332.5
+     - 3061
+     - the steps pass over clock edges: the post script found a sample after clk2 fell
+     - no
+   * - the same with breakpoints at the start of each edge from one extra source
+     - 468.9
+     - 4225
+     - 64 mismatches and a bus at 4.6 V
+     - no
+   * - all_words with the .ic preload of commit 8b87ec3
+     - 493.2
+     - 3764
+     - 0 mismatches, 0 high-impedance errors, bus release 0.589 ns
+     -
+   * - all_words on the block's pins from power-up
+     - 436.4
+     - 3708
+     - 0, 0, 0.589 ns
+     - yes
+   * - leakage at ff_hot, 5 ns of transient
+     - 234.6
+     -
+     - standby 0.90604 uA
+     -
+   * - leakage at ff_hot, 3 ns of transient
+     - 206.4
+     -
+     - standby 0.90592 uA (-0.01%)
+     - yes
+
+One deck for the access and the write bench at each corner would read the netlist and find the operating point once, about 24 s of each pair. The locked rows name access.read_access_ns and write.write_completion_ns, so the two stay benches of their own, each its own ngspice run, and this lever was not built. The access and write benches keep their steps (section Time step above), which hold their figures within 1% of the 50 ps steps, and their .ic preload, which their timed first evaluation needs.
+
 CI time on two cores
 --------------------
+
+Before the levers of section Sign-off cost, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 8b87ec3 with an empty HOME ended green in 51 min 23 s of wall time and 98.1 CPU-minutes (5790 s user and 96 s system time from /usr/bin/time), past the bound of 50 minutes. Within it ``signoff run signoff/regfile.toml`` took 50.4 min of wall time and 96.7 CPU-minutes. Other simulations of this work ran on other cores of the machine during its first 15 to 20 minutes, so that run is not on an idle machine throughout.
 
 With the access, write and leakage benches on the rc block at their corners, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit bfe3522 with an empty HOME ended green in 33 min 5 s of wall time and 60.6 CPU-minutes (user and system time from /usr/bin/time), while six other cores of the machine ran study simulations. Within it, ``signoff run signoff/regfile.toml`` took 31.9 min of wall time and 59.1 CPU-minutes, of which the specification rows took 1758 s and the faults 155 s, and ``signoff run signoff/primitives.toml`` took 0.4 min and 0.4 CPU-minutes, side by side. Each run of the access bench took 214 to 239 s from its deck to the end of its log, each run of the write bench 182 to 224 s and the leakage bench 175 s, about 80 s of each to read the netlist and find the operating point; the two timing fault entries run only at a release.
 

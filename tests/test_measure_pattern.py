@@ -423,6 +423,7 @@ def test_a_preloaded_deck_fails():
     'let wordline = v("xdut.rwla[3]")',
     "let latch = V( xdut.xarray.xs2.xwp.d )",
     "meas tran late when v(xdut_xarray_xs0_rbla)=0.9",
+    "let across = v(qa0, xdut.xarray.xs0.xra.pg)",
 ])
 def test_a_deck_that_reaches_inside_the_block_fails(line):
     script = deck_script()
@@ -452,3 +453,12 @@ def test_the_deck_script_refuses_a_power_up_into_the_first_cycle(monkeypatch):
     monkeypatch.setattr(script, "POWER_UP_NS", pattern.TIMINGS["pattern"].start)
     with pytest.raises(ValueError, match="past the first cycle"):
         script.deck("pattern")
+
+
+@pytest.mark.parametrize("driven, end", [(0.9, 1.8), (1.8, 1.9)])
+def test_a_bus_at_its_bias_rail_counts_as_released_at_clk2(driven, end):
+    # A bus that has moved all the way to its rail, or that was driven at the rail itself,
+    # leaves no room to time: its release counts from clk2 falling, with no division by zero
+    time = np.array([0.0, 1.0, 2.0])
+    bus = np.array([driven, driven, end])
+    assert pattern.released(time, bus, driven, 1, VDD, 1.0, 2.0) == 0.0

@@ -24,7 +24,7 @@ TIME, SUPPLY = "time", "supply"
 VALID_HIGH, VALID_LOW, HALF = 0.9, 0.1, 0.5
 CLOCK_START = 0.1
 
-# The level of every bus before the first cycle, which the bias sets in the operating point
+# The level of every bus before the first cycle, at which its bias holds it
 START_LEVEL = 0
 
 # Weak bias and load of each bus in the decks. A released bus moves towards the bias rail
@@ -188,7 +188,8 @@ def released(time, bus, driven, rail, supply, start, stop):
     if moved < MOVED * supply:
         return None
     room = abs(rail * supply - driven)
-    since = -TAU_NS * np.log(1.0 - min(moved / room, 1.0 - 1e-9))
+    fraction = moved / room if room > moved else 1.0 - 1e-9
+    since = -TAU_NS * np.log(1.0 - fraction)
     return max(stop - since - start, 0.0)
 
 

@@ -28,7 +28,7 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 | `make check-verilog` | Runs the pattern file and the all-words sequence on the behavioural Verilog in Icarus and compares every sampled bit, z included, with the samples that the transistor runs of the last signoff run wrote to build/samples |
 | `make check-layout` | Checks the latch-up taps of rf_8x8, rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, taps of both kinds inside every slice outline, and on rf_8x8 a closed p+ guard ring around everything else |
 | `make check-fanout` | Checks the schematics of rf_decoder_8 and rf_control: every inner net that drives more than five gates is driven by an inverter |
-| `make release-check` | Runs `signoff run signoff/regfile.toml --release`, which adds every planted fault that runs only at a release (the read-stack and write-access timing faults and the bitline short's pattern entry) and fails while signoff/pending holds a row. It takes about three times the CPU of make test's signoff runs, so CI does not run it |
+| `make release-check` | Runs `signoff run signoff/regfile.toml --release`, which adds every planted fault that runs only at a release (the read-stack and write-access timing faults and the bitline short's pattern entry) and fails while signoff/pending holds a row. It took 178 CPU-minutes at commit 145500e, about twice the signoff runs of make test, so CI does not run it (doc/runs.rst, section The pattern on the block's pins) |
 
 The studies that CI does not run are in signoff/regfile_study.toml, which adds the crossing corners (ss 1.62 V at -40 C, ff 1.62 V at 125 C, ss with low resistance and capacitance, ff with high), the slice benches and the spread of read access over 40 mismatch samples at ss_hot to signoff/regfile.toml. signoff/regfile_capacitance.toml runs the leakage and access benches on the block extracted with capacitance alone, for comparison with the rc netlist. signoff extracts the wires once, so its res and cap corners move the kit's resistor and capacitor models but no wire; benches/wire_corner.py copies a run folder with every extracted wire resistor and capacitor scaled, to run a bench again at another interconnect corner with plain ngspice. Run one bench at one corner with, for example, `signoff sim signoff/regfile_study.toml slice_read --corner ss_hot --samples 0`. The deck benches/off_current.sp holds no cell of the project, so you run it with plain `ngspice -b benches/off_current.sp`.
 
