@@ -342,4 +342,8 @@ Findings of the pattern's repair and the sign-off cost
    * - Y3. CI took 51 min 23 s and 98.1 CPU-minutes on two cores at commit 8b87ec3, past its bound of 50 minutes, on a machine on which each rc access run at tt takes about 135 s of CPU. A slower machine of the project's kind takes several times that CPU for the same run, so CI would not end within its hour there.
      - High
      - The pattern and the all-words run start from power-up with no operating point, and the standby current bench stops at 3 ns. Every other lever that was tried moved a figure by more than 1%, cost more, or changed no iteration count (doc/runs.rst, section Sign-off cost). The rest of the cost is the factorisation of a matrix that the coupling capacitances of the extraction fill, which no bench setting changes. The target of at most 30 CPU-minutes is not met and stands in signoff/pending (check:ci_cost). The CI log carries the CPU time of a speed reference deck and each signoff run's CPU as a multiple of it.
-     - ``taskset -c 0,1 bash .ci/run`` at commit 8b87ec3, before the levers (doc/runs.rst, section CI time on two cores). tests/test_timed.py holds the reference, a missing reference deck, a reference run that fails or prints no figure, and a failing signoff run.
+     - ``taskset -c 0,1 bash .ci/run`` at commit 8b87ec3, before the levers, and at commit a039949, after them: 45 min 33 s and 86.7 CPU-minutes, with the speed reference at 4.15 s of CPU and every figure within 1.04% of the run before except the small wordline peaks of Y4 (doc/runs.rst, sections Sign-off cost and CI time on two cores). tests/test_timed.py holds the reference, a missing reference deck, a reference run that fails or prints no figure, and a failing signoff run.
+   * - Y4. signoff's extraction does not write the same rc netlist twice: the same devices and wiring total, but a few more or fewer coupling capacitors, in another order and with other node suffixes. So the rc figures of an unchanged deck move between CI runs: delays by up to about 1%, and the peaks of unselected wordlines, about 1% of VDD, by up to 10% of their own value.
+     - Low
+     - No fix in the project: the extraction is signoff's. The limits lie far from these figures (the peaks are at most 1.45% against a limit of 10%), and a comparison of two runs reads a change of a delay by more than about 1% as the change of a design or a bench, and a change of a small peak only by more than its spread.
+     - Three runs of the unchanged write deck, in the CI runs at commits 8b87ec3 and a039949 and in ``make release-check`` at commit 145500e, gave write_unselected_wwl_peak_pct at ss_hot 1.195, 1.175 and 1.083%, and wordline_fall at ss_hot 0.767, 0.759 and 0.761 ns; the cells.spice of the write run at tt holds 22,452 and 22,435 capacitors in the two CI runs (doc/runs.rst, section Figures before and after the levers).

@@ -1299,8 +1299,120 @@ Each lever ran alone on one core of an otherwise idle machine, on a copy of the 
 
 One deck for the access and the write bench at each corner would read the netlist and find the operating point once, about 24 s of each pair. The locked rows name access.read_access_ns and write.write_completion_ns, so the two stay benches of their own, each its own ngspice run, and this lever was not built. The access and write benches keep their steps (section Time step above), which hold their figures within 1% of the 50 ps steps, and their .ic preload, which their timed first evaluation needs.
 
+Budget
+~~~~~~
+
+The budget of the CI run at commit a039949 (section CI time on two cores, below). The CPU of each ngspice run was read once a second from /proc by a sampler outside the project, keyed by its run folder, and summed by bench; the first row is the rest of the run's CPU from /usr/bin/time, which no ngspice run took. Each pattern run took 497 s of CPU on average beside the other core's runs, where alone on a core it took 490 s (subsection Levers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Corners or runs
+     - CPU-minutes
+     - At commit 7eb1e16 (the plan's budget)
+   * - Build, pytest, DRC, LVS, PEX, extraction, post scripts, Icarus and the fault copies' layout checks
+     -
+     - 7.5
+     - about 15, with the bitcell and slice benches and decode
+   * - Bitcell and slice benches: snm, write_trip, droop, retention
+     - 114, 66, 40 and 7 runs
+     - 3.9
+     -
+   * - decode
+     - 5
+     - 4.8
+     -
+   * - access, two evaluations, steps of at most 250 ps
+     - 5
+     - 9.9
+     - about 10
+   * - write, two evaluations
+     - 5
+     - 9.1
+     - about 10
+   * - leakage, 3 ns of transient
+     - 1 (ff_hot)
+     - 3.1
+     - about 3
+   * - pattern, 16 cycles of 7 ns, from power-up on the block's pins
+     - 5
+     - 41.4
+     - 42
+   * - all_words, 16 cycles of 4.5 ns, from power-up on the block's pins
+     - 1 (tt)
+     - 6.7
+     - 7
+   * - ngspice runs of the fault entries in CI (write_access_double_length)
+     - 72 runs
+     - 0.2
+     - about 3 for all faults in CI
+   * - Speed reference benches/stage_delay.sp
+     - 1
+     - 0.07
+     -
+   * - Total (/usr/bin/time)
+     -
+     - 86.7
+     - 90.8
+
+The target of issue 19, at most 30 CPU-minutes for the whole of make test, is not met: the pattern alone takes 41 CPU-minutes, and every lever that would cut its factorisations moved a figure by more than 1% (subsection Levers). It stands in signoff/pending as check:ci_cost.
+
+Figures before and after the levers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row's figure at each corner in build/signoff/regfile/spec/values.csv of the CI run at commit 8b87ec3 (before) and of the CI run at commit a039949 (after), compared value by value. Every verdict is the same, and every count (mismatches, checked bits, high-impedance errors, decode and write errors, timed reads and writes, retention losses) is equal at every corner. The timing figures that moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - 8b87ec3
+     - a039949
+     - Change
+   * - read_access (ns)
+     - tt, ss_hot, ff_cold, sf, fs
+     - 1.546, 2.128, 1.121, 1.659, 1.501
+     - 1.547, 2.128, 1.122, 1.659, 1.502
+     - at most +0.09%
+   * - write_completion (ns)
+     - tt, ss_hot, ff_cold, sf, fs
+     - 0.419, 0.623, 0.264, 0.403, 0.430
+     - 0.419, 0.624, 0.264, 0.403, 0.431
+     - at most +0.23%
+   * - bus_release (ns)
+     - ss_hot
+     - 0.747
+     - 0.741
+     - -0.80%
+   * - wordline_fall (ns)
+     - ss_hot
+     - 0.767
+     - 0.759
+     - -1.04%
+   * - standby_leakage (uA)
+     - ff_hot
+     - 0.90604
+     - 0.90592
+     - -0.01%
+   * - write_unselected_wwl_peak_pct (%)
+     - tt, ss_hot
+     - 1.447, 1.195
+     - 1.402, 1.175
+     - -3.1%, -1.7% (limit 10)
+   * - pattern_release (ns)
+     - tt, ss_hot, ff_cold, sf, fs
+     - 0.616, 0.865, 0.459, 0.635, 0.607
+     - 0.551, 0.741, 0.403, 0.574, 0.541
+     - a new measurement, not a lever (below)
+
+The row pattern_release is now made by the access bench from the output devices of all sixteen buses in the specification's timing, where before commit ea92413 the pattern made it in its 7 ns cycles (section The pattern on the block's pins); that change is issue 18's, not a lever's. The others moved with no change of their bench: the write deck is the same at both commits, and the access deck differs only in the vectors that it writes out. They move because signoff's extraction does not write the same netlist twice. The cells.spice of the write run at tt in the two CI runs holds the same devices and the same wiring total (1080.954 fF on rf_8x8), but 22,452 against 22,435 capacitors, in another order and with other node suffixes, so ngspice orders its matrix and takes its steps differently. Three runs of the unchanged write deck, at commits 8b87ec3, 145500e (make release-check) and a039949, gave write_unselected_wwl_peak_pct at ss_hot 1.195, 1.083 and 1.175%, and wordline_fall at ss_hot read 0.767, 0.761 and 0.759 ns. So a comparison within 1% between two CI runs holds for the delays but not for the small wordline peaks, which scatter by up to 10% of their own value between runs of the same deck (doc/design_review.rst, Y4).
+
 CI time on two cores
 --------------------
+
+After the levers, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit a039949 with an empty HOME, on a machine otherwise idle throughout, ended green in 45 min 33 s of wall time and 86.7 CPU-minutes (5117 s user and 85 s system time from /usr/bin/time), 11% less than at commit 8b87ec3 on the same machine and 4 min 27 s inside the bound of 50 minutes. The speed reference benches/stage_delay.sp took 4.15 s of CPU at its start. Within it ``signoff run signoff/regfile.toml`` took 44.6 min of wall time and 85.5 CPU-minutes, 1236 times the reference, of which the specification rows took 2562 s and the faults 117 s, and ``signoff run signoff/primitives.toml`` took 0.3 min and 0.3 CPU-minutes, side by side; the CI log's total is 85.8 CPU-minutes, 1240 references. Its budget and figures are in section Sign-off cost, subsections Budget and Figures before and after the levers.
 
 Before the levers of section Sign-off cost, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 8b87ec3 with an empty HOME ended green in 51 min 23 s of wall time and 98.1 CPU-minutes (5790 s user and 96 s system time from /usr/bin/time), past the bound of 50 minutes. Within it ``signoff run signoff/regfile.toml`` took 50.4 min of wall time and 96.7 CPU-minutes. Other simulations of this work ran on other cores of the machine during its first 15 to 20 minutes, so that run is not on an idle machine throughout.
 
