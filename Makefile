@@ -18,7 +18,7 @@ LEFS := $(ROW_CELLS:%=build/lef/%.lef) build/lef/rf_site.lef build/lef/rf_8x8.le
 
 XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all venv gds netlist lef verilog views primitives test pytest check-ties check-layout check-fanout check-verilog signoff release-check pending clean
+.PHONY: all venv gds netlist lef verilog views primitives test pytest check-ties check-layout check-fanout check-verilog check-liberty lib signoff release-check pending clean
 
 all: views
 
@@ -97,6 +97,24 @@ signoff: views
 
 # The release bars, with every fault that runs only at a release; the verdict stays FAIL while
 # signoff/pending holds a row
+# The Liberty of rf_8x8 at the corners of static timing, outside CI: the characteriser on
+# the block extracted with capacitance only, and the access bench on that block and on
+# the rc block for the late derates (doc/runs.rst, section Liberty)
+LIB_CORNERS := tt,ss_hot,ff_cold
+LIB_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- src benches xschem signoff || echo ' with changes not committed')
+
+lib: gds netlist lef
+	signoff sim signoff/regfile_characterise.toml characterise --corner $(LIB_CORNERS) --samples 0
+	signoff sim signoff/regfile_capacitance.toml access --corner $(LIB_CORNERS) --samples 0
+	signoff sim signoff/regfile.toml access --corner $(LIB_CORNERS) --samples 0
+	$(PY) -m rapidports.views.liberty \
+		--run "make lib at commit $(LIB_COMMIT): signoff sim signoff/regfile_characterise.toml characterise --corner $(LIB_CORNERS) --samples 0" \
+		--derate-run "make lib at commit $(LIB_COMMIT): signoff sim signoff/regfile.toml and signoff/regfile_capacitance.toml access --corner $(LIB_CORNERS) --samples 0"
+
+# The committed Liberty against the access bench of the last signoff run and the built views
+check-liberty: views
+	$(PY) -m rapidports.views.check_liberty
+
 release-check: views
 	rm -rf build/samples
 	$(PY) -m rapidports.timed --release --reference $(REFERENCE) build/release-times.txt signoff/regfile.toml
@@ -104,7 +122,7 @@ release-check: views
 # Behavioural Verilog from its template
 verilog: build/verilog/rf_8x8.v
 
-build/verilog/rf_8x8.v: src/rapidports/views/templates/rf_8x8.v.j2 $(SOURCES) $(STAMP)
+build/verilog/rf_8x8.v: src/rapidports/views/templates/rf_8x8.v.j2 $(wildcard lib/rf_8x8__*.lib) $(SOURCES) $(STAMP)
 	$(PY) -m rapidports.views.verilog $@
 
 # Icarus runs the pattern files on the Verilog and must sample what the transistor runs of signoff sampled
@@ -115,7 +133,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: views pytest check-ties check-layout check-fanout signoff check-verilog pending
+test: views pytest check-ties check-layout check-fanout signoff check-verilog check-liberty pending
 
 clean:
 	rm -rf build

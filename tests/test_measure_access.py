@@ -16,7 +16,7 @@ figures = postrun.figures
 MODULE = "rapidports.measure.access"
 TABLE = ROOT / "benches" / "access_reads.csv"
 NAMES = ["all_buses_release_ns", "bus_release_ns", "precharge_overlap_ns", "read_0_ns", "read_1_ns", "read_access_ns",
-         "reads_timed", "wordline_fall_ns", "wordline_rise_ns"]
+         "read_fall50_ns", "read_rise50_ns", "reads_timed", "wordline_fall_ns", "wordline_rise_ns"]
 
 # Max of the project's rows for the release of the read buses, of all buses and of the wordlines
 RELEASE_LIMIT = 1.0
@@ -143,6 +143,70 @@ def test_slower_read_sets_the_figure(case, setting, other, read_1, read_0):
     assert found["read_0_ns"] == pytest.approx(read_0, abs=0.001)
     assert f"{setting} sets read_access_ns at 2.000 ns" in done.stderr
     assert f"{other} sets read_access_ns" not in done.stderr
+
+
+def test_half_supply_crossings_by_hand():
+    # clk2 passes 0.9 V at 1.0625 and 11.0625 ns. Each output below is a straight ramp between
+    # the rail and its other rail, so it passes 0.9 V half way along.
+    # read_rise50_ns: QB[0] reads 1 in evaluation 1, rising from 0 at 12.6 ns to 1.8 V at 12.8 ns.
+    #   It passes 0.9 V at 12.7 ns, 12.7 - 11.0625 = 1.6375 ns after clk2, and 1.62 V at 12.78 ns
+    #   (1.7175 ns).
+    # read_1_ns: QA[0] reads 1 in evaluation 0, rising from 0 at 1.5 ns to 1.8 V at 3.5 ns. It
+    #   passes 0.9 V at 2.5 ns (1.4375 ns), earlier than QB[0], but 1.62 V only at 3.3 ns (2.2375 ns).
+    # read_fall50_ns: QA[0] reads 0 in evaluation 1, falling from 1.8 V at 12.5 ns to 0 at 12.7 ns.
+    #   It passes 0.9 V at 12.6 ns, 12.6 - 11.0625 = 1.5375 ns after clk2.
+    # read_0_ns: QB[0] reads 0 in evaluation 0, falling from 1.8 V at 1.4 ns to 0 at 3.4 ns. It
+    #   passes 0.9 V at 2.4 ns (1.3375 ns) and 0.18 V at 3.2 ns (2.1375 ns).
+    # The other four reads take 0.1 ns ramps that pass 90% of the way 1.2 ns after clk2, so
+    #   they pass 0.9 V at 1.2 - 0.04 = 1.16 ns.
+    print("access_half: the 50% crossings of QB[0] and QA[0] against the hand calculation")
+    done = post("access_half")
+    found = figures(done)
+    assert found["read_rise50_ns"] == pytest.approx(1.6375, abs=0.001)
+    assert found["read_fall50_ns"] == pytest.approx(1.5375, abs=0.001)
+    assert found["read_1_ns"] == pytest.approx(2.2375, abs=0.001)
+    assert found["read_0_ns"] == pytest.approx(2.1375, abs=0.001)
+    assert found["read_access_ns"] == pytest.approx(2.2375, abs=0.001)
+    assert "QB[0] of word 0 in evaluation 1 sets read_rise50_ns at 1.637 ns" in done.stderr
+    assert "QA[0] of word 7 in evaluation 1 sets read_fall50_ns at 1.537 ns" in done.stderr
+    assert "QA[0] of word 0 in evaluation 0 sets read_access_ns at 2.238 ns" in done.stderr
+    assert "not valid" not in done.stderr
+
+
+@pytest.mark.parametrize("case, figure, setting, other", [
+    ("access_port_a", "read_rise50_ns", "QA[0] of word 0 in evaluation 0", "QB[7] of word 7 in evaluation 0"),
+    ("access_port_b", "read_rise50_ns", "QB[7] of word 7 in evaluation 0", "QA[0] of word 0 in evaluation 0"),
+    ("access_fall_port_a", "read_fall50_ns", "QA[7] of word 0 in evaluation 0", "QB[0] of word 7 in evaluation 0"),
+    ("access_fall_port_b", "read_fall50_ns", "QB[0] of word 7 in evaluation 0", "QA[7] of word 0 in evaluation 0"),
+])
+def test_later_half_supply_crossing_sets_the_figure(case, figure, setting, other):
+    # One read of the pair is valid 2.000 ns after clk2 and the other 1.600 ns, each on a 0.1 ns
+    # ramp that passes half the supply 0.04 ns earlier. The remaining six pass it at 1.160 ns.
+    print(f"{case}: {setting} sets {figure} at 1.960 ns over {other} at 1.560 ns")
+    done = post(case)
+    found = figures(done)
+    other_figure = "read_fall50_ns" if figure == "read_rise50_ns" else "read_rise50_ns"
+    assert found[figure] == pytest.approx(1.960, abs=0.001)
+    assert found[other_figure] == pytest.approx(1.160, abs=0.001)
+    assert f"{setting} sets {figure} at 1.960 ns" in done.stderr
+    assert f"{other} sets {figure}" not in done.stderr
+
+
+def test_read_stalled_between_half_and_valid_fails():
+    # QA[0] reads 1 in evaluation 0 and rises from 0 at 2.0 ns to 1.2 V at 2.4 ns, where it stays.
+    # It passes 0.9 V at 2.3 ns, 1.2375 ns after clk2, but never 1.62 V, so the read fails. Its 50%
+    # crossing alone would pass, so read_rise50_ns counts the whole evaluation, 11.0625 - 1.0625 =
+    # 10 ns, as read_access_ns does.
+    print("access_stalled_rise: a read of 1 that stops at 1.2 V sets read_rise50_ns at 10 ns")
+    done = post("access_stalled_rise")
+    found = figures(done)
+    assert found["read_access_ns"] == pytest.approx(10.0, abs=0.001)
+    assert found["read_1_ns"] == pytest.approx(10.0, abs=0.001)
+    assert found["read_rise50_ns"] == pytest.approx(10.0, abs=0.001)
+    assert found["read_rise50_ns"] > access_limit()
+    assert found["read_fall50_ns"] == pytest.approx(1.160, abs=0.001)
+    assert "QA[0] of word 0 in evaluation 0 is not valid when clk2 falls, so it counts the whole evaluation" in done.stderr
+    assert "QA[0] of word 0 in evaluation 0 sets read_rise50_ns at 10.000 ns" in done.stderr
 
 
 @pytest.mark.parametrize("case, setting", [
@@ -282,8 +346,11 @@ def test_read_not_valid_when_clk2_falls_counts_the_window(case, name, expected):
     assert found["read_access_ns"] == pytest.approx(expected, abs=0.001)
     assert found["read_0_ns"] == pytest.approx(expected, abs=0.001)
     assert found["read_1_ns"] == pytest.approx(1.200, abs=0.001)
+    assert found["read_fall50_ns"] == pytest.approx(expected, abs=0.001)
+    assert found["read_rise50_ns"] == pytest.approx(1.160, abs=0.001)
     assert f"{name} is not valid when clk2 falls, so it counts the whole evaluation" in done.stderr
     assert f"{name} sets read_access_ns" in done.stderr
+    assert f"{name} sets read_fall50_ns" in done.stderr
 
 
 @pytest.mark.parametrize("case, name, expected", [
@@ -344,7 +411,7 @@ def test_wordline_high_at_the_window_end_counts_the_window():
 
 
 def test_only_figures_on_stdout():
-    print("access_hand: stdout holds the nine figures and nothing else")
+    print("access_hand: stdout holds the eleven figures and nothing else")
     done = post("access_hand")
     assert sorted(figures(done)) == NAMES
     assert "access: reading" in done.stderr

@@ -102,6 +102,19 @@ def entry(time, values, level, rising, after):
     return float(found[-1]) if found.size else after
 
 
+def arrival(time, values, level, rising, start, stop):
+    """The time (ns) from start to the last crossing of level, past which values stay through stop, or None."""
+    if rising:
+        past = settled(time, values, start, stop, lambda v: v >= level)
+    else:
+        past = settled(time, values, start, stop, lambda v: v <= level)
+    if past is None:
+        return None
+    if past <= start:
+        return 0.0
+    return entry(time, values, level, rising, past) - start
+
+
 def release(time, pull_up, pull_down, supply, start, stop):
     """The time (ns) from start until both output devices stay off through stop, or None while one is on at stop."""
     off_up = settled(time, pull_up, start, stop, lambda v: v >= OFF_HIGH * supply)
@@ -149,7 +162,7 @@ def judge(data, table):
     rising, falling = clock_edges(time, data[CLOCK], supply, count)
     ends = [*rising[1:], time[-1]]
 
-    accesses, releases, rises, falls, notes = [], [], [], [], []
+    accesses, halves, releases, rises, falls, notes = [], [], [], [], [], []
     for read in table:
         up, down, end = rising[read.evaluation], falling[read.evaluation], ends[read.evaluation]
         output = data[read.output]
@@ -167,19 +180,20 @@ def judge(data, table):
             falls.append((0.0 if fallen <= down else entry(time, wordline, VALID_LOW * supply, False, fallen) - down, read))
 
         # Time the read from clk2 rising to the output that stays valid until clk2 falls
-        if read.value:
-            valid = settled(time, output, up, down, lambda v: v >= VALID_HIGH * supply)
-            level, rising_edge = VALID_HIGH * supply, True
-        else:
-            valid = settled(time, output, up, down, lambda v: v <= VALID_LOW * supply)
-            level, rising_edge = VALID_LOW * supply, False
+        valid = arrival(time, output, (VALID_HIGH if read.value else VALID_LOW) * supply, bool(read.value), up, down)
         if valid is None:
             notes.append(f"{read.name} is not valid when clk2 falls, so it counts the whole evaluation")
             accesses.append((end - up, read))
-        elif valid <= up:
-            accesses.append((0.0, read))
         else:
-            accesses.append((entry(time, output, level, rising_edge, valid) - up, read))
+            accesses.append((valid, read))
+
+        # Time the same read through half the supply, as a Liberty states its delay
+        # A read that is not valid when clk2 falls counts the whole evaluation here as well. An output
+        # that stalls between 50% and 90% would otherwise give a plausible delay for a failed read.
+        if valid is None:
+            halves.append((end - up, read))
+        else:
+            halves.append((arrival(time, output, HALF * supply, bool(read.value), up, down), read))
 
         # Time the release from clk2 falling to both output devices off until the window ends
         delay = release(time, data[f"pg{read.port}{read.bit}"], data[f"ng{read.port}{read.bit}"], supply, down, end)
@@ -216,7 +230,11 @@ def judge(data, table):
     zeros = [delay for delay, read in accesses if not read.value]
     rise = max(rises, key=lambda item: item[0])
     fall = max(falls, key=lambda item: item[0])
-    notes = [f"{access[1].name} sets read_access_ns at {access[0]:.3f} ns",
+    rise50 = max((item for item in halves if item[1].value), key=lambda item: item[0], default=None)
+    fall50 = max((item for item in halves if not item[1].value), key=lambda item: item[0], default=None)
+    halfway = [f"{item[1].name} sets {name} at {item[0]:.3f} ns"
+               for name, item in (("read_rise50_ns", rise50), ("read_fall50_ns", fall50)) if item]
+    notes = [f"{access[1].name} sets read_access_ns at {access[0]:.3f} ns", *halfway,
              f"{slowest[1].name} sets bus_release_ns at {slowest[0]:.3f} ns",
              f"{latest[1]} sets all_buses_release_ns at {latest[0]:.3f} ns",
              f"the wordline of {fall[1].name} sets wordline_fall_ns at {fall[0]:.3f} ns", *notes]
@@ -224,6 +242,8 @@ def judge(data, table):
         "read_access_ns": access[0],
         "read_1_ns": max(ones) if ones else float("nan"),
         "read_0_ns": max(zeros) if zeros else float("nan"),
+        "read_rise50_ns": rise50[0] if rise50 else float("nan"),
+        "read_fall50_ns": fall50[0] if fall50 else float("nan"),
         "bus_release_ns": slowest[0],
         "all_buses_release_ns": latest[0],
         "wordline_rise_ns": rise[0],

@@ -256,6 +256,22 @@ for first, (slower, other) in pairs.items():
     case(first, access={slower: SLOW, other: LESS_SLOW})
     case(orders[first], access={slower: LESS_SLOW, other: SLOW})
 
+# Write a pair of reads of 0 on both ports, in both orders
+case("fall_port_a", access={(0, "qa7"): SLOW, (0, "qb0"): LESS_SLOW})
+case("fall_port_b", access={(0, "qa7"): LESS_SLOW, (0, "qb0"): SLOW})
+
+# Write the half-supply crossings
+# One read of each value ramps over 2 ns and one over 0.2 ns, so that the read that is last
+# through half the supply is not the one that is last to be valid.
+half = {
+    (0, "qa0"): [(1.5, 0.0), (3.5, VDD)],
+    (1, "qb0"): [(12.6, 0.0), (12.8, VDD)],
+    (0, "qb0"): [(1.4, VDD), (3.4, 0.0)],
+    (1, "qa0"): [(12.5, VDD), (12.7, 0.0)],
+}
+case("half", shapes=half)
+case("stalled_rise", shapes={(0, "qa0"): [(2.0, 0.0), (2.4, 1.2)]})
+
 # Write the pairs of unequal releases
 # In the same-read cases QA[0] reads 1 and its ng twitches on after clk2 falls, as a
 # crowbar hazard would make it, so that both of its gates move in one release.

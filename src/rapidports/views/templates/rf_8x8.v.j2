@@ -5,8 +5,9 @@
 // high, a write cycle (rfen = 1, rw = 1) writes the latch into word ada, and a read cycle
 // (rfen = 1, rw = 0) drives word ada on qa and word adb on qb. Both buses are high impedance
 // in every other case. Overlapping clocks, or an address or control input that changes while
-// clk2 is high, make the buses x and the word being written x. The buses keep their value for
-// no time after clk2 falls, where the block releases them within 1 ns.
+// clk2 is high, make the buses x and the word being written x. A read with no clk1 pulse since
+// the last read reads x. The buses keep their value for no time after clk2 falls, where the
+// block releases them within 1 ns.
 `timescale 1ns / 1ps
 
 module {{ name }} (
@@ -48,9 +49,28 @@ module {{ name }} (
     wire write = CLK2 && RFEN && RW;
     always @* if (write) words[ADA] = hazard ? {{ bits }}'bx : latch;
 
+    // The read bitlines precharge while clk1 is high, and an enabled read discharges them.
+    // A read with no clk1 pulse since the last one finds them unprecharged and reads x,
+    // as the transistors do.
+    reg precharged, stale;
+    initial precharged = 1'b0;
+    always @(posedge CLK1) precharged = 1'b1;
+    always @(posedge CLK2) stale = !precharged;
+    always @(negedge CLK2) if (RFEN && !RW) precharged = 1'b0;
+
     // Reads drive both buses while clk2 is high
     wire read = CLK2 && RFEN && !RW;
-    assign QA = read ? (hazard ? {{ bits }}'bx : words[ADA]) : {{ bits }}'bz;
-    assign QB = read ? (hazard ? {{ bits }}'bx : words[ADB]) : {{ bits }}'bz;
+    wire unknown = hazard || stale;
+    assign QA = read ? (unknown ? {{ bits }}'bx : words[ADA]) : {{ bits }}'bz;
+    assign QB = read ? (unknown ? {{ bits }}'bx : words[ADB]) : {{ bits }}'bz;
+
+    // Delays from clk2 at the access bench's clk2 transition and load (ns), min:typ:max
+    // from the Liberty at ff_cold, tt and ss_hot, not derated for the wire resistance:
+    // 01, 10, 0z, z1, 1z, z0. Icarus applies them only with -gspecify, and then gives every
+    // bit of a bus the delay of the lowest bit's transition; make check-verilog samples
+    // levels, not times, and runs without them.
+    specify
+{% for bus, value in delays.items() %}        (CLK2 *> {{ bus }}) = ({{ value }});
+{% endfor %}    endspecify
 
 endmodule
