@@ -37,7 +37,7 @@ First review
    * - R6. Liberty characterisation and its check cannot fit in the CI budget at five corners.
      - Medium
      - Liberty is written for tt, ss_hot and ff_cold only, the three corners that static timing uses. The skewed corners are judged by the specification rows.
-     - Open. The Liberty views and their check are not built yet (step 6), listed in signoff/pending.
+     - Partly closed. ``make lib`` at commit e7f9fe8 characterised tt, ss_hot and ff_cold on the capacitance-only block, all 16 outputs from each run and the words preloaded with .ic, in 205.6, 195.4 and 249.9 s of ngspice CPU per corner, outside CI; CI runs only make check-liberty, under a second of CPU (doc/runs.rst, section Liberty). signoff's models check (signoff/regfile_lib.toml) is not written yet and stands in signoff/pending as ``regfile_lib:*``, so its arcs item has not run.
    * - R7. Periphery pfets drawn at 0.15 um length leak enough at ff_hot to break the standby leakage budget.
      - High
      - Every pfet that is off in standby is drawn at L >= 0.18 um or stacked. The leakage budget at ff_hot is 1.0 uA for the array, 1.5 uA for the decoders and wordline drivers, 1.5 uA for the slice periphery and 0.5 uA for control.
@@ -111,7 +111,7 @@ The third review read the timing half of the plan (steps 5b and 5c), the bus rel
    * - R15. A Liberty and an arcs check built on the capacitance-only block would state the clk2-to-output arc about 10% faster than the rc block.
      - Medium
      - Each Liberty comes with a late derate per corner for the clk2-to-output and disable arcs, the ratio of the rc access bench to the same bench on the capacitance-only block, with an own check against the rc figure.
-     - Open (step 6). signoff/regfile_capacitance.toml runs the access bench on the capacitance-only block for the ratio. ``signoff sim signoff/regfile_capacitance.toml access --corner tt,ss_hot --samples 0`` at commit bfe3522 gives read_access 1.345 and 1.906 ns and bus_release 0.484 and 0.659 ns, against 1.542 and 2.112 ns and 0.550 and 0.728 ns on the rc block in the CI run at the same commit: ratios of 1.15 and 1.11 for the access and 1.14 and 1.10 for the release (doc/runs.rst, section Read access, write and bus release).
+     - Covered by make check-liberty in make test: each Liberty's header carries late derates for the rise and the fall of clk2 to output and for the disable arc, and lib/rf_8x8__CORNER.sdc sets them; the guard fails a derated value below the rc figure of the same CI run. tests/test_check_liberty.py holds a derated value just below and just at the rc figure for each arc. Before the Liberty, signoff/regfile_capacitance.toml ran the access bench on the capacitance-only block for the ratio. ``signoff sim signoff/regfile_capacitance.toml access --corner tt,ss_hot --samples 0`` at commit bfe3522 gives read_access 1.345 and 1.906 ns and bus_release 0.484 and 0.659 ns, against 1.542 and 2.112 ns and 0.550 and 0.728 ns on the rc block in the CI run at the same commit: ratios of 1.15 and 1.11 for the access and 1.14 and 1.10 for the release (doc/runs.rst, section Read access, write and bus release).
 
 Findings of the slice step
 --------------------------
@@ -309,8 +309,8 @@ Fourth review
      - Open (step 6). ``make release-check`` exists and runs ``signoff run signoff/regfile.toml --release``; the models check joins it with the Liberty.
    * - R18. The CI guard would pass an optimistic or stale Liberty.
      - High
-     - Derates from 50%-to-50% delays, a disable arc of its own, a guard that fails below the rc figure or more than 5% above it, and a digest of the views.
-     - Open (step 6), listed in signoff/pending as views:liberty.
+     - Derates from 50%-to-50% delays, a disable arc of its own, a guard that fails below the rc figure or more than 5% above it, and a digest of the views. The derates are raised by 2% over the measured ratio, so that the spread of the rc figures between CI runs (Y4) does not put a derated value below the rc figure. A resized input latch moves the setup of md, which the guard does not compare; the digest catches it, because any change of the layout or of a schematic netlist fails the guard until make lib runs again.
+     - make check-liberty in make test. tests/test_check_liberty.py holds a derated value just below and at the rc figure, just under and just past 5% above it, for the rise, the fall and the disable; the worst bus in both orders; a changed view; a missing Liberty; a header without its run, digest or a derate; garbled files; and a missing or incomplete access log. tests/test_digest.py holds the same design written in another order, a moved shape, a changed netlist line and a changed comment line. The digest agreed between two builds in separate clones (doc/runs.rst, section Liberty).
    * - R19. The datasheet check has no source for some figures.
      - Medium
      - Every figure of the datasheet names its source, and the check fails on one with none.
@@ -318,7 +318,7 @@ Fourth review
    * - R20. No timing is stated between the two clocks.
      - Medium
      - The Liberty states the least gap from clk2 falling to clk1 rising (0 ns at every table corner, doc/runs.rst, section Clock gap after a write) and from clk1 falling to clk2 rising, and the release constraint bench runs each at its value and 30% short of it.
-     - Open (step 6).
+     - Open: the Liberty of commit e7f9fe8 holds no constraint yet, listed in signoff/pending as views:liberty.
 
 Findings of the pattern's repair and the sign-off cost
 ------------------------------------------------------

@@ -1171,7 +1171,56 @@ Hand-over views
 
 ``make lef`` writes build/lef/rf_8x8.lef from the layout with rapidports.views.lef: CLASS BLOCK, a size of 70.46 by 59.11 um, the 45 pins each on its metal 3 shape in the symbol's order, the read buses as OUTPUT TRISTATE, and every other shape of li1 and metals 1 to 3 as an obstruction. signoff's lef check passes it in the CI run at commit 7eb1e16: 45 pins, the size, and no piece of metal under no PIN or OBS.
 
-``make verilog`` writes build/verilog/rf_8x8.v from src/rapidports/views/templates/rf_8x8.v.j2. ``make check-verilog``, after signoff in make test, runs the pattern file and the all-words sequence on it in Icarus with the benches' timing and compares every sampled bit, z included, with the samples that the pattern post script of the same signoff run wrote to build/samples: the pattern at the five table corners and the all-words run at tt, 1536 bits in all. In the CI run at commit 7eb1e16 all 1536 agree, and the planted fault verilog_write_drives_bus (tests/faults/verilog_write_drives_bus.patch, a model that drives both buses in write cycles) is caught: 608 of the 1536 bits differ, each a bus driven in Verilog where the transistor run sampled z.
+``make verilog`` writes build/verilog/rf_8x8.v from src/rapidports/views/templates/rf_8x8.v.j2 and, from commit e7f9fe8, a specify block with the Liberty's clk2-to-output and disable delays at the access bench's point, min:typ:max from ff_cold, tt and ss_hot; from that commit a read with no clk1 pulse since the last read gives x, as the transistors do. ``make check-verilog``, after signoff in make test, runs the pattern file and the all-words sequence on it in Icarus with the benches' timing and compares every sampled bit, z included, with the samples that the pattern post script of the same signoff run wrote to build/samples: the pattern at the five table corners and the all-words run at tt, 1536 bits in all. In the CI run at commit 7eb1e16 all 1536 agree, and the planted fault verilog_write_drives_bus (tests/faults/verilog_write_drives_bus.patch, a model that drives both buses in write cycles) is caught: 608 of the 1536 bits differ, each a bus driven in Verilog where the transistor run sampled z.
+
+Liberty
+~~~~~~~
+
+``make lib`` at commit e7f9fe8 (on six cores, beside a CI run on the other two) wrote lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib and their late derates in lib/rf_8x8__CORNER.sdc, in 306 s of wall time and 18.7 CPU-minutes (/usr/bin/time), of which the rc extraction and the rc access runs for the derates took most. ``signoff sim signoff/regfile_characterise.toml characterise`` ran rapidports.views.characterise on rf_8x8 extracted with capacitance only, the netlist that signoff's models check simulates. At each corner it runs nine read runs, one for each clk2 transition (0.05, 0.1 and 0.4 ns from 10% to 90%) and load on every output (0.01, 0.05 and 0.15 pF), each the access bench's two evaluations with the time steps of the access bench, word 0 at 0x00 and word 7 at 0xff and the ports reading them one way and then the other, so that each of the 16 outputs reads a 0 and a 1 in every run; one run in which each input rises in turn with the block idle, for the pin capacitances; and one run for each data state of the leakage bench. The ngspice runs of the characteriser took 205.6 s of CPU at tt, 195.4 s at ss_hot and 249.9 s at ff_cold.
+
+The Liberty's values at the access bench's clk2 transition (0.1 ns) and load (50 fF), the later of QA and QB, and the derates (each the ratio of ``signoff sim signoff/regfile.toml access`` to ``signoff sim signoff/regfile_capacitance.toml access`` at the same commit, 50% to 50%, raised by 2% and rounded up to a thousandth):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clk2 to output rise / fall (ns)
+     - Transition rise / fall (ns)
+     - Disable (ns)
+     - Access bench rc, rise / fall / bus_release (ns)
+     - Access bench capacitance only (ns)
+     - Late derates rise / fall / disable
+   * - tt
+     - 1.196 / 0.964
+     - 0.285 / 0.258
+     - 0.486
+     - 1.341 / 1.064 / 0.551
+     - 1.182 / 0.966 / 0.478
+     - 1.158 / 1.124 / 1.176
+   * - ss_hot
+     - 1.716 / 1.433
+     - 0.364 / 0.396
+     - 0.672
+     - 1.869 / 1.538 / 0.742
+     - 1.696 / 1.435 / 0.661
+     - 1.125 / 1.094 / 1.145
+   * - ff_cold
+     - 0.821 / 0.652
+     - 0.211 / 0.186
+     - 0.344
+     - 0.949 / 0.738 / 0.402
+     - 0.811 / 0.653 / 0.339
+     - 1.194 / 1.153 / 1.210
+
+Over the grid the clk2-to-output rise at tt runs from 1.090 ns (0.05 ns transition, 10 fF) to 1.464 ns (0.4 ns, 150 fF). The pin capacitances are 2.8 to 3.0 fF on MD, 5.8 to 6.4 fF on Y, 9.6 fF on CLK2 and 14.2 fF on CLK1. The leakage with every bit at 0 and at 1 is 2.076 and 2.083 nA at tt, 47.77 and 49.50 nA at ss_hot and 2.282 and 2.233 nA at ff_cold; at tt and ff_cold a copy of the run held for 30 ns gives the same current within 0.2%, so the 3 ns run has settled. OpenSTA (read_liberty) and Yosys (read_liberty -lib) read all three files with no warning.
+
+Second simulation: at tt the characteriser's rise of 1.196 ns at the bench's point and the capacitance-only access bench's read_rise50_ns of 1.182 ns agree within 1.2%, and its fall of 0.964 ns and read_fall50_ns of 0.966 ns within 0.2%; the two take different stored words and the Liberty the latest of all 16 outputs, where the bench times bits 0 and 7 (tests/test_liberty.py holds both numbers). A swapped edge would be 18% off.
+
+Each Liberty carries the digest of the views it came from (rapidports.views.digest: the shapes and instances of every cell under rf_8x8 in build/gds/rf_8x8.gds read with klayout.db, and the schematic netlists ``build/netlist/rf_*.spice`` without their comment lines, which hold the schematic's absolute path). It was sha256:c6d569e3...7500b768 in this worktree, in a clean clone of commit b0a7878 (the same design) built on its own, and in a copy of the GDS written again by klayout; a copy with one box of rf_bitcell moved by 5 nm gave another.
+
+``make check-liberty``, run on these files against the rc access runs of the same ``make lib``, passes with every derated value between 1.018 and 1.038 times the rc figure. The disable arc sits highest, because the Liberty's release of all 16 outputs switching together is 1.4 to 1.7% later than the access bench's on the same netlist; with the 2% raise and the spread of the rc figures between CI runs (doc/design_review.rst, Y4) it keeps about 1% below the bound of 5%.
+
+Not characterised yet, and listed in signoff/pending as views:liberty: setup and hold, the least pulse widths, the least gaps between the clocks (R20) and the energy of a read and a write. signoff's models check of these files (``regfile_lib:*``) comes with the release check.
 
 Sign-off cost
 -------------

@@ -27,7 +27,7 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 | `make test` | Builds everything from source, runs pytest, the own checks and `signoff run` on signoff/regfile.toml and signoff/primitives.toml side by side, then `make check-verilog` and `make check-liberty`, and prints signoff/pending |
 | `make check-verilog` | Runs the pattern file and the all-words sequence on the behavioural Verilog in Icarus and compares every sampled bit, z included, with the samples that the transistor runs of the last signoff run wrote to build/samples |
 | `make check-liberty` | Holds each committed Liberty (lib/rf_8x8__tt.lib, __ss_hot.lib, __ff_cold.lib) against the access bench of the last signoff run and the built views: it fails when a file, its run, its digest, a derate, a table or a figure is missing or garbled, when the digest of the built layout and schematic netlists differs from the one the Liberty was characterised from, or when a clk2-to-output delay or the disable arc, at the access bench's clk2 transition and load and times its late derate, lies below the rc figure of the same corner or more than 5% above it. It takes under a second of CPU |
-| `make lib` | Characterises rf_8x8 at tt, ss_hot and ff_cold and writes lib/rf_8x8__CORNER.lib and the late derates in lib/rf_8x8__CORNER.sdc: signoff runs rapidports.views.characterise (signoff/regfile_characterise.toml) on the block extracted with capacitance only, then the access bench on that block and on the rc block for the derates, and rapidports.views.liberty writes the files from the template src/rapidports/views/templates/rf_8x8.lib.j2. It takes about 35 CPU-minutes, so CI does not run it; a design change fails make check-liberty until it runs again |
+| `make lib` | Characterises rf_8x8 at tt, ss_hot and ff_cold and writes lib/rf_8x8__CORNER.lib and the late derates in lib/rf_8x8__CORNER.sdc: signoff runs rapidports.views.characterise (signoff/regfile_characterise.toml) on the block extracted with capacitance only, then the access bench on that block and on the rc block for the derates, and rapidports.views.liberty writes the files from the template src/rapidports/views/templates/rf_8x8.lib.j2. It took 306 s of wall time and 18.7 CPU-minutes on six cores at commit e7f9fe8, so CI does not run it; a design change fails make check-liberty until it runs again |
 | `make check-layout` | Checks the latch-up taps of rf_8x8, rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, taps of both kinds inside every slice outline, and on rf_8x8 a closed p+ guard ring around everything else |
 | `make check-fanout` | Checks the schematics of rf_decoder_8 and rf_control: every inner net that drives more than five gates is driven by an inverter |
 | `make release-check` | Runs `signoff run signoff/regfile.toml --release`, which adds every planted fault that runs only at a release (the read-stack and write-access timing faults and the bitline short's pattern entry) and fails while signoff/pending holds a row. It took 178 CPU-minutes at commit 145500e, about twice the signoff runs of make test, so CI does not run it (doc/runs.rst, section The pattern on the block's pins) |
@@ -140,6 +140,10 @@ rf_8x8 places rf_array_8x8 over rf_decoder_8 and rf_control, which sit side by s
 | VDD, VSS | top | Supply, the top ends of the left straps |
 
 The block holds 64 bits in 4164.9 um2, 65.1 um2 a bit. Its schematic xschem/rf_8x8.sch and the symbol xschem/rf_8x8.sym that integration takes are typed out by xschem/arrays.py, and its LEF abstract build/lef/rf_8x8.lef by rapidports.views.lef from the layout; tests/test_views.py holds the port names and order of the symbol, the schematic, the LEF and the layout against each other. signoff extracts the block with wire resistance, and every bench of the block runs on that netlist.
+
+### Liberty
+
+lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib are generated views, committed with their generator (make lib, above) and named after the corners that static timing uses. They come from the block extracted with capacitance only, the netlist of signoff's models check. They hold the three-state enable arcs of clk2 to QA and QB (delay and transition, by clk2 transition and output load), the disable arcs of clk2 falling, the capacitance of every input pin and the leakage; setup and hold, pulse widths, the gaps between the clocks and the energy are not characterised yet (signoff/pending). The rc block reads 7 to 21% slower than the capacitance-only one, so each Liberty's header gives late derates for a rising and a falling output and for the disable arc, and lib/rf_8x8__CORNER.sdc sets them with set_timing_derate on the instances that you name in rf_8x8_instances. The behavioural Verilog carries the same delays in a specify block, min:typ:max from ff_cold, tt and ss_hot.
 
 ### Block benches
 
