@@ -347,3 +347,7 @@ Findings of the pattern's repair and the sign-off cost
      - Low
      - No fix in the project: the extraction is signoff's. The limits lie far from these figures (the peaks are at most 1.45% against a limit of 10%), and a comparison of two runs reads a change of a delay by more than about 1% as the change of a design or a bench, and a change of a small peak only by more than its spread.
      - Three runs of the unchanged write deck, in the CI runs at commits 8b87ec3 and a039949 and in ``make release-check`` at commit 145500e, gave write_unselected_wwl_peak_pct at ss_hot 1.195, 1.175 and 1.083%, and wordline_fall at ss_hot 0.767, 0.759 and 0.761 ns; the cells.spice of the write run at tt holds 22,452 and 22,435 capacitors in the two CI runs (doc/runs.rst, section Figures before and after the levers).
+   * - Y5. The setup and hold search judges a read by the level of the bus 3 ns after clk2 rises, so an address or rfen that arrives after clk2 still passes, and its setups against clk2 are negative (-0.117 ns for ADA at tt). Taken into the Liberty, they would give static timing false slack, because the clk2-to-output arc assumes the inputs settled before clk2.
+     - Medium
+     - Open: the search's values stay out of the Liberty until a read passes only when its last output is valid no later than a set share after the same read with the input settled long before (a push-out criterion), and its write cases are run with the least clk2 pulse width. Listed in signoff/pending as views:liberty.
+     - The search's run and its second calculation of the ADA setup (doc/runs.rst, section Setup and hold search); tests/test_constraints.py holds the judging of a step and the bisection.

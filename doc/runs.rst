@@ -1220,6 +1220,45 @@ Each Liberty carries the digest of the views it came from (rapidports.views.dige
 
 ``make check-liberty``, run on these files against the rc access runs of the same ``make lib``, passes with every derated value between 1.018 and 1.038 times the rc figure. The disable arc sits highest, because the Liberty's release of all 16 outputs switching together is 1.4 to 1.7% later than the access bench's on the same netlist; with the 2% raise and the spread of the rc figures between CI runs (doc/design_review.rst, Y4) it keeps about 1% below the bound of 5%.
 
+Setup and hold search
+^^^^^^^^^^^^^^^^^^^^^
+
+rapidports.views.constraints, the bench constraints of signoff/regfile_characterise.toml, searches the setup and hold of every input at one grid point (clock and data transitions of 0.1 ns, 50 fF on every output) on the capacitance-only block: each case runs one ngspice fed through a pipe, which alters the moving source before each short transient, and a bisection takes the two ends of a fixed bracket (the top must pass and the bottom fail, or the search is undecided and the run fails) and 7 halvings, a resolution of 0.027 to 0.055 ns. A read passes when every bus bit is past 90% or 10% of VDD 3 ns after clk2 rises, a write when the addressed word holds the new value and every other word its old one at the end of the run. It ran with a copy of signoff/regfile_characterise.toml holding the bench (``signoff sim build/constraints.toml constraints --corner tt,ss_hot,ff_cold --samples 0``, on the tree of commit 83dd8b7 with the module as committed after it), all 21 searches decided at each corner, in 1368, 1407 and 1983 s of ngspice CPU at tt, ss_hot and ff_cold, twelve ngspice runs sharing six cores. The largest value of each pin (ns; setup and hold of ADA, ADB, RFEN and RW against clk2 rising and falling, of MD, Y and RFS against clk1 falling):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - tt setup / hold
+     - ss_hot setup / hold
+     - ff_cold setup / hold
+   * - ADA
+     - -0.117 / -0.938
+     - -0.195 / -1.406
+     - -0.078 / -0.625
+   * - ADB
+     - -0.195 / -1.387
+     - -0.273 / -2.043
+     - -0.117 / -0.949
+   * - RFEN
+     - -0.234 / -0.500
+     - -0.352 / -0.781
+     - -0.117 / -0.312
+   * - RW
+     - -0.234 / -0.594
+     - -0.352 / -0.906
+     - -0.117 / -0.375
+   * - MD, Y
+     - 0.031 / 0.375
+     - 0.156 / 0.438
+     - -0.062 / 0.281
+   * - RFS
+     - 0.312 / -0.094
+     - 0.531 / -0.188
+     - 0.156 / -0.062
+
+These values do not enter the Liberty. The read criterion lets an address or rfen arrive after clk2 rises and still pass, because the bus only has to be valid at the sample, 3 ns after clk2, where the Liberty's clk2-to-output arc assumes the inputs settled: a setup taken from it would give static timing false slack on the output (doc/design_review.rst, Y5). A second calculation of the ADA setup of a read from word 0 to word 7, the address-to-RWLA[7] delay plus RWLA[7] to the last QA bit at 90% less the 3 ns sample, read off separate runs, gives -1.116, -0.290 and -1.700 ns at tt, ss_hot and ff_cold against the search's -1.055, -0.195 and -1.641 ns for that case, so the search does what its criterion says. The write hold of ADA is negative, where the plan expected it to rest on the wordline fall: at tt the address takes 0.83 ns from ADA at 50% to the old WWL[0] falling through 50%, and clk2 falling takes 0.37 to 0.41 ns to bring WWL[7] through 50%, so the decoder is slower than the wordline fall. At -0.94 ns WWL[7] peaked at 71% of VDD and word 7 kept its value; at -0.97 ns it peaked at 77% and every bit of word 7 flipped. That margin rests on the decoder staying slower than the clk2 term, and in these runs clk2 stays high for 4 ns, so the write of the old word had long completed.
+
 Not characterised yet, and listed in signoff/pending as views:liberty: setup and hold, the least pulse widths, the least gaps between the clocks (R20) and the energy of a read and a write. signoff's models check of these files (``regfile_lib:*``) comes with the release check.
 
 Sign-off cost
