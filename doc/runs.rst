@@ -1218,7 +1218,7 @@ Second simulation: at tt the characteriser's rise of 1.196 ns at the bench's poi
 
 Each Liberty carries the digest of the views it came from (rapidports.views.digest: the shapes and instances of every cell under rf_8x8 in build/gds/rf_8x8.gds read with klayout.db, and the schematic netlists ``build/netlist/rf_*.spice`` without their comment lines, which hold the schematic's absolute path). It was sha256:c6d569e3...7500b768 in this worktree, in a clean clone of commit b0a7878 (the same design) built on its own, and in a copy of the GDS written again by klayout; a copy with one box of rf_bitcell moved by 5 nm gave another.
 
-``make check-liberty``, run on these files against the rc access runs of the same ``make lib``, passes with every derated value between 1.018 and 1.038 times the rc figure. The disable arc sits highest, because the Liberty's release of all 16 outputs switching together is 1.4 to 1.7% later than the access bench's on the same netlist; with the 2% raise and the spread of the rc figures between CI runs (doc/design_review.rst, Y4) it keeps about 1% below the bound of 5%.
+``make check-liberty``, run on these files against the rc access runs of the same ``make lib``, passes with every derated value between 1.018 and 1.038 times the rc figure. In the clean clone of the CI run at commit 0938130, after that run, ``python -m rapidports.views.check_liberty`` took 0.19 s of CPU (/usr/bin/time), and within that CI run every derated value lay between 1.018 and 1.040 times its rc figure. The disable arc sits highest, because the Liberty's release of all 16 outputs switching together is 1.4 to 1.7% later than the access bench's on the same netlist; with the 2% raise and the spread of the rc figures between CI runs (doc/design_review.rst, Y4) it keeps about 1% below the bound of 5%.
 
 Setup and hold search
 ^^^^^^^^^^^^^^^^^^^^^

@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from rapidports.measure import wrdata
-from rapidports.measure.access import release
+from rapidports.measure.access import clock_edges, release
 from rapidports.measure.decode import crossings
 from rapidports.measure.wrdata import MeasureError
 
@@ -219,14 +219,6 @@ def leakage_deck(header, netlist, state):
 
 # Measurement
 
-def clock_edges(time, clock_values, supply):
-    rising = crossings(time, clock_values, HALF * supply, True)
-    falling = crossings(time, clock_values, HALF * supply, False)
-    if len(rising) != len(CLK2) or len(falling) != len(CLK2):
-        raise MeasureError(f"clk2 rises {len(rising)} and falls {len(falling)} times, where {len(CLK2)} evaluations are run")
-    return rising, falling
-
-
 def first_crossing(time, values, level_v, rising, start, stop, what):
     found = crossings(time, values, level_v, rising)
     found = found[(found > start) & (found <= stop)]
@@ -239,9 +231,9 @@ def read_arcs(folder):
     """{bus: {table: value}} of one read run: the latest of the eight bits of each bus."""
     names = ["supply", "clk2"] + [f"{kind}{port}{bit}" for port in PORTS for bit in range(BITS) for kind in ("q", "pg", "ng")]
     data = wrdata.read(folder / "read.dat", ["time"] + names)
-    time = data["time"] * 1e9 if data["time"][-1] < 1e-6 else data["time"]
+    time = data["time"] * 1e9
     supply = float(np.median(data["supply"]))
-    rising, falling = clock_edges(time, data["clk2"], supply)
+    rising, falling = clock_edges(time, data["clk2"], supply, len(CLK2))
     arcs = {port: {key: [] for key in ("delay_rise", "delay_fall", "transition_rise", "transition_fall",
                                        "disable_rise", "disable_fall")} for port in PORTS}
     for evaluation, read in enumerate(READS):
@@ -274,7 +266,7 @@ def read_arcs(folder):
 def pin_capacitance(folder):
     """{pin: pF}: the charge into each input over its window, over the supply."""
     data = wrdata.read(folder / "pins.dat", ["time", "supply"] + [f"i{name}" for name in INPUTS])
-    time = data["time"] * 1e9 if data["time"][-1] < 1e-6 else data["time"]
+    time = data["time"] * 1e9
     supply = float(np.median(data["supply"]))
     found = {}
     for index, (name, pin) in enumerate(zip(INPUTS, PIN_NAMES)):
@@ -290,7 +282,7 @@ def pin_capacitance(folder):
 def leakage(folder):
     """The supply current (nA) averaged over the end of the run."""
     data = wrdata.read(folder / "leakage.dat", ["time", "supply", "current"])
-    time = data["time"] * 1e9 if data["time"][-1] < 1e-6 else data["time"]
+    time = data["time"] * 1e9
     window = time >= time[-1] - LEAKAGE_AVERAGE_NS
     if np.count_nonzero(window) < 3:
         raise MeasureError("leakage.dat holds fewer than three samples in its last nanosecond")
@@ -342,14 +334,23 @@ def characterise(root, header, netlist):
     }
 
 
+def environment():
+    """(root, header, netlist, corner, vdd, temp) from the variables that signoff sets for a command bench.
+
+    Raises MeasureError when one is missing or garbled.
+    """
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"the environment that signoff sets is missing or garbled ({error})") from None
+
+
 def main():
     try:
-        root = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"characterise: the environment that signoff sets is missing or garbled ({error})", file=sys.stderr)
+        root, header, netlist, corner, vdd, temp = environment()
+    except MeasureError as error:
+        print(f"characterise: {error}", file=sys.stderr)
         return 1
     try:
         result = characterise(root, header, netlist)

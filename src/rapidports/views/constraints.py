@@ -1,12 +1,10 @@
 """Setup and hold of rf_8x8 at one corner"""
 
 import json
-import os
 import resource
 import subprocess
 import sys
 import threading
-from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -14,7 +12,7 @@ import numpy as np
 from rapidports.measure import wrdata
 from rapidports.measure.decode import crossings
 from rapidports.measure.wrdata import MeasureError
-from rapidports.views.characterise import head, ic_lines, instance, level
+from rapidports.views.characterise import environment, head, ic_lines, instance, level
 
 WORDS, BITS, ADDRESS_BITS = 8, 8, 3
 PORTS = ("a", "b")
@@ -369,7 +367,7 @@ def columns(case):
 
 
 def in_ns(data):
-    time = data["time"] * 1e9 if data["time"][-1] < 1e-6 else data["time"]
+    time = data["time"] * 1e9
     if np.any(np.diff(time) < 0):
         raise MeasureError("the time column runs backwards")
     return time
@@ -615,12 +613,9 @@ def constraints(root, header, netlist, vdd, jobs=JOBS, report=None):
 
 def main():
     try:
-        root = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"constraints: the environment that signoff sets is missing or garbled ({error})", file=sys.stderr)
+        root, header, netlist, corner, vdd, temp = environment()
+    except MeasureError as error:
+        print(f"constraints: {error}", file=sys.stderr)
         return 1
 
     results = constraints(root, header, netlist, vdd)

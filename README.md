@@ -143,7 +143,7 @@ The block holds 64 bits in 4164.9 um2, 65.1 um2 a bit. Its schematic xschem/rf_8
 
 ### Liberty
 
-lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib are generated views, committed with their generator (make lib, above) and named after the corners that static timing uses. They come from the block extracted with capacitance only, the netlist of signoff's models check. They hold the three-state enable arcs of clk2 to QA and QB (delay and transition, by clk2 transition and output load), the disable arcs of clk2 falling, the capacitance of every input pin and the leakage; setup and hold, pulse widths, the gaps between the clocks and the energy are not characterised yet (signoff/pending). The rc block reads 7 to 21% slower than the capacitance-only one, so each Liberty's header gives late derates for a rising and a falling output and for the disable arc, and lib/rf_8x8__CORNER.sdc sets them with set_timing_derate on the instances that you name in rf_8x8_instances. The behavioural Verilog carries the same delays in a specify block, min:typ:max from ff_cold, tt and ss_hot.
+lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib are generated views, committed with their generator (make lib, above) and named after the corners that static timing uses. They come from the block extracted with capacitance only, the netlist of signoff's models check. They hold the three-state enable arcs of clk2 to QA and QB (delay and transition, by clk2 transition and output load), the disable arcs of clk2 falling, the capacitance of every input pin and the leakage; setup and hold, pulse widths, the gaps between the clocks and the energy are not characterised yet (signoff/pending). The rc block reads 7 to 19% slower than the capacitance-only one (doc/runs.rst, section Liberty), so each Liberty's header gives late derates for a rising and a falling output and for the disable arc, and lib/rf_8x8__CORNER.sdc sets them with set_timing_derate on the instances that you name in rf_8x8_instances. The behavioural Verilog carries the same delays in a specify block, min:typ:max from ff_cold, tt and ss_hot.
 
 ### Block benches
 
