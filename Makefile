@@ -97,19 +97,18 @@ signoff: views
 
 # The release bars, with every fault that runs only at a release; the verdict stays FAIL while
 # signoff/pending holds a row
-# The Liberty of rf_8x8 at the corners of static timing, outside CI: the characteriser on
-# the block extracted with capacitance only, and the access bench on that block and on
-# the rc block for the late derates (doc/runs.rst, section Liberty)
+# The Liberty of rf_8x8 at the corners of static timing, outside CI: the characteriser and
+# the access bench for the late derates, both on the block extracted with wire resistance
+# (doc/runs.rst, section Liberty)
 LIB_CORNERS := tt,ss_hot,ff_cold
 LIB_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- src benches xschem signoff || echo ' with changes not committed')
 
 lib: gds netlist lef
 	signoff sim signoff/regfile_characterise.toml characterise --corner $(LIB_CORNERS) --samples 0
-	signoff sim signoff/regfile_capacitance.toml access --corner $(LIB_CORNERS) --samples 0
 	signoff sim signoff/regfile.toml access --corner $(LIB_CORNERS) --samples 0
 	$(PY) -m rapidports.views.liberty \
 		--run "make lib at commit $(LIB_COMMIT): signoff sim signoff/regfile_characterise.toml characterise --corner $(LIB_CORNERS) --samples 0" \
-		--derate-run "make lib at commit $(LIB_COMMIT): signoff sim signoff/regfile.toml and signoff/regfile_capacitance.toml access --corner $(LIB_CORNERS) --samples 0"
+		--derate-run "make lib at commit $(LIB_COMMIT): signoff sim signoff/regfile.toml access --corner $(LIB_CORNERS) --samples 0"
 
 # The committed Liberty against the access bench of the last signoff run and the built views
 check-liberty: views

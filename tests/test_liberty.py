@@ -25,8 +25,7 @@ NOTE = ["read_rise50_ns 1.340/1.182 = 1.1337", "read_fall50_ns 1.064/0.966 = 1.1
 START = {"delay_rise": 1.1, "delay_fall": 0.9, "transition_rise": 0.3, "transition_fall": 0.2,
          "disable_rise": 0.5, "disable_fall": 0.4}
 
-# Figures of the access bench at tt: build/signoff/regfile.sim.access/spec/access/tt/post.log
-# (rc) and build/signoff/regfile_capacitance.sim.access/spec/access/tt/post.log (capacitance only)
+# Figures of the access bench at tt, as in build/signoff/regfile.sim.access/spec/access/tt/post.log
 POST_LOG = """access: reading build/signoff/regfile.sim.access/spec/access/tt
 access: QA[0] of word 7 in evaluation 1 sets bus_release_ns at {bus_release_ns} ns
 read_access_ns = 1.546
@@ -35,8 +34,7 @@ read_fall50_ns = {read_fall50_ns}
 bus_release_ns = {bus_release_ns}
 reads_timed = 8.000
 """
-RC = {"read_rise50_ns": "1.340", "read_fall50_ns": "1.064", "bus_release_ns": "0.549"}
-CAPACITANCE = {"read_rise50_ns": "1.182", "read_fall50_ns": "0.966", "bus_release_ns": "0.478"}
+RC = {"read_rise50_ns": "1.180", "read_fall50_ns": "0.950", "bus_release_ns": "0.560"}
 
 LEF = """VERSION 5.8 ;
 MACRO rf_8x8
@@ -99,54 +97,76 @@ def pins(text):
 
 # Derates
 
-@pytest.mark.parametrize("rc, capacitance, expected", [
+@pytest.mark.parametrize("rc, table, expected", [
     (1.340, 1.182, 1.157),       # 1.13367 * 1.02 = 1.15635, up to 1.157
     (1.064, 0.966, 1.124),       # 1.10145 * 1.02 = 1.12348, up to 1.124
-    (0.549, 0.478, 1.172),       # 1.14854 * 1.02 = 1.17151, up to 1.172
     (1.05, 1.0, 1.071),          # 1.05 * 1.02 = 1.071 exactly, which floats put at 1071.0000000000002 thousandths
     (1.1, 1.0, 1.122),           # 1.122 exactly
     (1.1221 / 1.02, 1.0, 1.123), # just past 1.122
     (1.0, 1.0, 1.020),
+    (0.9805, 1.0, 1.001),        # 1.00011, just above 1, up to 1.001
+    (0.9803, 1.0, 1.000),        # 0.99991, just below 1, up to 1.000
+    (0.95, 1.0, 1.000),          # 0.969, held at 1
 ])
-def test_derate_against_hand_calculation(rc, capacitance, expected):
-    print(f"derate: {rc:.5f} over {capacitance} with 2% of margin gives {expected}")
-    assert liberty.derate(rc, capacitance) == pytest.approx(expected, abs=1e-9)
+def test_derate_against_hand_calculation(rc, table, expected):
+    print(f"derate: {rc:.5f} over {table} with 2% of margin gives {expected}")
+    assert liberty.derate(rc, table) == pytest.approx(expected, abs=1e-9)
 
 
-def write_logs(folder, rc=None, capacitance=None):
-    rc_log, c_log = folder / "rc.log", folder / "c.log"
-    rc_log.write_text(POST_LOG.format(**(RC | (rc or {}))))
-    c_log.write_text(POST_LOG.format(**(CAPACITANCE | (capacitance or {}))))
-    return rc_log, c_log
+def write_log(folder, rc=None):
+    log = folder / "rc.log"
+    log.write_text(POST_LOG.format(**(RC | (rc or {}))))
+    return log
 
 
-def test_derates_from_access_logs(tmp_path):
-    print("derates: rise, fall and release of the access bench at tt")
-    late, note = liberty.derates(*write_logs(tmp_path))
-    assert late == pytest.approx({"rise": 1.157, "fall": 1.124, "disable": 1.172}, abs=1e-9)
-    assert note == NOTE
+def test_derates_from_access_log_and_tables(tmp_path):
+    # At the bench point (0.1 ns, 0.05 pF: row 1, column 1) QB is the later bus in every table:
+    # delay_rise 1.1 + 0.05 + 0.011 = 1.161, delay_fall 0.961, disable_rise 0.561 and
+    # disable_fall 0.461. 1.180 / 1.161 = 1.01637, by 1.02 1.03669, up to 1.037;
+    # 0.950 / 0.961 = 0.98855, by 1.02 1.00832, up to 1.009; the release takes the later
+    # disable table, 0.560 / 0.561 = 0.99822, by 1.02 1.01818, up to 1.019.
+    print("derates: rise, fall and release of the access bench at tt against QB's tables")
+    late, note = liberty.derates(write_log(tmp_path), characterised(), "liberty.json")
+    assert late == pytest.approx({"rise": 1.037, "fall": 1.009, "disable": 1.019}, abs=1e-9)
+    assert note == ["read_rise50_ns 1.180/1.161 = 1.0164", "read_fall50_ns 0.950/0.961 = 0.9886",
+                    "bus_release_ns 0.560/0.561 = 0.9982"]
 
 
-@pytest.mark.parametrize("rc, capacitance, remove, message", [
-    ({}, {}, "rc.log", "rc.log: can't be read"),
-    ({}, {}, "c.log", "c.log: can't be read"),
-    ({}, {"bus_release_ns": ""}, None, "c.log: prints no bus_release_ns"),
-    ({"read_fall50_ns": "1.O64"}, {}, None, "rc.log: read_fall50_ns is '1.O64', which is not a number"),
-    ({"read_rise50_ns": "1.340 ns"}, {}, None, "rc.log: prints no read_rise50_ns"),
-    ({}, {"read_rise50_ns": "0.000"}, None, "c.log: read_rise50_ns is 0.0"),
-    ({}, {"read_rise50_ns": "0.001"}, None, None),
-    ({"bus_release_ns": "-0.549"}, {}, None, "rc.log: bus_release_ns is -0.549"),
+@pytest.mark.parametrize("later, expected", [("QA", 1.000), ("QB", 1.037)])
+def test_later_bus_sets_the_derate(tmp_path, later, expected):
+    # QB's 1.161 gives 1.180 / 1.161 * 1.02 = 1.03669, up to 1.037. With QA's value at the bench
+    # point raised to 1.211, QA sets it: 1.180 / 1.211 * 1.02 = 0.99390, held at 1.
+    print(f"derates: the later bus {later} sets the rise derate at {expected}")
+    data = characterised()
+    if later == "QA":
+        data["arcs"]["QA"]["delay_rise"][1][1] = 1.211
+    late, _ = liberty.derates(write_log(tmp_path), data, "liberty.json")
+    assert late["rise"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("rc, remove, grid, message", [
+    ({}, True, None, "rc.log: can't be read"),
+    ({"read_fall50_ns": "1.O64"}, False, None, "rc.log: read_fall50_ns is '1.O64', which is not a number"),
+    ({"read_rise50_ns": "1.340 ns"}, False, None, "rc.log: prints no read_rise50_ns"),
+    ({"read_rise50_ns": "0.000"}, False, None, "rc.log: read_rise50_ns is 0.0"),
+    ({"read_rise50_ns": "0.001"}, False, None, None),
+    ({"bus_release_ns": "-0.549"}, False, None, "rc.log: bus_release_ns is -0.549"),
+    ({}, False, ("slews_ns", [0.05, 0.2, 0.4]), "liberty.json: the grid does not hold the access bench's clk2 transition"),
+    ({}, False, ("loads_pf", [0.01, 0.06, 0.15]), "liberty.json: the grid does not hold the access bench's clk2 transition"),
 ])
-def test_derates_fail_on_missing_or_garbled_log(tmp_path, rc, capacitance, remove, message):
-    print(f"derates: a log that fails with '{message}'" if message else "derates: a 1 ps figure passes")
-    logs = write_logs(tmp_path, rc, capacitance)
+def test_derates_fail_on_missing_or_garbled_input(tmp_path, rc, remove, grid, message):
+    print(f"derates: an input that fails with '{message}'" if message else "derates: a 1 ps figure passes")
+    log = write_log(tmp_path, rc)
     if remove:
-        (tmp_path / remove).unlink()
+        log.unlink()
+    data = characterised()
+    if grid:
+        data[grid[0]] = grid[1]
     if message is None:
-        liberty.derates(*logs)
+        liberty.derates(log, data, "liberty.json")
         return
     with pytest.raises(LibertyError, match=re.escape(message)):
-        liberty.derates(*logs)
+        liberty.derates(log, data, "liberty.json")
 
 
 # Characterisation
@@ -324,13 +344,13 @@ def write_corners(folder, corners=CORNERS):
     for corner in corners:
         (folder / corner).mkdir(parents=True, exist_ok=True)
         (folder / corner / "liberty.json").write_text(json.dumps(characterised(corner)))
-        write_logs(folder / corner)
+        write_log(folder / corner)
     (folder / "rf_8x8.lef").write_text(LEF)
 
 
 def arguments(folder):
     return ["--characterised", str(folder / "{corner}" / "liberty.json"), "--rc", str(folder / "{corner}" / "rc.log"),
-            "--capacitance", str(folder / "{corner}" / "c.log"), "--lef", str(folder / "rf_8x8.lef"),
+            "--lef", str(folder / "rf_8x8.lef"),
             "--run", "make lib on a test case", "--derate-run", "the access bench on a test case",
             "--out", str(folder / "lib")]
 
@@ -344,9 +364,10 @@ def test_main_writes_every_corner(tmp_path, monkeypatch):
         text = (tmp_path / "lib" / f"rf_8x8__{corner}.lib").read_text()
         assert f"library (rf_8x8__{corner})" in text
         assert f" * digest: {DIGEST}\n" in text
-        assert " * derate_late_disable: 1.172\n" in text
+        assert " * derate_late_disable: 1.019\n" in text
         constraints = (tmp_path / "lib" / f"rf_8x8__{corner}.sdc").read_text()
-        assert "set_timing_derate -late -rise -cell_delay 1.172 [get_cells $rf_8x8_instances]" in constraints
+        assert "set_timing_derate -late -rise -cell_delay 1.037 [get_cells $rf_8x8_instances]" in constraints
+        assert "set_timing_derate -late -fall -cell_delay 1.019 [get_cells $rf_8x8_instances]" in constraints
 
 
 @pytest.mark.parametrize("missing", CORNERS)

@@ -1,11 +1,12 @@
 """Characterisation of rf_8x8 at one corner, for its Liberty"""
 
 # signoff runs this as the command of the bench characterise in
-# signoff/regfile_characterise.toml, once for each corner, on rf_8x8 extracted with
-# capacitance only, which is the netlist that signoff's models check simulates. It
-# writes its own decks into SIGNOFF_DIR, each including SIGNOFF_HEADER and
-# SIGNOFF_NETLIST, runs each with ngspice on one thread, writes liberty.json there for
-# rapidports.views.liberty and prints its figures at the access bench's point.
+# signoff/regfile_characterise.toml, once for each corner, on rf_8x8 extracted with wire
+# resistance, the netlist of the block benches, so that every table describes the block
+# as the chip has it. It writes its own decks into SIGNOFF_DIR, each including
+# SIGNOFF_HEADER and SIGNOFF_NETLIST, runs each with ngspice on one thread, writes
+# liberty.json there for rapidports.views.liberty and prints its figures at the access
+# bench's point.
 #
 # Read arcs: one run for each clk2 transition and output load of the tables. Each run
 # is the access bench's two evaluations with every bus loaded alike. Word 0 stores 0x00
@@ -364,7 +365,7 @@ def main():
 
     # Figures at the access bench's clk2 transition and load
     row, column = SLEWS_NS.index(BENCH_SLEW_NS), LOADS_PF.index(BENCH_LOAD_PF)
-    for key in ("delay_rise", "delay_fall", "disable_rise", "disable_fall"):
+    for key in ("delay_rise", "delay_fall", "transition_rise", "transition_fall", "disable_rise", "disable_fall"):
         worst = max(result["arcs"][bus][key][row][column] for bus in result["arcs"])
         print(f"{key}_ns = {worst:.4f}")
     return 0

@@ -65,7 +65,7 @@ module {{ name }} (
     assign QB = read ? (unknown ? {{ bits }}'bx : words[ADB]) : {{ bits }}'bz;
 
     // Delays from clk2 at the access bench's clk2 transition and load (ns), min:typ:max
-    // from the Liberty at ff_cold, tt and ss_hot, not derated for the wire resistance:
+    // from the Liberty at ff_cold, tt and ss_hot, without its late derates:
     // 01, 10, 0z, z1, 1z, z0. Icarus applies them only with -gspecify, and then gives every
     // bit of a bus the delay of the lowest bit's transition; make check-verilog samples
     // levels, not times, and runs without them.
