@@ -20,12 +20,17 @@ SLEWS = (0.05, 0.1, 0.4)
 LOADS = (0.01, 0.05, 0.15)
 
 # Each rc figure equals its derate, so a Liberty value of 1 at the bench point derates onto
-# it. The release reads 0.590 ns against 1.180, where 0.5 derates onto it.
-RC = {"read_rise50_ns": 1.160, "read_fall50_ns": 1.130, "bus_release_ns": 0.590}
+# it. The release reads 0.590 ns against 1.180, where 0.5 derates onto it. The transitions
+# take no derate.
+RC = {"read_rise50_ns": 1.160, "read_fall50_ns": 1.130, "bus_release_ns": 0.590,
+      "read_rise_transition_ns": 0.300, "read_fall_transition_ns": 0.250}
 DERATES = {"derate_late_rise": "1.160", "derate_late_fall": "1.130", "derate_late_disable": "1.180"}
 
-# Liberty values at the bench point, 2% above the rc figures once derated, with port B faster
+# Liberty values at the bench point, 2% above the rc figures once derated and equal to the rc
+# transitions, with port B faster
 BENCH = {
+    ("QA", "three_state_enable", "rise_transition"): 0.300, ("QB", "three_state_enable", "rise_transition"): 0.290,
+    ("QA", "three_state_enable", "fall_transition"): 0.250, ("QB", "three_state_enable", "fall_transition"): 0.245,
     ("QA", "three_state_enable", "cell_rise"): 1.02, ("QB", "three_state_enable", "cell_rise"): 0.98,
     ("QA", "three_state_enable", "cell_fall"): 1.02, ("QB", "three_state_enable", "cell_fall"): 0.97,
     ("QA", "three_state_disable", "cell_rise"): 0.49, ("QA", "three_state_disable", "cell_fall"): 0.51,
@@ -41,6 +46,8 @@ read_access_ns = 1.547
 read_rise50_ns = {read_rise50_ns:.3f}
 read_fall50_ns = {read_fall50_ns:.3f}
 bus_release_ns = {bus_release_ns:.3f}
+read_rise_transition_ns = {read_rise_transition_ns:.3f}
+read_fall_transition_ns = {read_fall_transition_ns:.3f}
 reads_timed = 8.000
 """
 
@@ -144,11 +151,13 @@ def test_consistent_case_passes_from_the_command_line(tmp_path):
     print(done.stdout, done.stderr)
     assert done.returncode == 0
     lines = done.stdout.splitlines()
-    assert lines[-1] == "check-liberty: passed, 9 of 9 comparisons in bounds"
+    assert lines[-1] == "check-liberty: passed, 15 of 15 comparisons in bounds"
     for corner in CORNERS:
         assert row(lines, corner, "read_rise50_ns")[2:] == ["QA", "cell_rise", "1.0200", "1.160", "1.1832", "1.160", "1.0200", "pass"]
         assert row(lines, corner, "read_fall50_ns")[2:] == ["QA", "cell_fall", "1.0200", "1.130", "1.1526", "1.130", "1.0200", "pass"]
         assert row(lines, corner, "bus_release_ns")[2:] == ["QA", "cell_fall", "0.5100", "1.180", "0.6018", "0.590", "1.0200", "pass"]
+        assert row(lines, corner, "read_rise_transition_ns")[2:] == ["QA", "rise_transition", "0.3000", "-", "0.3000", "0.300", "1.0000", "pass"]
+        assert row(lines, corner, "read_fall_transition_ns")[2:] == ["QA", "fall_transition", "0.2500", "-", "0.2500", "0.250", "1.0000", "pass"]
 
 
 def test_liberty_of_the_project_template_passes(tmp_path, capsys):
@@ -177,14 +186,17 @@ def test_liberty_of_the_project_template_passes(tmp_path, capsys):
         (root / "lib" / f"rf_8x8__{corner}.lib").write_text(text)
     code, lines = run(root, capsys)
     assert code == 0
-    assert lines[-1] == "check-liberty: passed, 9 of 9 comparisons in bounds"
+    assert lines[-1] == "check-liberty: passed, 15 of 15 comparisons in bounds"
     assert float(row(lines, "tt", "read_rise50_ns")[5]) == 1.153
 
 
 RISE = ("QA", "three_state_enable", "cell_rise")
 FALL = ("QA", "three_state_enable", "cell_fall")
 RELEASE = ("QA", "three_state_disable", "cell_fall")
+RISE_TRANSITION = ("QA", "three_state_enable", "rise_transition")
+FALL_TRANSITION = ("QA", "three_state_enable", "fall_transition")
 BELOW = "FAIL, below the rc figure"
+FAR_BELOW = "FAIL, more than 5% below the rc figure"
 ABOVE = "FAIL, more than 5% above the rc figure"
 
 
@@ -201,13 +213,25 @@ ABOVE = "FAIL, more than 5% above the rc figure"
     ("bus_release_ns", RELEASE, 0.5000, "pass"),
     ("bus_release_ns", RELEASE, 0.5249, "pass"),
     ("bus_release_ns", RELEASE, 0.5251, ABOVE),
+    ("read_rise_transition_ns", RISE_TRANSITION, 0.2849, FAR_BELOW),
+    ("read_rise_transition_ns", RISE_TRANSITION, 0.2851, "pass"),
+    ("read_rise_transition_ns", RISE_TRANSITION, 0.3149, "pass"),
+    ("read_rise_transition_ns", RISE_TRANSITION, 0.3151, ABOVE),
+    ("read_fall_transition_ns", FALL_TRANSITION, 0.2374, FAR_BELOW),
+    ("read_fall_transition_ns", FALL_TRANSITION, 0.2376, "pass"),
+    ("read_fall_transition_ns", FALL_TRANSITION, 0.2624, "pass"),
+    ("read_fall_transition_ns", FALL_TRANSITION, 0.2626, ABOVE),
 ])
 def test_derated_value_next_to_the_bounds(tmp_path, capsys, figure, key, bench, verdict):
     # The rc figure and the derate are equal for the delays, 1.160 and 1.130 ns, so a Liberty
     # value of 1 derates exactly onto the rc figure and 1.05 onto 5% above it. The release reads
     # 0.590 ns against 1.180, so 0.5 and 0.525 take those places. 0.0001 either side is 0.01%.
+    # The transitions of 0.300 and 0.250 ns take no derate, so their bounds lie at 0.285 and
+    # 0.315 ns and at 0.2375 and 0.2625 ns.
     print(f"bounds: {figure} from a Liberty value of {bench} at ss_hot, expected {verdict}")
-    code, lines = run(write_case(tmp_path, bench={key: bench}, corner="ss_hot"), capsys)
+    # Keep port B's transition clear of the bound, so that port A's sets the figure
+    other = {("QB", *key[1:]): 0.2} if "transition" in key[2] else {}
+    code, lines = run(write_case(tmp_path, bench={key: bench} | other, corner="ss_hot"), capsys)
     found = row(lines, "ss_hot", figure)
     assert float(found[4]) == bench
     assert " ".join(found[9:]) == verdict
@@ -215,7 +239,7 @@ def test_derated_value_next_to_the_bounds(tmp_path, capsys, figure, key, bench, 
         assert code == 0
     else:
         assert code == 1
-        assert lines[-1] == "check-liberty: FAILED, 1 of 9 comparisons out of bounds, 0 of 9 not made and 0 other failures"
+        assert lines[-1] == "check-liberty: FAILED, 1 of 15 comparisons out of bounds, 0 of 15 not made and 0 other failures"
 
 
 @pytest.mark.parametrize("figure, bench, arc", [
@@ -227,9 +251,14 @@ def test_derated_value_next_to_the_bounds(tmp_path, capsys, figure, key, bench, 
                         ("QB", "three_state_disable", "cell_rise"): 0.47, ("QB", "three_state_disable", "cell_fall"): 0.46}, "QA cell_fall"),
     ("bus_release_ns", {("QA", "three_state_disable", "cell_rise"): 0.46, ("QA", "three_state_disable", "cell_fall"): 0.47,
                         ("QB", "three_state_disable", "cell_rise"): 0.515, ("QB", "three_state_disable", "cell_fall"): 0.45}, "QB cell_rise"),
+    ("read_rise_transition_ns", {RISE_TRANSITION: 0.310, ("QB", "three_state_enable", "rise_transition"): 0.280}, "QA rise_transition"),
+    ("read_rise_transition_ns", {RISE_TRANSITION: 0.280, ("QB", "three_state_enable", "rise_transition"): 0.310}, "QB rise_transition"),
+    ("read_fall_transition_ns", {FALL_TRANSITION: 0.258, ("QB", "three_state_enable", "fall_transition"): 0.230}, "QA fall_transition"),
+    ("read_fall_transition_ns", {FALL_TRANSITION: 0.230, ("QB", "three_state_enable", "fall_transition"): 0.258}, "QB fall_transition"),
 ])
 def test_worst_arc_sets_the_figure(tmp_path, capsys, figure, bench, arc):
-    # Only the larger value passes, since each smaller one derates more than 4% below the rc figure
+    # Only the larger value passes, since each smaller one derates more than 4% below the rc figure,
+    # or for a transition lies more than 5% below it
     print(f"worst_arc: {arc} sets {figure} at tt")
     code, lines = run(write_case(tmp_path, bench=bench), capsys)
     found = row(lines, "tt", figure)
@@ -274,7 +303,7 @@ def test_changed_view_fails(tmp_path, capsys):
     mismatches = [line for line in lines if "characterised from the views of digest" in line]
     assert len(mismatches) == 3
     assert all(written in line and built in line for line in mismatches)
-    assert lines[-1] == "check-liberty: FAILED, 0 of 9 comparisons out of bounds, 0 of 9 not made and 3 other failures"
+    assert lines[-1] == "check-liberty: FAILED, 0 of 15 comparisons out of bounds, 0 of 15 not made and 3 other failures"
 
 
 def test_missing_views_fail(tmp_path, capsys):
@@ -284,7 +313,7 @@ def test_missing_views_fail(tmp_path, capsys):
     code, lines = run(root, capsys)
     assert code == 1
     assert any("no such layout" in line for line in lines)
-    assert lines[-1] == "check-liberty: FAILED, 0 of 9 comparisons out of bounds, 0 of 9 not made and 1 other failure"
+    assert lines[-1] == "check-liberty: FAILED, 0 of 15 comparisons out of bounds, 0 of 15 not made and 1 other failure"
 
 
 def test_missing_liberty_fails(tmp_path, capsys):
@@ -294,7 +323,7 @@ def test_missing_liberty_fails(tmp_path, capsys):
     code, lines = run(root, capsys)
     assert code == 1
     assert any(line.startswith("check-liberty: ss_hot: ") and "rf_8x8__ss_hot.lib: can't be read" in line for line in lines)
-    assert lines[-1] == "check-liberty: FAILED, 0 of 6 comparisons out of bounds, 3 of 9 not made and 1 other failure"
+    assert lines[-1] == "check-liberty: FAILED, 0 of 10 comparisons out of bounds, 5 of 15 not made and 1 other failure"
 
 
 @pytest.mark.parametrize("header, message", [
@@ -314,7 +343,7 @@ def test_incomplete_header_fails(tmp_path, capsys, header, message):
     code, lines = run(write_case(tmp_path, header=header, corner="ff_cold"), capsys)
     assert code == 1
     assert any(line.startswith("check-liberty: ff_cold: ") and message in line for line in lines)
-    assert lines[-1] == "check-liberty: FAILED, 0 of 6 comparisons out of bounds, 3 of 9 not made and 1 other failure"
+    assert lines[-1] == "check-liberty: FAILED, 0 of 10 comparisons out of bounds, 5 of 15 not made and 1 other failure"
 
 
 def replace_once(text, old, new):
@@ -335,6 +364,8 @@ def replace_once(text, old, new):
     ("stray backslash", lambda text: replace_once(text, ", \\\n", ", \\ x\n"), "can't read"),
     ("missing table", lambda text: re.sub(r"(timing_type : three_state_disable;.*?)        cell_fall \(clk2_by_load\) \{.*?\}\n",
                                           r"\1", text, count=1, flags=re.DOTALL), "holds 0 cell_fall tables"),
+    ("missing transition table", lambda text: re.sub(r"(timing_type : three_state_enable;.*?)        fall_transition \(clk2_by_load\) \{.*?\}\n",
+                                                     r"\1", text, count=1, flags=re.DOTALL), "holds 0 fall_transition tables"),
     ("missing template", lambda text: replace_once(text, "lu_table_template (clk2_by_load)", "lu_table_template (other)"),
      "names no lu_table_template"),
     ("index out of order", lambda text: replace_once(text, 'index_2 ("0.01, 0.05, 0.15")', 'index_2 ("0.01, 0.15, 0.05")'),
@@ -366,13 +397,16 @@ def test_missing_post_log_fails(tmp_path, capsys):
     code, lines = run(root, capsys)
     assert code == 1
     assert any(line.startswith("check-liberty: ff_cold: ") and "post.log: can't be read" in line for line in lines)
-    assert lines[-1] == "check-liberty: FAILED, 0 of 6 comparisons out of bounds, 3 of 9 not made and 1 other failure"
+    assert lines[-1] == "check-liberty: FAILED, 0 of 10 comparisons out of bounds, 5 of 15 not made and 1 other failure"
 
 
 @pytest.mark.parametrize("fault, old, new, message", [
     ("no read_fall50_ns", "read_fall50_ns = 1.130\n", "", "prints read_fall50_ns 0 times"),
     ("read_fall50_ns twice", "read_fall50_ns = 1.130\n", "read_fall50_ns = 1.130\nread_fall50_ns = 1.130\n",
      "prints read_fall50_ns 2 times"),
+    ("no read_rise_transition_ns", "read_rise_transition_ns = 0.300\n", "", "prints read_rise_transition_ns 0 times"),
+    ("garbled transition", "read_fall_transition_ns = 0.250", "read_fall_transition_ns = 0.25O",
+     "read_fall_transition_ns is '0.25O', which is not a number"),
     ("garbled figure", "read_rise50_ns = 1.160", "read_rise50_ns = 1.16O", "read_rise50_ns is '1.16O', which is not a number"),
     ("empty figure", "bus_release_ns = 0.590", "bus_release_ns =", "bus_release_ns is '', which is not a number"),
     ("zero figure", "bus_release_ns = 0.590", "bus_release_ns = 0.000", "where a positive time is expected"),

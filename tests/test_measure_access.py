@@ -16,7 +16,8 @@ figures = postrun.figures
 MODULE = "rapidports.measure.access"
 TABLE = ROOT / "benches" / "access_reads.csv"
 NAMES = ["all_buses_release_ns", "bus_release_ns", "precharge_overlap_ns", "read_0_ns", "read_1_ns", "read_access_ns",
-         "read_fall50_ns", "read_rise50_ns", "reads_timed", "wordline_fall_ns", "wordline_rise_ns"]
+         "read_fall50_ns", "read_fall_transition_ns", "read_rise50_ns", "read_rise_transition_ns", "reads_timed",
+         "wordline_fall_ns", "wordline_rise_ns"]
 
 # Max of the project's rows for the release of the read buses, of all buses and of the wordlines
 RELEASE_LIMIT = 1.0
@@ -77,6 +78,11 @@ def test_hand_calculation():
     #   from 10.5 ns, so it overlaps the precharge of port B for 10.1525 - 9.9125 = 0.240 ns, the 240
     #   points from 9.913 to 10.152 ns of the 1 ps grid. The read wordlines are below 0.18 V by 5.95 ns
     #   and rise again from 11.5 ns.
+    # read_rise_transition_ns: QA[7] of word 7 in evaluation 1 rises over 1.0 ns, so it takes
+    #   0.8 * 1.0 = 0.8 ns from 10% to 90%. The other rises take 0.5, 0.4 and 0.4 ns end to end
+    #   (0.4, 0.32 and 0.32 ns).
+    # read_fall_transition_ns: QB[7] of word 0 in evaluation 1 falls over 0.6 ns, 0.48 ns from 90%
+    #   to 10%. The other falls take 0.2, 0.4 and 0.4 ns end to end (0.16, 0.32 and 0.32 ns).
     # reads_timed: the bench table holds 8 reads.
     print("access_hand: every figure against the hand calculation")
     done = post("access_hand")
@@ -90,7 +96,11 @@ def test_hand_calculation():
     assert found["reads_timed"] == 8
     assert found["wordline_rise_ns"] == pytest.approx(0.6375, abs=0.001)
     assert found["wordline_fall_ns"] == pytest.approx(0.8875, abs=0.001)
+    assert found["read_rise_transition_ns"] == pytest.approx(0.8, abs=0.001)
+    assert found["read_fall_transition_ns"] == pytest.approx(0.48, abs=0.001)
     assert "QA[7] of word 7 in evaluation 1 sets read_access_ns at" in done.stderr
+    assert "QA[7] of word 7 in evaluation 1 sets read_rise_transition_ns at 0.800 ns" in done.stderr
+    assert "QB[7] of word 0 in evaluation 1 sets read_fall_transition_ns at 0.480 ns" in done.stderr
     assert "the wordline of QB[0] of word 7 in evaluation 0 sets wordline_fall_ns at" in done.stderr
     assert "QB[0] of word 0 in evaluation 1 sets bus_release_ns at" in done.stderr
     assert "QB[3] in evaluation 0 sets all_buses_release_ns at" in done.stderr
@@ -207,6 +217,32 @@ def test_read_stalled_between_half_and_valid_fails():
     assert found["read_fall50_ns"] == pytest.approx(1.160, abs=0.001)
     assert "QA[0] of word 0 in evaluation 0 is not valid when clk2 falls, so it counts the whole evaluation" in done.stderr
     assert "QA[0] of word 0 in evaluation 0 sets read_rise50_ns at 10.000 ns" in done.stderr
+
+    # The transition of the failed read counts the whole evaluation too. In evaluation 1 QA[0] falls
+    # from the 1.2 V that it was left at, never from above 1.62 V, so its fall counts from clk2
+    # rising to 0.18 V, (1.2 - 0.18) / 1.2 = 0.85 of the way along a 0.1 ns ramp that is 90% of
+    # the way down 1.2 ns after clk2: 1.2 - 0.005 = 1.195 ns.
+    assert found["read_rise_transition_ns"] == pytest.approx(10.0, abs=0.001)
+    assert found["read_fall_transition_ns"] == pytest.approx(1.195, abs=0.001)
+
+
+@pytest.mark.parametrize("case, figure, setting, other", [
+    ("access_rise_transition_port_a", "read_rise_transition_ns", "QA[0] of word 0 in evaluation 0", "QB[7] of word 7 in evaluation 0"),
+    ("access_rise_transition_port_b", "read_rise_transition_ns", "QB[7] of word 7 in evaluation 0", "QA[0] of word 0 in evaluation 0"),
+    ("access_fall_transition_port_a", "read_fall_transition_ns", "QA[7] of word 0 in evaluation 0", "QB[0] of word 7 in evaluation 0"),
+    ("access_fall_transition_port_b", "read_fall_transition_ns", "QB[0] of word 7 in evaluation 0", "QA[7] of word 0 in evaluation 0"),
+])
+def test_slower_transition_sets_the_figure(case, figure, setting, other):
+    # One output of the pair ramps over 0.625 ns end to end, 0.5 ns from 10% to 90%, and the other
+    # over 0.375 ns (0.3 ns). The remaining reads ramp over 0.1 ns (0.08 ns).
+    print(f"{case}: {setting} sets {figure} at 0.500 ns over {other} at 0.300 ns")
+    done = post(case)
+    found = figures(done)
+    other_figure = "read_fall_transition_ns" if figure == "read_rise_transition_ns" else "read_rise_transition_ns"
+    assert found[figure] == pytest.approx(0.5, abs=0.001)
+    assert found[other_figure] == pytest.approx(0.08, abs=0.001)
+    assert f"{setting} sets {figure} at 0.500 ns" in done.stderr
+    assert f"{other} sets {figure}" not in done.stderr
 
 
 @pytest.mark.parametrize("case, setting", [
@@ -381,6 +417,7 @@ def test_output_that_holds_its_value_counts_from_clk2():
     assert found["read_1_ns"] == pytest.approx(0.0, abs=0.001)
     assert found["read_0_ns"] == pytest.approx(0.0, abs=0.001)
     assert found["read_access_ns"] == pytest.approx(0.0, abs=0.001)
+    assert found["read_rise_transition_ns"] == pytest.approx(0.0, abs=0.001)
     assert found["bus_release_ns"] == pytest.approx(0.300, abs=0.001)
 
 
@@ -411,7 +448,7 @@ def test_wordline_high_at_the_window_end_counts_the_window():
 
 
 def test_only_figures_on_stdout():
-    print("access_hand: stdout holds the eleven figures and nothing else")
+    print("access_hand: stdout holds the thirteen figures and nothing else")
     done = post("access_hand")
     assert sorted(figures(done)) == NAMES
     assert "access: reading" in done.stderr

@@ -115,6 +115,18 @@ def arrival(time, values, level, rising, start, stop):
     return entry(time, values, level, rising, past) - start
 
 
+def transition(time, values, supply, rising, start, valid):
+    """The time (ns) from the output leaving its old level to valid, where it passed the new one.
+
+    It leaves at the last crossing between start and valid of 10% of the supply for a rise and
+    90% for a fall, or at start when it crosses neither there.
+    """
+    leaving = (VALID_LOW if rising else VALID_HIGH) * supply
+    found = crossings(time, values, leaving, rising)
+    found = found[(found >= start) & (found <= valid + 1e-12)]
+    return valid - (float(found[-1]) if found.size else start)
+
+
 def release(time, pull_up, pull_down, supply, start, stop):
     """The time (ns) from start until both output devices stay off through stop, or None while one is on at stop."""
     off_up = settled(time, pull_up, start, stop, lambda v: v >= OFF_HIGH * supply)
@@ -162,7 +174,7 @@ def judge(data, table):
     rising, falling = clock_edges(time, data[CLOCK], supply, count)
     ends = [*rising[1:], time[-1]]
 
-    accesses, halves, releases, rises, falls, notes = [], [], [], [], [], []
+    accesses, halves, slews, releases, rises, falls, notes = [], [], [], [], [], [], []
     for read in table:
         up, down, end = rising[read.evaluation], falling[read.evaluation], ends[read.evaluation]
         output = data[read.output]
@@ -194,6 +206,13 @@ def judge(data, table):
             halves.append((end - up, read))
         else:
             halves.append((arrival(time, output, HALF * supply, bool(read.value), up, down), read))
+
+        # Time the output's transition from 10% to 90% of the supply, as a Liberty states it.
+        # A read that is not valid when clk2 falls counts the whole evaluation here as well.
+        if valid is None:
+            slews.append((end - up, read))
+        else:
+            slews.append((transition(time, output, supply, bool(read.value), up, up + valid), read))
 
         # Time the release from clk2 falling to both output devices off until the window ends
         delay = release(time, data[f"pg{read.port}{read.bit}"], data[f"ng{read.port}{read.bit}"], supply, down, end)
@@ -232,8 +251,11 @@ def judge(data, table):
     fall = max(falls, key=lambda item: item[0])
     rise50 = max((item for item in halves if item[1].value), key=lambda item: item[0], default=None)
     fall50 = max((item for item in halves if not item[1].value), key=lambda item: item[0], default=None)
+    rise_slew = max((item for item in slews if item[1].value), key=lambda item: item[0], default=None)
+    fall_slew = max((item for item in slews if not item[1].value), key=lambda item: item[0], default=None)
     halfway = [f"{item[1].name} sets {name} at {item[0]:.3f} ns"
-               for name, item in (("read_rise50_ns", rise50), ("read_fall50_ns", fall50)) if item]
+               for name, item in (("read_rise50_ns", rise50), ("read_fall50_ns", fall50),
+                                  ("read_rise_transition_ns", rise_slew), ("read_fall_transition_ns", fall_slew)) if item]
     notes = [f"{access[1].name} sets read_access_ns at {access[0]:.3f} ns", *halfway,
              f"{slowest[1].name} sets bus_release_ns at {slowest[0]:.3f} ns",
              f"{latest[1]} sets all_buses_release_ns at {latest[0]:.3f} ns",
@@ -244,6 +266,8 @@ def judge(data, table):
         "read_0_ns": max(zeros) if zeros else float("nan"),
         "read_rise50_ns": rise50[0] if rise50 else float("nan"),
         "read_fall50_ns": fall50[0] if fall50 else float("nan"),
+        "read_rise_transition_ns": rise_slew[0] if rise_slew else float("nan"),
+        "read_fall_transition_ns": fall_slew[0] if fall_slew else float("nan"),
         "bus_release_ns": slowest[0],
         "all_buses_release_ns": latest[0],
         "wordline_rise_ns": rise[0],

@@ -16,7 +16,8 @@ BUSES = ("QA", "QB")
 BENCH_SLEW_NS = 0.1
 BENCH_LOAD_PF = 0.05
 
-# Each derated delay may read up to this share above the rc figure of the bench
+# Each derated delay may read up to this share above the rc figure of the bench, and each
+# transition this share either side of it
 MARGIN = 0.05
 
 # The derated value is the product of two decimals, so a value on a bound can land a
@@ -30,6 +31,18 @@ FIGURES = (
     ("bus_release_ns", "three_state_disable", ("cell_rise", "cell_fall"), "derate_late_disable"),
 )
 DERATES = tuple(derate for *_, derate in FIGURES)
+
+# Transitions of the post log and the Liberty tables that give them, taken at their worst
+TRANSITIONS = (
+    ("read_rise_transition_ns", "three_state_enable", ("rise_transition",)),
+    ("read_fall_transition_ns", "three_state_enable", ("fall_transition",)),
+)
+
+# Tables that each timing group of an output bus must hold
+TABLES = {
+    "three_state_enable": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+    "three_state_disable": ("cell_rise", "cell_fall"),
+}
 
 TOKEN = re.compile(r"""
     (?P<space>[ \t\r\n]+|\\[ \t]*\r?\n)
@@ -302,14 +315,14 @@ def read_liberty(path, corner):
         pins = cells[0].children("bus", bus) + cells[0].children("pin", bus)
         if len(pins) != 1:
             raise LibertyError(f"{path}: holds {len(pins)} bus ({bus}) in cell ({CELL}), where one is expected")
-        for kind in ("three_state_enable", "three_state_disable"):
+        for kind, names in TABLES.items():
             timings = [group for group in pins[0].children("timing") if group.values("timing_type") == [kind]]
             if len(timings) != 1:
                 raise LibertyError(f"{path}: bus ({bus}) holds {len(timings)} timing groups of {kind}, where one is expected")
             timing = timings[0]
             if timing.values("related_pin") != ["CLK2"]:
                 raise LibertyError(f"{path}: the {kind} timing of bus ({bus}) at line {timing.line} is not related to CLK2")
-            for name in ("cell_rise", "cell_fall"):
+            for name in names:
                 groups = timing.children(name)
                 if len(groups) != 1:
                     raise LibertyError(f"{path}: the {kind} timing of bus ({bus}) at line {timing.line} "
@@ -370,7 +383,7 @@ def check_corner(corner, lib_path, log_path, built_digest):
         return 0, 0, problems + 1
 
     made = failed = 0
-    for name, kind, tables, derate_name in FIGURES:
+    for name, kind, tables, derate_name in FIGURES + tuple((*transition, None) for transition in TRANSITIONS):
         try:
             rc = figure(logged, name, log_path)
             candidates = [(arcs[bus, kind, table_name].at(BENCH_SLEW_NS, BENCH_LOAD_PF, f"{lib_path}, {kind} {table_name} of {bus}"),
@@ -381,17 +394,25 @@ def check_corner(corner, lib_path, log_path, built_digest):
             problems += 1
             continue
 
-        # Derate the worst arc at the bench point
+        # Take the worst arc at the bench point, and derate a delay
         value, arc = max(candidates, key=lambda candidate: candidate[0])
-        derate = found["derates"][derate_name]
-        derated = value * derate
-        if derated < rc - ROUNDING_NS:
-            verdict = "FAIL, below the rc figure"
+        if derate_name:
+            derate = found["derates"][derate_name]
+            derated = value * derate
+            low = rc
+            below = "FAIL, below the rc figure"
+        else:
+            derate, derated = None, value
+            low = (1 - MARGIN) * rc
+            below = f"FAIL, more than {MARGIN:.0%} below the rc figure"
+        if derated < low - ROUNDING_NS:
+            verdict = below
         elif derated > (1 + MARGIN) * rc + ROUNDING_NS:
             verdict = f"FAIL, more than {MARGIN:.0%} above the rc figure"
         else:
             verdict = "pass"
-        print(f"{corner:<8} {name:<15} {arc:<13} {value:8.4f} {derate:7.3f} {derated:8.4f} {rc:7.3f} {derated / rc:7.4f}  {verdict}")
+        shown = f"{derate:7.3f}" if derate_name else f"{'-':>7}"
+        print(f"{corner:<8} {name:<23} {arc:<18} {value:8.4f} {shown} {derated:8.4f} {rc:7.3f} {derated / rc:7.4f}  {verdict}")
         made += 1
         failed += verdict != "pass"
     return made, failed, problems
@@ -416,8 +437,9 @@ def main(argv=None):
 
     # Compare each corner
     print(f"check-liberty: at clk2 transition {BENCH_SLEW_NS} ns and load {BENCH_LOAD_PF} pF, "
-          f"each derated value must lie from the rc figure to {MARGIN:.0%} above it")
-    print(f"{'corner':<8} {'figure':<15} {'arc':<13} {'liberty':>8} {'derate':>7} {'derated':>8} {'rc':>7} {'ratio':>7}  result")
+          f"each derated delay must lie from the rc figure to {MARGIN:.0%} above it, "
+          f"and each transition within {MARGIN:.0%} of it")
+    print(f"{'corner':<8} {'figure':<23} {'arc':<18} {'liberty':>8} {'derate':>7} {'derated':>8} {'rc':>7} {'ratio':>7}  result")
     made = failed = 0
     for corner in CORNERS:
         counts = check_corner(corner, arguments.lib.format(corner=corner), arguments.access.format(corner=corner),
@@ -425,7 +447,7 @@ def main(argv=None):
         made, failed, problems = made + counts[0], failed + counts[1], problems + counts[2]
 
     # Sum up
-    expected = len(CORNERS) * len(FIGURES)
+    expected = len(CORNERS) * (len(FIGURES) + len(TRANSITIONS))
     if made == expected and not failed and not problems:
         print(f"check-liberty: passed, {made} of {expected} comparisons in bounds")
         return 0

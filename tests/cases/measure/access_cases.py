@@ -272,6 +272,21 @@ half = {
 case("half", shapes=half)
 case("stalled_rise", shapes={(0, "qa0"): [(2.0, 0.0), (2.4, 1.2)]})
 
+# Write the pairs of unequal transitions, each in both orders
+# Each output of the pair starts at 1.8 ns and ramps over 0.625 or 0.375 ns, 0.5 or 0.3 ns from
+# 10% to 90%; the other reads ramp over 0.1 ns.
+SLOW_RAMP, LESS_SLOW_RAMP = 0.625, 0.375
+
+
+def ramp(start, stop, length):
+    return [(1.8, start), (1.8 + length, stop)]
+
+
+case("rise_transition_port_a", shapes={(0, "qa0"): ramp(0.0, VDD, SLOW_RAMP), (0, "qb7"): ramp(0.0, VDD, LESS_SLOW_RAMP)})
+case("rise_transition_port_b", shapes={(0, "qa0"): ramp(0.0, VDD, LESS_SLOW_RAMP), (0, "qb7"): ramp(0.0, VDD, SLOW_RAMP)})
+case("fall_transition_port_a", shapes={(0, "qa7"): ramp(VDD, 0.0, SLOW_RAMP), (0, "qb0"): ramp(VDD, 0.0, LESS_SLOW_RAMP)})
+case("fall_transition_port_b", shapes={(0, "qa7"): ramp(VDD, 0.0, LESS_SLOW_RAMP), (0, "qb0"): ramp(VDD, 0.0, SLOW_RAMP)})
+
 # Write the pairs of unequal releases
 # In the same-read cases QA[0] reads 1 and its ng twitches on after clk2 falls, as a
 # crowbar hazard would make it, so that both of its gates move in one release.
