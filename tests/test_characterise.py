@@ -22,6 +22,7 @@ FALLS = [fall + CLK2_RAMP_NS / 2 for _, fall in CLK2_PULSES]
 
 # Port A reads word 0 (0x00) and port B word 7 (0xff), and then the other way round
 READ = {("a", 0): 0, ("b", 0): 1, ("a", 1): 1, ("b", 1): 0}
+WORDS_READ = {("a", 0): 0, ("b", 0): 7, ("a", 1): 7, ("b", 1): 0}
 
 # Each driver turns on 0.3 ns after clk2 rises, in 0.1 ns
 TURN_ON_NS, TURN_ON_RAMP_NS = 0.3, 0.1
@@ -67,13 +68,24 @@ def clock_points(pulses):
     return points + [(STOP_NS, points[-1][1])]
 
 
-def bus_points(port, bit, drives):
+def every_bit(port, bit, evaluation):
+    return READ[port, evaluation]
+
+
+def stored(pattern):
+    """The value that each bit reads with words 0 and 7 at pattern."""
+    def values(port, bit, evaluation):
+        return pattern[WORDS_READ[port, evaluation]] >> bit & 1
+    return values
+
+
+def bus_points(port, bit, drives, values=every_bit):
     """The output, pull-up gate and pull-down gate of one bus over both evaluations."""
-    output = [(0.0, (1 - READ[port, 0]) * VDD)]
+    output = [(0.0, (1 - values(port, bit, 0)) * VDD)]
     gates = {"pg": [(0.0, VDD)], "ng": [(0.0, 0.0)]}
     for evaluation in (0, 1):
         drive = drives(port, bit, evaluation)
-        value = READ[port, evaluation]
+        value = values(port, bit, evaluation)
 
         # Ramp the output towards the value read
         before = output[-1][1]
@@ -92,13 +104,13 @@ def bus_points(port, bit, drives):
     return [points + [(STOP_NS, points[-1][1])] for points in (output, gates["pg"], gates["ng"])]
 
 
-def write_read(folder, drives=None, pulses=CLK2_PULSES):
+def write_read(folder, drives=None, pulses=CLK2_PULSES, values=every_bit):
     """read.dat of straight ramps, in seconds as ngspice writes it."""
     drives = drives or (lambda port, bit, evaluation: HAND[port, evaluation])
     curves = [clock_points(pulses)]
     for port in "ab":
         for bit in range(8):
-            curves += bus_points(port, bit, drives)
+            curves += bus_points(port, bit, drives, values)
 
     # Sample on a coarse grid and at every corner of the ramps
     corners = [time for points in curves for time, _ in points]
@@ -154,6 +166,25 @@ def test_read_arcs_against_hand_calculation(tmp_path):
         assert set(arcs[port]) == set(tables)
         for key, value in tables.items():
             assert arcs[port][key] == pytest.approx(value, abs=0.001), f"{key} of port {port}"
+
+
+@pytest.mark.parametrize("pattern, passes", [(1, True), (0, False)])
+def test_read_arcs_follow_the_stored_words(tmp_path, pattern, passes):
+    # With words 0x55 and 0xaa the bits of a bus move opposite ways, each as the hand calculation
+    # has it for its value and evaluation; read as 0x00 and 0xff, half the bits never cross.
+    print(f"read_arcs: a run with words 0x55 and 0xaa read as words {characterise.PATTERNS[pattern]}")
+    folder = write_read(tmp_path, values=stored(characterise.PATTERNS[1]))
+    if not passes:
+        with pytest.raises(MeasureError, match="does not pass"):
+            characterise.read_arcs(folder, characterise.PATTERNS[pattern])
+        return
+    arcs = characterise.read_arcs(folder, characterise.PATTERNS[pattern])
+
+    # Each bus reads both values in each evaluation, so each table takes the later evaluation
+    assert arcs["a"]["delay_rise"] == pytest.approx(1.100, abs=0.001)
+    assert arcs["a"]["delay_fall"] == pytest.approx(1.100, abs=0.001)
+    assert arcs["b"]["delay_rise"] == pytest.approx(1.125, abs=0.001)
+    assert arcs["b"]["transition_fall"] == pytest.approx(0.280, abs=0.001)
 
 
 @pytest.mark.parametrize("bit_0, bit_7", [(0.03, 0.01), (0.01, 0.03)])
@@ -366,8 +397,8 @@ def initial_conditions(deck):
     return {node: {"{vdd}": 1, "0": 0}[value] for node, value in found.items()}
 
 
-def deck(slew=0.1, load=0.05):
-    return characterise.read_deck("header.spice", "rf_8x8.spice", slew, load)
+def deck(slew=0.1, load=0.05, stored=characterise.PATTERNS[0]):
+    return characterise.read_deck("header.spice", "rf_8x8.spice", slew, load, stored)
 
 
 @pytest.mark.parametrize("slew", [0.05, 0.1, 0.4])
@@ -397,9 +428,10 @@ def test_read_deck_loads_every_output(load):
     assert capacitors == {output: [load] for output in outputs}
 
 
-def test_read_deck_buses_start_opposite_and_read_both_values():
-    print("read_deck: each bus starts at the opposite of its first read, and reads a 0 and a 1")
-    text = deck()
+@pytest.mark.parametrize("stored", characterise.PATTERNS)
+def test_read_deck_buses_start_opposite_and_read_both_values(stored):
+    print(f"read_deck: with words {stored} each bus starts at the opposite of its first read, and reads a 0 and a 1")
+    text = deck(stored=stored)
     levels = initial_conditions(text)
     clock = pwl(text, "vclk2")
     for port in "ab":
@@ -412,6 +444,7 @@ def test_read_deck_buses_start_opposite_and_read_both_values():
         for bit in range(8):
             for word in words:
                 assert levels[f"xdut.xarray_xs{bit}_xw{word}_qb"] == 1 - levels[f"xdut.xarray_xs{bit}_xw{word}_q"]
+            assert [levels[f"xdut.xarray_xs{bit}_xw{word}_q"] for word in (0, 7)] == [stored[0] >> bit & 1, stored[7] >> bit & 1]
             read = [levels[f"xdut.xarray_xs{bit}_xw{word}_q"] for word in words]
             assert sorted(read) == [0, 1], f"Q{port.upper()}[{bit}] reads {read}"
             assert levels[f"q{port}{bit}"] == 1 - read[0]
@@ -428,15 +461,28 @@ def fake_simulate(decks):
     def simulate(folder, text):
         decks[folder.name] = text
         if folder.name.startswith("read_"):
-            row, column = map(int, folder.name.split("_")[1:])
+            row, column, pattern = map(int, folder.name.split("_")[1:])
 
-            # Delay QA's rise by the table's position
+            # Delay QA's rise by the table's position with words 0x00 and 0xff
             def drives(port, bit, evaluation):
                 drive = HAND[port, evaluation]
                 if (port, evaluation) == ("a", 1):
                     drive = drive._replace(lag=table_value(row, column) - drive.ramp / 2)
                 return drive
-            write_read(folder, drives)
+
+            # With 0x55 and 0xaa, rise 0.05 ns earlier on QA and at 1.175 ns on QB
+            values = stored(characterise.PATTERNS[1])
+
+            def neighbours(port, bit, evaluation):
+                drive = HAND[port, evaluation]
+                if values(port, bit, evaluation):
+                    delay = table_value(row, column) - 0.05 if port == "a" else 1.175
+                    drive = drive._replace(lag=delay - drive.ramp / 2)
+                return drive
+            if pattern:
+                write_read(folder, neighbours, values=values)
+            else:
+                write_read(folder, drives)
         elif folder.name == "pins":
             write_pins(folder, {"rw": (characterise.INPUTS.index("rw") + 1.3, 90e-6)})
         else:
@@ -447,8 +493,11 @@ def fake_simulate(decks):
 
 
 def test_characterise_fills_tables_by_slew_and_load(tmp_path, monkeypatch):
-    # QA's delay_rise reads 0.9 + 0.1 * row + 0.02 * column, so a table read across is caught
-    print("characterise: nine read runs fill each table with rows by clk2 transition and columns by load")
+    # QA's delay_rise reads 0.9 + 0.1 * row + 0.02 * column with words 0x00 and 0xff and 0.05 ns
+    # less with 0x55 and 0xaa, so a table read across is caught. QB rises at 1.125 ns with the
+    # first words and at 1.175 ns with the second, so each bus takes the later of the two runs
+    # from another pair of words.
+    print("characterise: eighteen read runs fill each table with rows by clk2 transition and columns by load")
     decks = {}
     monkeypatch.setattr(characterise, "simulate", fake_simulate(decks))
     result = characterise.characterise(tmp_path, "header.spice", "rf_8x8.spice")
@@ -456,9 +505,11 @@ def test_characterise_fills_tables_by_slew_and_load(tmp_path, monkeypatch):
     assert result["loads_pf"] == [0.01, 0.05, 0.15]
     for row, slew in enumerate(result["slews_ns"]):
         for column, load in enumerate(result["loads_pf"]):
-            assert f"clk2 transition {slew} ns, load {load} pF" in decks[f"read_{row}_{column}"].splitlines()[0]
+            titles = [decks[f"read_{row}_{column}_{pattern}"].splitlines()[0] for pattern in (0, 1)]
+            assert titles == [f"Read arcs of rf_8x8, clk2 transition {slew} ns, load {load} pF, words 0x{first:02x} and 0x{second:02x}"
+                              for first, second in ((0x00, 0xFF), (0x55, 0xAA))]
             assert result["arcs"]["QA"]["delay_rise"][row][column] == pytest.approx(table_value(row, column), abs=0.001)
-            assert result["arcs"]["QB"]["delay_rise"][row][column] == pytest.approx(1.125, abs=0.001)
+            assert result["arcs"]["QB"]["delay_rise"][row][column] == pytest.approx(1.175, abs=0.001)
             assert result["arcs"]["QA"]["disable_rise"][row][column] == pytest.approx(0.480, abs=0.001)
     assert result["capacitance_pf"]["RW"] == pytest.approx(0.005, abs=1e-6)
     assert result["capacitance_pf"]["RFEN"] == 0

@@ -8,11 +8,13 @@
 # liberty.json there for rapidports.views.liberty and prints its figures at the access
 # bench's point.
 #
-# Read arcs: one run for each clk2 transition and output load of the tables. Each run
-# is the access bench's two evaluations with every bus loaded alike. Word 0 stores 0x00
-# and word 7 0xff, port A reads word 0 and port B word 7, and then the other way round,
-# so that every one of the 16 outputs reads a 0 and a 1 in each run. The other words
-# store 0xff, as in the access bench. The stored words, the precharged read bitlines,
+# Read arcs: two runs for each clk2 transition and output load of the tables, one for
+# each pair of words 0 and 7, and each table takes the later of the two. Each run is the
+# access bench's two evaluations with every bus loaded alike. Port A reads word 0 and port
+# B word 7, and then the other way round, so that every one of the 16 outputs reads a 0
+# and a 1 in each run. With 0x00 and 0xff each bus switches as one; with 0x55 and 0xaa,
+# the access bench's words, neighbouring bits switch opposite ways, which slows some
+# outputs at light loads. The other words store 0xff, as in the access bench. The stored words, the precharged read bitlines,
 # the input latches and the buses are preloaded with .ic, and the time steps are the
 # access bench's (at most 250 ps with trtol=1), so that at the bench's clk2 transition
 # and load a table gives the access bench's figures on the same netlist.
@@ -52,7 +54,7 @@ CLK2 = ((1.0, 5.0), (11.0, 15.0))
 CLK1 = ((7.0, 10.0),)
 CHANGE_NS = 6.0
 STOP_NS = 17.0
-STORED = {0: 0x00, 7: 0xFF}
+PATTERNS = ({0: 0x00, 7: 0xFF}, {0: 0x55, 7: 0xAA})
 OTHER = 0xFF
 READS = ({"a": 0, "b": 7}, {"a": 7, "b": 0})
 
@@ -87,8 +89,8 @@ def clock(name, pulses, ramp):
     return f"v{name} {name} 0 pwl(" + " ".join(f"{ns(time)} {value}" for time, value in points) + ")"
 
 
-def word(index):
-    return STORED.get(index, OTHER)
+def word(index, stored=PATTERNS[0]):
+    return stored.get(index, OTHER)
 
 
 def instance(inputs):
@@ -118,11 +120,12 @@ def head(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
 
 
-def read_deck(header, netlist, slew_ns, load_pf):
-    """The two evaluations of the read arcs with clk2 at slew_ns and load_pf on every output."""
+def read_deck(header, netlist, slew_ns, load_pf, stored=PATTERNS[0]):
+    """The two evaluations of the read arcs with clk2 at slew_ns, load_pf on every output and words 0 and 7 at stored."""
     first, second = READS
     ramp = slew_ns / (HIGH - LOW)
-    lines = head(f"Read arcs of rf_8x8, clk2 transition {slew_ns} ns, load {load_pf} pF", header, netlist)
+    title = f"Read arcs of rf_8x8, clk2 transition {slew_ns} ns, load {load_pf} pF, words 0x{stored[0]:02x} and 0x{stored[7]:02x}"
+    lines = head(title, header, netlist)
     lines += [
         "vdata data 0 0",
         "vrfs rfs 0 0",
@@ -142,10 +145,10 @@ def read_deck(header, netlist, slew_ns, load_pf):
     lines += [f"cq{port}{bit} q{port}{bit} 0 {load_pf}p" for port in PORTS for bit in range(BITS)]
 
     # stored words, and each bus at the opposite of its first read
-    nodes = stored_nodes(word, 0)
+    nodes = stored_nodes(lambda index: word(index, stored), 0)
     for port in PORTS:
         for bit in range(BITS):
-            nodes.append(f"v(q{port}{bit})={level(not word(first[port]) >> bit & 1)}")
+            nodes.append(f"v(q{port}{bit})={level(not word(first[port], stored) >> bit & 1)}")
     lines += ic_lines(nodes)
 
     vectors, lets = ["supply", "clk2"], ["let supply = v(vdd)"]
@@ -228,8 +231,8 @@ def first_crossing(time, values, level_v, rising, start, stop, what):
     return float(found[0])
 
 
-def read_arcs(folder):
-    """{bus: {table: value}} of one read run: the latest of the eight bits of each bus."""
+def read_arcs(folder, stored=PATTERNS[0]):
+    """{bus: {table: value}} of one read run with words 0 and 7 at stored: the latest of the eight bits of each bus."""
     names = ["supply", "clk2"] + [f"{kind}{port}{bit}" for port in PORTS for bit in range(BITS) for kind in ("q", "pg", "ng")]
     data = wrdata.read(folder / "read.dat", ["time"] + names)
     time = data["time"] * 1e9
@@ -242,7 +245,7 @@ def read_arcs(folder):
         stop = rising[evaluation + 1] if evaluation + 1 < len(rising) else time[-1]
         for port in PORTS:
             for bit in range(BITS):
-                value = word(read[port]) >> bit & 1
+                value = word(read[port], stored) >> bit & 1
                 output = data[f"q{port}{bit}"]
                 what = f"Q{port.upper()}[{bit}] in evaluation {evaluation}"
                 half = first_crossing(time, output, HALF * supply, bool(value), start, end, what)
@@ -306,9 +309,11 @@ def simulate(folder, deck):
 
 def characterise(root, header, netlist):
     runs = {}
-    for row, slew in enumerate(SLEWS_NS):
-        for column, load in enumerate(LOADS_PF):
-            runs[("read", row, column)] = (root / f"read_{row}_{column}", read_deck(header, netlist, slew, load))
+    for pattern, stored in enumerate(PATTERNS):
+        for row, slew in enumerate(SLEWS_NS):
+            for column, load in enumerate(LOADS_PF):
+                runs[("read", pattern, row, column)] = (root / f"read_{row}_{column}_{pattern}",
+                                                        read_deck(header, netlist, slew, load, stored))
     runs[("pins",)] = (root / "pins", pins_deck(header, netlist))
     for state in (0, 1):
         runs[("leakage", state)] = (root / f"leakage_{state}", leakage_deck(header, netlist, state))
@@ -322,10 +327,10 @@ def characterise(root, header, netlist):
                                  "disable_rise", "disable_fall")} for port in PORTS}
     for row in range(len(SLEWS_NS)):
         for column in range(len(LOADS_PF)):
-            arcs = read_arcs(folders[("read", row, column)])
+            found = [read_arcs(folders[("read", pattern, row, column)], stored) for pattern, stored in enumerate(PATTERNS)]
             for port in PORTS:
-                for key, value in arcs[port].items():
-                    tables[port][key][row][column] = round(value, 5)
+                for key in found[0][port]:
+                    tables[port][key][row][column] = round(max(arcs[port][key] for arcs in found), 5)
     return {
         "slews_ns": list(SLEWS_NS),
         "loads_pf": list(LOADS_PF),
