@@ -37,7 +37,7 @@ First review
    * - R6. Liberty characterisation and its check cannot fit in the CI budget at five corners.
      - Medium
      - Liberty is written for tt, ss_hot and ff_cold only, the three corners that static timing uses. The skewed corners are judged by the specification rows.
-     - Partly closed. ``make lib`` at commit e7f9fe8 characterised tt, ss_hot and ff_cold on the capacitance-only block, all 16 outputs from each run and the words preloaded with .ic, in 205.6, 195.4 and 249.9 s of ngspice CPU per corner, outside CI; CI runs only make check-liberty, under a second of CPU (doc/runs.rst, section Liberty). signoff's models check (signoff/regfile_lib.toml) is not written yet and stands in signoff/pending as ``regfile_lib:*``, so its arcs item has not run.
+     - Partly closed. ``make lib`` at commit 85ad83c characterised tt, ss_hot and ff_cold on the rc block, all 16 outputs from each run, two pairs of stored words and the words preloaded with .ic, in 4216.1, 3903.1 and 4560.1 s of ngspice CPU per corner, outside CI; CI runs only make check-liberty, under a second of CPU (doc/runs.rst, section Liberty). signoff's models check (signoff/regfile_lib.toml) is not written yet and stands in signoff/pending as ``regfile_lib:*``, so its arcs item has not run.
    * - R7. Periphery pfets drawn at 0.15 um length leak enough at ff_hot to break the standby leakage budget.
      - High
      - Every pfet that is off in standby is drawn at L >= 0.18 um or stacked. The leakage budget at ff_hot is 1.0 uA for the array, 1.5 uA for the decoders and wordline drivers, 1.5 uA for the slice periphery and 0.5 uA for control.
@@ -108,10 +108,10 @@ The third review read the timing half of the plan (steps 5b and 5c), the bus rel
      - High
      - The enable path is faster: a clk2 inverter of two fingers, a CLK2B driver of six, output enable drivers of two fingers fed by one shared complement stage, wider NAND and NOR devices and an output pfet of four fingers. The access bench prints bus_release (clk2 falling to both output devices of every measured bit off) and wordline_fall, each a row of the project's own held at 1.0 ns at the five table corners.
      - Covered. bus_release is 0.728 ns at ss_hot and wordline_fall 0.756 ns in ``signoff run signoff/regfile.toml`` in the CI run at commit bfe3522, and at the ss_cold crossing 0.864 and 0.833 ns, against 1.179 and 0.858 ns at ss_hot before the change (doc/runs.rst, section Read access, write and bus release). The pattern's release check comes with step 5c.
-   * - R15. A Liberty and an arcs check built on the capacitance-only block would state the clk2-to-output arc about 10% faster than the rc block.
+   * - R15. A Liberty and an arcs check built on the capacitance-only block would state the clk2-to-output arc about 10% faster than the rc block, and its output transitions faster still.
      - Medium
-     - Each Liberty comes with a late derate per corner for the clk2-to-output and disable arcs, the ratio of the rc access bench to the same bench on the capacitance-only block, with an own check against the rc figure.
-     - Covered by make check-liberty in make test: each Liberty's header carries late derates for the rise and the fall of clk2 to output and for the disable arc, and lib/rf_8x8__CORNER.sdc sets them; the guard fails a derated value below the rc figure of the same CI run. tests/test_check_liberty.py holds a derated value just below and just at the rc figure for each arc. Before the Liberty, signoff/regfile_capacitance.toml ran the access bench on the capacitance-only block for the ratio. ``signoff sim signoff/regfile_capacitance.toml access --corner tt,ss_hot --samples 0`` at commit bfe3522 gives read_access 1.345 and 1.906 ns and bus_release 0.484 and 0.659 ns, against 1.542 and 2.112 ns and 0.550 and 0.728 ns on the rc block in the CI run at the same commit: ratios of 1.15 and 1.11 for the access and 1.14 and 1.10 for the release (doc/runs.rst, section Read access, write and bus release).
+     - Each Liberty is characterised on the rc block, the netlist of the block benches. Its late derates cover only the spread of signoff's extraction between runs (Y4): each is the rc access bench's figure over the Liberty's own value at the bench's point, raised by 2% and at least 1.
+     - Covered by make check-liberty in make test: each derated delay must lie from the rc figure of the same CI run to 5% above it, and each output transition within 5% of it. tests/test_check_liberty.py holds a value just past each bound for every arc and transition. Before the Liberty, ``signoff sim signoff/regfile_capacitance.toml access --corner tt,ss_hot --samples 0`` at commit bfe3522 gave read_access 1.345 and 1.906 ns and bus_release 0.484 and 0.659 ns on the capacitance-only block, against 1.542 and 2.112 ns and 0.550 and 0.728 ns on the rc block in the CI run at the same commit (doc/runs.rst, section Read access, write and bus release).
 
 Findings of the slice step
 --------------------------
@@ -309,8 +309,8 @@ Fourth review
      - Open (step 6). ``make release-check`` exists and runs ``signoff run signoff/regfile.toml --release``; the models check joins it with the Liberty.
    * - R18. The CI guard would pass an optimistic or stale Liberty.
      - High
-     - Derates from 50%-to-50% delays, a disable arc of its own, a guard that fails below the rc figure or more than 5% above it, and a digest of the views. The derates are raised by 2% over the measured ratio, so that the spread of the rc figures between CI runs (Y4) does not put a derated value below the rc figure. A resized input latch moves the setup of md, which the guard does not compare; the digest catches it, because any change of the layout or of a schematic netlist fails the guard until make lib runs again.
-     - make check-liberty in make test. tests/test_check_liberty.py holds a derated value just below and at the rc figure, just under and just past 5% above it, for the rise, the fall and the disable; the worst bus in both orders; a changed view; a missing Liberty; a header without its run, digest or a derate; garbled files; and a missing or incomplete access log. tests/test_digest.py holds the same design written in another order, a moved shape, a changed netlist line and a changed comment line. The digest agreed between two builds in separate clones (doc/runs.rst, section Liberty).
+     - Derates from 50%-to-50% delays, a disable arc of its own, a guard that fails a derated delay below the rc figure or more than 5% above it and an output transition more than 5% either side of it, and a digest of the views. The derates are raised by 2% over the measured ratio, so that the spread of the rc figures between CI runs (Y4) does not put a derated value below the rc figure. A resized input latch moves the setup of md, which the guard does not compare; the digest catches it, because any change of the layout or of a schematic netlist fails the guard until make lib runs again.
+     - make check-liberty in make test. tests/test_check_liberty.py holds a derated value just below and at the rc figure, just under and just past 5% above it, for the rise, the fall and the disable, and a transition just inside and just past 5% either side of it; the worst bus in both orders; a missing transition table; a changed view; a missing Liberty; a header without its run, digest or a derate; garbled files; and a missing or incomplete access log. tests/test_digest.py holds the same design written in another order, a moved shape, a changed netlist line and a changed comment line. The digest agreed between two builds in separate clones (doc/runs.rst, section Liberty).
    * - R19. The datasheet check has no source for some figures.
      - Medium
      - Every figure of the datasheet names its source, and the check fails on one with none.
@@ -351,3 +351,7 @@ Findings of the pattern's repair and the sign-off cost
      - Medium
      - Open: the search's values stay out of the Liberty until a read passes only when its last output is valid no later than a set share after the same read with the input settled long before (a push-out criterion), and its write cases are run with the least clk2 pulse width. Listed in signoff/pending as views:liberty.
      - The search's run and its second calculation of the ADA setup (doc/runs.rst, section Setup and hold search); tests/test_constraints.py holds the judging of a step and the bisection.
+   * - Y6. Liberty transitions came from the capacitance-only block, up to 1.47 times too fast.
+     - High
+     - Characterised on the rc block, slower of two data patterns.
+     - make check-liberty holds each transition within 5% of the rc access bench.

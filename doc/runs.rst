@@ -1176,9 +1176,9 @@ Hand-over views
 Liberty
 ~~~~~~~
 
-``make lib`` at commit e7f9fe8 (on six cores, beside a CI run on the other two) wrote lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib and their late derates in lib/rf_8x8__CORNER.sdc, in 306 s of wall time and 18.7 CPU-minutes (/usr/bin/time), of which the rc extraction and the rc access runs for the derates took most. ``signoff sim signoff/regfile_characterise.toml characterise`` ran rapidports.views.characterise on rf_8x8 extracted with capacitance only, the netlist that signoff's models check simulates. At each corner it runs nine read runs, one for each clk2 transition (0.05, 0.1 and 0.4 ns from 10% to 90%) and load on every output (0.01, 0.05 and 0.15 pF), each the access bench's two evaluations with the time steps of the access bench, word 0 at 0x00 and word 7 at 0xff and the ports reading them one way and then the other, so that each of the 16 outputs reads a 0 and a 1 in every run; one run in which each input rises in turn with the block idle, for the pin capacitances; and one run for each data state of the leakage bench. The ngspice runs of the characteriser took 205.6 s of CPU at tt, 195.4 s at ss_hot and 249.9 s at ff_cold.
+``make lib`` at commit 85ad83c (on eight cores) wrote lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib and their late derates in lib/rf_8x8__CORNER.sdc, in 35 min 32 s of wall time and 222 CPU-minutes (/usr/bin/time), two short ngspice runs of the step study below sharing its last minutes. ``signoff sim signoff/regfile_characterise.toml characterise`` ran rapidports.views.characterise on rf_8x8 extracted with wire resistance, the netlist of the block benches. At each corner it runs eighteen read runs, one for each clk2 transition (0.05, 0.1 and 0.4 ns from 10% to 90%), load on every output (0.01, 0.05 and 0.15 pF) and pair of stored words. Each is the access bench's two evaluations with the time steps of the access bench. Words 0 and 7 hold 0x00 and 0xff in one run of each pair and the access bench's 0x55 and 0xaa in the other, and the ports read them one way and then the other, so that each of the 16 outputs reads a 0 and a 1 in every run. Each table takes the later of the two runs. One more run raises each input in turn with the block idle, for the pin capacitances, and one run for each data state of the leakage bench gives the leakage. The ngspice runs of the characteriser took 4216.1 s of CPU at tt, 3903.1 s at ss_hot and 4560.1 s at ff_cold.
 
-The Liberty's values at the access bench's clk2 transition (0.1 ns) and load (50 fF), the later of QA and QB, and the derates (each the ratio of ``signoff sim signoff/regfile.toml access`` to ``signoff sim signoff/regfile_capacitance.toml access`` at the same commit, 50% to 50%, raised by 2% and rounded up to a thousandth):
+The Liberty's values at the access bench's clk2 transition (0.1 ns) and load (50 fF), the later of QA and QB, against the access bench of the same ``make lib`` (``signoff sim signoff/regfile.toml access``), and the derates, each the access bench's figure over the Liberty's value, 50% to 50%, raised by 2%, rounded up to a thousandth and at least 1:
 
 .. list-table::
    :header-rows: 1
@@ -1187,43 +1187,45 @@ The Liberty's values at the access bench's clk2 transition (0.1 ns) and load (50
      - clk2 to output rise / fall (ns)
      - Transition rise / fall (ns)
      - Disable (ns)
-     - Access bench rc, rise / fall / bus_release (ns)
-     - Access bench capacitance only (ns)
+     - Access bench rise / fall / bus_release (ns)
+     - Access bench transition rise / fall (ns)
      - Late derates rise / fall / disable
    * - tt
-     - 1.196 / 0.964
-     - 0.285 / 0.258
-     - 0.486
-     - 1.341 / 1.064 / 0.551
-     - 1.182 / 0.966 / 0.478
-     - 1.158 / 1.124 / 1.176
+     - 1.350 / 1.064
+     - 0.349 / 0.312
+     - 0.563
+     - 1.342 / 1.063 / 0.550
+     - 0.348 / 0.308
+     - 1.014 / 1.020 / 1.000
    * - ss_hot
-     - 1.716 / 1.433
-     - 0.364 / 0.396
-     - 0.672
-     - 1.869 / 1.538 / 0.742
-     - 1.696 / 1.435 / 0.661
-     - 1.125 / 1.094 / 1.145
+     - 1.885 / 1.537
+     - 0.432 / 0.455
+     - 0.758
+     - 1.870 / 1.539 / 0.740
+     - 0.432 / 0.449
+     - 1.012 / 1.022 / 1.000
    * - ff_cold
-     - 0.821 / 0.652
-     - 0.211 / 0.186
-     - 0.344
-     - 0.949 / 0.738 / 0.402
-     - 0.811 / 0.653 / 0.339
-     - 1.194 / 1.153 / 1.210
+     - 0.959 / 0.738
+     - 0.275 / 0.229
+     - 0.408
+     - 0.951 / 0.738 / 0.400
+     - 0.275 / 0.226
+     - 1.012 / 1.021 / 1.001
 
-Over the grid the clk2-to-output rise at tt runs from 1.090 ns (0.05 ns transition, 10 fF) to 1.464 ns (0.4 ns, 150 fF). The pin capacitances are 2.8 to 3.0 fF on MD, 5.8 to 6.4 fF on Y, 9.6 fF on CLK2 and 14.2 fF on CLK1. The leakage with every bit at 0 and at 1 is 2.076 and 2.083 nA at tt, 47.77 and 49.50 nA at ss_hot and 2.282 and 2.233 nA at ff_cold; at tt and ff_cold a copy of the run held for 30 ns gives the same current within 0.2%, so the 3 ns run has settled. OpenSTA (read_liberty) and Yosys (read_liberty -lib) read all three files with no warning.
+Over the grid the clk2-to-output rise at tt runs from 1.191 ns (0.05 ns transition, 10 fF) to 1.667 ns (0.4 ns, 150 fF), and the rise transition from 0.117 to 0.903 ns. The two pairs of words differ by at most 8%, at the lightest load: at tt, 0.05 ns and 10 fF, QB falls in 0.149 ns with 0x55 and 0xaa against 0.138 ns with 0x00 and 0xff, while QA's fall is the other way round (0.169 against 0.178 ns). A third arrangement, both ports reading word 0 at 0x55 in the first evaluation, gave QB's rise at that point as 0.113 ns, inside the table. The pin capacitances are 2.7 to 3.0 fF on MD, 5.7 to 6.4 fF on Y, 9.6 to 9.7 fF on CLK2 and 14.2 to 14.3 fF on CLK1. The leakage with every bit at 0 and at 1 is 2.075 and 2.083 nA at tt, 47.75 and 49.48 nA at ss_hot and 2.280 and 2.231 nA at ff_cold. OpenSTA (read_liberty) and Yosys (read_liberty -lib) read all three files with no warning.
 
-Second simulation: at tt the characteriser's rise of 1.196 ns at the bench's point and the capacitance-only access bench's read_rise50_ns of 1.182 ns agree within 1.2%, and its fall of 0.964 ns and read_fall50_ns of 0.966 ns within 0.2%; the two take different stored words and the Liberty the latest of all 16 outputs, where the bench times bits 0 and 7 (tests/test_liberty.py holds both numbers). A swapped edge would be 18% off.
+The read runs take steps of up to 250 ps with trtol=1, as the access bench does. A copy of the tt run at 0.05 ns and 10 fF with 0x55 and 0xaa, cut after the first evaluation and run with steps of at most 10 ps (``ngspice -b`` in a copy of the run folder, with signoff's start-up file), gives every output transition 3 to 7% shorter and every delay 0.2 to 0.7% shorter, so the table's fastest entries read slow by that much.
+
+Second simulation: at tt the Liberty's later rise of 1.350 ns at the bench's point and the access bench's read_rise50_ns of 1.342 ns agree within 0.6%, its fall of 1.064 ns and read_fall50_ns of 1.063 ns within 0.1%, and its rise and fall transitions of 0.349 and 0.312 ns and the bench's 0.348 and 0.308 ns within 1.3%. The two runs come from separate extractions, and the Liberty takes the latest of all 16 outputs where the bench times bits 0 and 7 (tests/test_liberty.py holds the numbers). A swapped edge would be 10 to 27% off.
 
 Each Liberty carries the digest of the views it came from (rapidports.views.digest: the shapes and instances of every cell under rf_8x8 in build/gds/rf_8x8.gds read with klayout.db, and the schematic netlists ``build/netlist/rf_*.spice`` without their comment lines, which hold the schematic's absolute path). It was sha256:c6d569e3...7500b768 in this worktree, in a clean clone of commit b0a7878 (the same design) built on its own, and in a copy of the GDS written again by klayout; a copy with one box of rf_bitcell moved by 5 nm gave another.
 
-``make check-liberty``, run on these files against the rc access runs of the same ``make lib``, passes with every derated value between 1.018 and 1.038 times the rc figure. In the clean clone of the CI run at commit 0938130, after that run, ``python -m rapidports.views.check_liberty`` took 0.19 s of CPU (/usr/bin/time), and within that CI run every derated value lay between 1.018 and 1.040 times its rc figure. The disable arc sits highest, because the Liberty's release of all 16 outputs switching together is 1.4 to 1.7% later than the access bench's on the same netlist; with the 2% raise and the spread of the rc figures between CI runs (doc/design_review.rst, Y4) it keeps about 1% below the bound of 5%.
+``make check-liberty``, run on these files against the rc access runs of the same ``make lib`` (its post script run again on their access.dat for the transitions), passes with every derated delay between 1.020 and 1.024 times the rc figure and every transition between 0.9995 and 1.015 times it. In the clean clone of the CI run at commit 0938130, after that run, ``python -m rapidports.views.check_liberty`` took 0.19 s of CPU (/usr/bin/time). The disable arc sits highest, because the Liberty's release of all 16 outputs switching together is 1.9 to 2.4% later than the access bench's; with the spread of the rc figures between CI runs (doc/design_review.rst, Y4) it keeps about 2.6% below the bound of 5%.
 
 Setup and hold search
 ^^^^^^^^^^^^^^^^^^^^^
 
-rapidports.views.constraints, the bench constraints of signoff/regfile_characterise.toml, searches the setup and hold of every input at one grid point (clock and data transitions of 0.1 ns, 50 fF on every output) on the capacitance-only block: each case runs one ngspice fed through a pipe, which alters the moving source before each short transient, and a bisection takes the two ends of a fixed bracket (the top must pass and the bottom fail, or the search is undecided and the run fails) and 7 halvings, a resolution of 0.027 to 0.055 ns. A read passes when every bus bit is past 90% or 10% of VDD 3 ns after clk2 rises, a write when the addressed word holds the new value and every other word its old one at the end of the run. It ran with a copy of signoff/regfile_characterise.toml holding the bench (``signoff sim build/constraints.toml constraints --corner tt,ss_hot,ff_cold --samples 0``, on the tree of commit 83dd8b7 with the module as committed after it), all 21 searches decided at each corner, in 1368, 1407 and 1983 s of ngspice CPU at tt, ss_hot and ff_cold, twelve ngspice runs sharing six cores. The largest value of each pin (ns; setup and hold of ADA, ADB, RFEN and RW against clk2 rising and falling, of MD, Y and RFS against clk1 falling):
+rapidports.views.constraints, the bench constraints of signoff/regfile_characterise.toml, searches the setup and hold of every input at one grid point (clock and data transitions of 0.1 ns, 50 fF on every output) on the netlist of that configuration, the rc block since commit a4663b1 and the capacitance-only block in the run below: each case runs one ngspice fed through a pipe, which alters the moving source before each short transient, and a bisection takes the two ends of a fixed bracket (the top must pass and the bottom fail, or the search is undecided and the run fails) and 7 halvings, a resolution of 0.027 to 0.055 ns. A read passes when every bus bit is past 90% or 10% of VDD 3 ns after clk2 rises, a write when the addressed word holds the new value and every other word its old one at the end of the run. It ran with a copy of signoff/regfile_characterise.toml holding the bench (``signoff sim build/constraints.toml constraints --corner tt,ss_hot,ff_cold --samples 0``, on the tree of commit 83dd8b7 with the module as committed after it), all 21 searches decided at each corner, in 1368, 1407 and 1983 s of ngspice CPU at tt, ss_hot and ff_cold, twelve ngspice runs sharing six cores. The largest value of each pin (ns; setup and hold of ADA, ADB, RFEN and RW against clk2 rising and falling, of MD, Y and RFS against clk1 falling):
 
 .. list-table::
    :header-rows: 1

@@ -405,22 +405,26 @@ def test_main_with_characterisation_of_another_corner(tmp_path, monkeypatch, cap
 
 # Second simulation
 
-# delay_rise and delay_fall at clk2 transition 0.1 ns and load 0.05 pF, from
-# build/signoff/regfile_characterise.sim.characterise/spec/characterise/tt/liberty.json
-CHARACTERISED_RISE = {"QA": 1.16603, "QB": 1.19636}
-CHARACTERISED_FALL = {"QA": 0.96437, "QB": 0.93386}
+# Values at clk2 transition 0.1 ns and load 0.05 pF, from
+# build/signoff/regfile_characterise.sim.characterise/spec/characterise/tt/liberty.json of make lib at commit 85ad83c
+CHARACTERISED = {
+    "delay_rise": {"QA": 1.31758, "QB": 1.34995}, "delay_fall": {"QA": 1.06364, "QB": 1.03089},
+    "transition_rise": {"QA": 0.34861, "QB": 0.33744}, "transition_fall": {"QA": 0.31195, "QB": 0.29764},
+}
 
-# read_rise50_ns and read_fall50_ns of build/signoff/regfile_capacitance.sim.access/spec/access/tt/post.log
-ACCESS_RISE, ACCESS_FALL = 1.182, 0.966
+# The access bench on the rc block at tt in the same make lib: read_rise50_ns and read_fall50_ns of
+# build/signoff/regfile.sim.access/spec/access/tt/post.log, and the transitions that the post script
+# prints from its access.dat
+ACCESS = {"delay_rise": 1.342, "delay_fall": 1.063, "transition_rise": 0.348, "transition_fall": 0.308}
 
 
-def test_characterised_rise_agrees_with_access_bench():
+@pytest.mark.parametrize("edge, other", [("delay_rise", "delay_fall"), ("transition_rise", "transition_fall")])
+def test_characterised_value_agrees_with_access_bench(edge, other):
     # The access bench runs at the table's middle point on the same netlist, and its figure is the
-    # later of the two ports, so the later bus of the table must agree with it within 5%. The fall
-    # is about 20% shorter, so the same check tells a swapped edge apart.
-    rise, fall = max(CHARACTERISED_RISE.values()), max(CHARACTERISED_FALL.values())
-    print(f"tt: delay_rise {rise} ns against read_rise50_ns {ACCESS_RISE} ns of the access bench")
-    assert rise / ACCESS_RISE == pytest.approx(1, abs=0.05)
-    assert fall / ACCESS_FALL == pytest.approx(1, abs=0.05)
-    assert fall / ACCESS_RISE != pytest.approx(1, abs=0.05)
-    assert rise / ACCESS_FALL != pytest.approx(1, abs=0.05)
+    # later of the two ports, so the later bus of the table must agree with it within 5%. The
+    # falls are 11 to 21% shorter, so the same check tells a swapped edge apart.
+    print(f"tt: {edge} {max(CHARACTERISED[edge].values())} ns against {ACCESS[edge]} ns of the access bench")
+    for name in (edge, other):
+        assert max(CHARACTERISED[name].values()) / ACCESS[name] == pytest.approx(1, abs=0.05)
+    assert max(CHARACTERISED[edge].values()) / ACCESS[other] != pytest.approx(1, abs=0.05)
+    assert max(CHARACTERISED[other].values()) / ACCESS[edge] != pytest.approx(1, abs=0.05)
