@@ -355,3 +355,7 @@ Findings of the pattern's repair and the sign-off cost
      - High
      - Characterised on the rc block, slower of two data patterns.
      - make check-liberty holds each transition within 5% of the rc access bench.
+   * - Y7. The README stated no input timing, and the setup search's capacitance-only values read as the block's setup.
+     - Medium
+     - The README states the pattern's verified timing; doc/runs.rst marks the values.
+     - The pattern at the five table corners in CI.

@@ -1259,7 +1259,7 @@ rapidports.views.constraints, the bench constraints of signoff/regfile_character
      - 0.531 / -0.188
      - 0.156 / -0.062
 
-These values do not enter the Liberty. The read criterion lets an address or rfen arrive after clk2 rises and still pass, because the bus only has to be valid at the sample, 3 ns after clk2, where the Liberty's clk2-to-output arc assumes the inputs settled: a setup taken from it would give static timing false slack on the output (doc/design_review.rst, Y5). A second calculation of the ADA setup of a read from word 0 to word 7, the address-to-RWLA[7] delay plus RWLA[7] to the last QA bit at 90% less the 3 ns sample, read off separate runs, gives -1.116, -0.290 and -1.700 ns at tt, ss_hot and ff_cold against the search's -1.055, -0.195 and -1.641 ns for that case, so the search does what its criterion says. The write hold of ADA is negative, where the plan expected it to rest on the wordline fall: at tt the address takes 0.83 ns from ADA at 50% to the old WWL[0] falling through 50%, and clk2 falling takes 0.37 to 0.41 ns to bring WWL[7] through 50%, so the decoder is slower than the wordline fall. At -0.94 ns WWL[7] peaked at 71% of VDD and word 7 kept its value; at -0.97 ns it peaked at 77% and every bit of word 7 flipped. That margin rests on the decoder staying slower than the clk2 term, and in these runs clk2 stays high for 4 ns, so the write of the old word had long completed.
+These are values of the capacitance-only block, shorter than the block with wire resistance needs, and no setup to design to: on the rc block md, y and rfs changing 1 ns before clk1 falls lost a write at ss_hot (doc/design_review.rst, X1), where this table gives at most 0.531 ns. They do not enter the Liberty. The read criterion lets an address or rfen arrive after clk2 rises and still pass, because the bus only has to be valid at the sample, 3 ns after clk2, where the Liberty's clk2-to-output arc assumes the inputs settled: a setup taken from it would give static timing false slack on the output (doc/design_review.rst, Y5). A second calculation of the ADA setup of a read from word 0 to word 7, the address-to-RWLA[7] delay plus RWLA[7] to the last QA bit at 90% less the 3 ns sample, read off separate runs, gives -1.116, -0.290 and -1.700 ns at tt, ss_hot and ff_cold against the search's -1.055, -0.195 and -1.641 ns for that case, so the search does what its criterion says. The write hold of ADA is negative, where the plan expected it to rest on the wordline fall: at tt the address takes 0.83 ns from ADA at 50% to the old WWL[0] falling through 50%, and clk2 falling takes 0.37 to 0.41 ns to bring WWL[7] through 50%, so the decoder is slower than the wordline fall. At -0.94 ns WWL[7] peaked at 71% of VDD and word 7 kept its value; at -0.97 ns it peaked at 77% and every bit of word 7 flipped. That margin rests on the decoder staying slower than the clk2 term, and in these runs clk2 stays high for 4 ns, so the write of the old word had long completed.
 
 Not characterised yet, and listed in signoff/pending as views:liberty: setup and hold, the least pulse widths, the least gaps between the clocks (R20) and the energy of a read and a write. signoff's models check of these files (``regfile_lib:*``) comes with the release check.
 

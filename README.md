@@ -141,6 +141,8 @@ rf_8x8 places rf_array_8x8 over rf_decoder_8 and rf_control, which sit side by s
 
 The block holds 64 bits in 4164.9 um2, 65.1 um2 a bit. Its schematic xschem/rf_8x8.sch and the symbol xschem/rf_8x8.sym that integration takes are typed out by xschem/arrays.py, and its LEF abstract build/lef/rf_8x8.lef by rapidports.views.lef from the layout; tests/test_views.py holds the port names and order of the symbol, the schematic, the LEF and the layout against each other. signoff extracts the block with wire resistance, and every bench of the block runs on that netlist.
 
+The block is verified with every input changing as clk1 rises, in the 7 ns cycle of the pattern: clk1 high for 2 ns, clk2 rising 0.5 ns after clk1 falls and high for 3.5 ns, and the next clk1 rising 1 ns after clk2 falls. So md, y and rfs settle 2 ns before clk1 falls, ada, adb, rfen and rw settle 2.5 ns before clk2 rises, and every input holds until the next clk1 rises. In this timing the pattern passes at the five table corners and at ss, 1.62 V, -40 C (doc/runs.rst, section Pattern and all-words run). Shorter setups and holds are not characterised, and you must not rely on them. In a 5.5 ns cycle, with the inputs changing 1 ns before clk1 falls and 1.3 ns before clk2 rises, the pattern lost a write at ss_hot and 50 read bits at ss, 1.62 V, -40 C (doc/design_review.rst, X1).
+
 ### Liberty
 
 lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib are generated views, committed with their generator (make lib, above) and named after the corners that static timing uses. They come from the block extracted with wire resistance, the netlist of the block benches, with words 0 and 7 at 0x00 and 0xff and again at 0x55 and 0xaa, each table taking the slower of the two. They hold the three-state enable arcs of clk2 to QA and QB (delay and transition, by clk2 transition and output load), the disable arcs of clk2 falling, the capacitance of every input pin and the leakage; setup and hold, pulse widths, the gaps between the clocks and the energy are not characterised yet (signoff/pending). signoff extracts the block anew in every run, and the access bench's delays move by about 1% between runs, so each Liberty's header gives late derates for a rising and a falling output and for the disable arc (1.000 to 1.022, doc/runs.rst, section Liberty), and lib/rf_8x8__CORNER.sdc sets them with set_timing_derate on the instances that you name in rf_8x8_instances. The transition tables take no derate. The behavioural Verilog carries the same delays in a specify block, min:typ:max from ff_cold, tt and ss_hot.
