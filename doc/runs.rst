@@ -1502,6 +1502,8 @@ The row pattern_release is now made by the access bench from the output devices 
 CI time on two cores
 --------------------
 
+On a slower machine of the same kind, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit c91720c with an empty HOME, otherwise idle throughout, ended green in 69 min 55 s of wall time and 134.0 CPU-minutes (7924 s user and 119 s system time from /usr/bin/time), 19 min 55 s past the bound of 50 minutes. The speed reference benches/stage_delay.sp took 8.31 s of CPU against 4.15 to 7.41 s in the runs below, and the kernel counted no stolen time. Within it ``signoff run signoff/regfile.toml`` took 68.4 min of wall time and 132.2 CPU-minutes, 955 references, against 1047 to 1236 references in the runs below, so the cost in references did not grow. The two cores were busy throughout (132.2 CPU-minutes in 68.4 minutes), so only a cut of the CPU, not another order of the runs, would shorten it. pytest passed 924 tests with 1 expected failure, check-verilog agreed on all 1536 bits and check-liberty passed 15 of 15 comparisons, its derated delays 1.018 to 1.024 times the rc figure and its transitions 1.000 to 1.015 times it.
+
 After the levers, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit a039949 with an empty HOME, on a machine otherwise idle throughout, ended green in 45 min 33 s of wall time and 86.7 CPU-minutes (5117 s user and 85 s system time from /usr/bin/time), 11% less than at commit 8b87ec3 on the same machine and 4 min 27 s inside the bound of 50 minutes. The speed reference benches/stage_delay.sp took 4.15 s of CPU at its start. Within it ``signoff run signoff/regfile.toml`` took 44.6 min of wall time and 85.5 CPU-minutes, 1236 times the reference, of which the specification rows took 2562 s and the faults 117 s, and ``signoff run signoff/primitives.toml`` took 0.3 min and 0.3 CPU-minutes, side by side; the CI log's total is 85.8 CPU-minutes, 1240 references. Its budget and figures are in section Sign-off cost, subsections Budget and Figures before and after the levers.
 
 Before the levers of section Sign-off cost, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 8b87ec3 with an empty HOME ended green in 51 min 23 s of wall time and 98.1 CPU-minutes (5790 s user and 96 s system time from /usr/bin/time), past the bound of 50 minutes. Within it ``signoff run signoff/regfile.toml`` took 50.4 min of wall time and 96.7 CPU-minutes. Other simulations of this work ran on other cores of the machine during its first 15 to 20 minutes, so that run is not on an idle machine throughout.
