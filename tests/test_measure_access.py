@@ -183,22 +183,31 @@ def test_half_supply_crossings_by_hand():
     assert "not valid" not in done.stderr
 
 
-@pytest.mark.parametrize("case, figure, setting, other", [
-    ("access_port_a", "read_rise50_ns", "QA[0] of word 0 in evaluation 0", "QB[7] of word 7 in evaluation 0"),
-    ("access_port_b", "read_rise50_ns", "QB[7] of word 7 in evaluation 0", "QA[0] of word 0 in evaluation 0"),
-    ("access_fall_port_a", "read_fall50_ns", "QA[7] of word 0 in evaluation 0", "QB[0] of word 7 in evaluation 0"),
-    ("access_fall_port_b", "read_fall50_ns", "QB[0] of word 7 in evaluation 0", "QA[7] of word 0 in evaluation 0"),
-])
-def test_later_half_supply_crossing_sets_the_figure(case, figure, setting, other):
+A0, B7 = "QA[0] of word 0 in evaluation 0", "QB[7] of word 7 in evaluation 0"
+A7, B0 = "QA[7] of word 0 in evaluation 0", "QB[0] of word 7 in evaluation 0"
+
+
+@pytest.mark.parametrize("case, figure, other_figure, value, rest, setting, other", [
     # One read of the pair is valid 2.000 ns after clk2 and the other 1.600 ns, each on a 0.1 ns
     # ramp that passes half the supply 0.04 ns earlier. The remaining six pass it at 1.160 ns.
-    print(f"{case}: {setting} sets {figure} at 1.960 ns over {other} at 1.560 ns")
+    ("access_port_a", "read_rise50_ns", "read_fall50_ns", 1.960, 1.160, A0, B7),
+    ("access_port_b", "read_rise50_ns", "read_fall50_ns", 1.960, 1.160, B7, A0),
+    ("access_fall_port_a", "read_fall50_ns", "read_rise50_ns", 1.960, 1.160, A7, B0),
+    ("access_fall_port_b", "read_fall50_ns", "read_rise50_ns", 1.960, 1.160, B0, A7),
+    # One output of the pair ramps over 0.625 ns end to end, 0.5 ns from 10% to 90%, and the other
+    # over 0.375 ns (0.3 ns). The remaining reads ramp over 0.1 ns (0.08 ns).
+    ("access_rise_transition_port_a", "read_rise_transition_ns", "read_fall_transition_ns", 0.5, 0.08, A0, B7),
+    ("access_rise_transition_port_b", "read_rise_transition_ns", "read_fall_transition_ns", 0.5, 0.08, B7, A0),
+    ("access_fall_transition_port_a", "read_fall_transition_ns", "read_rise_transition_ns", 0.5, 0.08, A7, B0),
+    ("access_fall_transition_port_b", "read_fall_transition_ns", "read_rise_transition_ns", 0.5, 0.08, B0, A7),
+])
+def test_later_read_of_a_pair_sets_the_figure(case, figure, other_figure, value, rest, setting, other):
+    print(f"{case}: {setting} sets {figure} at {value:.3f} ns over {other}")
     done = post(case)
     found = figures(done)
-    other_figure = "read_fall50_ns" if figure == "read_rise50_ns" else "read_rise50_ns"
-    assert found[figure] == pytest.approx(1.960, abs=0.001)
-    assert found[other_figure] == pytest.approx(1.160, abs=0.001)
-    assert f"{setting} sets {figure} at 1.960 ns" in done.stderr
+    assert found[figure] == pytest.approx(value, abs=0.001)
+    assert found[other_figure] == pytest.approx(rest, abs=0.001)
+    assert f"{setting} sets {figure} at {value:.3f} ns" in done.stderr
     assert f"{other} sets {figure}" not in done.stderr
 
 
@@ -224,25 +233,6 @@ def test_read_stalled_between_half_and_valid_fails():
     # the way down 1.2 ns after clk2: 1.2 - 0.005 = 1.195 ns.
     assert found["read_rise_transition_ns"] == pytest.approx(10.0, abs=0.001)
     assert found["read_fall_transition_ns"] == pytest.approx(1.195, abs=0.001)
-
-
-@pytest.mark.parametrize("case, figure, setting, other", [
-    ("access_rise_transition_port_a", "read_rise_transition_ns", "QA[0] of word 0 in evaluation 0", "QB[7] of word 7 in evaluation 0"),
-    ("access_rise_transition_port_b", "read_rise_transition_ns", "QB[7] of word 7 in evaluation 0", "QA[0] of word 0 in evaluation 0"),
-    ("access_fall_transition_port_a", "read_fall_transition_ns", "QA[7] of word 0 in evaluation 0", "QB[0] of word 7 in evaluation 0"),
-    ("access_fall_transition_port_b", "read_fall_transition_ns", "QB[0] of word 7 in evaluation 0", "QA[7] of word 0 in evaluation 0"),
-])
-def test_slower_transition_sets_the_figure(case, figure, setting, other):
-    # One output of the pair ramps over 0.625 ns end to end, 0.5 ns from 10% to 90%, and the other
-    # over 0.375 ns (0.3 ns). The remaining reads ramp over 0.1 ns (0.08 ns).
-    print(f"{case}: {setting} sets {figure} at 0.500 ns over {other} at 0.300 ns")
-    done = post(case)
-    found = figures(done)
-    other_figure = "read_fall_transition_ns" if figure == "read_rise_transition_ns" else "read_rise_transition_ns"
-    assert found[figure] == pytest.approx(0.5, abs=0.001)
-    assert found[other_figure] == pytest.approx(0.08, abs=0.001)
-    assert f"{setting} sets {figure} at 0.500 ns" in done.stderr
-    assert f"{other} sets {figure}" not in done.stderr
 
 
 @pytest.mark.parametrize("case, setting", [

@@ -24,19 +24,16 @@ MARGIN = 0.05
 # hair either side of it. This much is forgiven.
 ROUNDING_NS = 1e-9
 
-# Figure of the post log, Liberty arcs taken at their worst and the derate applied
+# Figure of the post log, Liberty arcs taken at their worst and the derate applied; a
+# transition takes none
 FIGURES = (
     ("read_rise50_ns", "three_state_enable", ("cell_rise",), "derate_late_rise"),
     ("read_fall50_ns", "three_state_enable", ("cell_fall",), "derate_late_fall"),
     ("bus_release_ns", "three_state_disable", ("cell_rise", "cell_fall"), "derate_late_disable"),
+    ("read_rise_transition_ns", "three_state_enable", ("rise_transition",), None),
+    ("read_fall_transition_ns", "three_state_enable", ("fall_transition",), None),
 )
-DERATES = tuple(derate for *_, derate in FIGURES)
-
-# Transitions of the post log and the Liberty tables that give them, taken at their worst
-TRANSITIONS = (
-    ("read_rise_transition_ns", "three_state_enable", ("rise_transition",)),
-    ("read_fall_transition_ns", "three_state_enable", ("fall_transition",)),
-)
+DERATES = tuple(derate for *_, derate in FIGURES if derate)
 
 # Tables that each timing group of an output bus must hold
 TABLES = {
@@ -383,7 +380,7 @@ def check_corner(corner, lib_path, log_path, built_digest):
         return 0, 0, problems + 1
 
     made = failed = 0
-    for name, kind, tables, derate_name in FIGURES + tuple((*transition, None) for transition in TRANSITIONS):
+    for name, kind, tables, derate_name in FIGURES:
         try:
             rc = figure(logged, name, log_path)
             candidates = [(arcs[bus, kind, table_name].at(BENCH_SLEW_NS, BENCH_LOAD_PF, f"{lib_path}, {kind} {table_name} of {bus}"),
@@ -447,7 +444,7 @@ def main(argv=None):
         made, failed, problems = made + counts[0], failed + counts[1], problems + counts[2]
 
     # Sum up
-    expected = len(CORNERS) * (len(FIGURES) + len(TRANSITIONS))
+    expected = len(CORNERS) * len(FIGURES)
     if made == expected and not failed and not problems:
         print(f"check-liberty: passed, {made} of {expected} comparisons in bounds")
         return 0

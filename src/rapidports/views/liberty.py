@@ -14,15 +14,12 @@ from pathlib import Path
 
 import jinja2
 
+from rapidports.views.characterise import BENCH_LOAD_PF, BENCH_SLEW_NS
 from rapidports.views.digest import DigestError, views_digest
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 PROCESS = {"tt": "tt", "ss_hot": "ss", "ff_cold": "ff"}
-
-# The access bench's clk2 transition from 10% to 90% (ns) and the load of every output (pF),
-# a point of the characterisation's grid
-BENCH_SLEW_NS, BENCH_LOAD_PF = 0.1, 0.05
 
 # Each derate is the ratio of the access bench's figure to the latest of the Liberty's
 # values at the bench's point, raised by this share, rounded up to three decimals and at
@@ -90,9 +87,9 @@ def derates(rc_log, data, path):
     found, parts = {}, []
     for key, name, tables in DERATES:
         late = figure(rc, name, rc_log)
-        table = max(data["arcs"][bus][table][row][column] for bus in OUTPUT_BUSES for table in tables)
-        found[key] = derate(late, table)
-        parts.append(f"{name} {late:.3f}/{table:.3f} = {late / table:.4f}")
+        value = max(data["arcs"][bus][table][row][column] for bus in OUTPUT_BUSES for table in tables)
+        found[key] = derate(late, value)
+        parts.append(f"{name} {late:.3f}/{value:.3f} = {late / value:.4f}")
     return found, parts
 
 
