@@ -18,7 +18,7 @@ LEFS := $(ROW_CELLS:%=build/lef/%.lef) build/lef/rf_site.lef build/lef/rf_8x8.le
 
 XSCHEM := xschem -n -s -q -x -r --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all venv gds netlist lef verilog views primitives test pytest check-ties check-layout check-fanout check-verilog check-liberty lib signoff release-check pending clean
+.PHONY: all venv gds netlist lef verilog views primitives test pytest check-ties check-layout check-fanout check-verilog check-liberty lib check-lib-step signoff release-check pending clean
 
 all: views
 
@@ -109,6 +109,13 @@ lib: gds netlist lef
 	$(PY) -m rapidports.views.liberty \
 		--run "make lib at commit $(LIB_COMMIT): signoff sim signoff/regfile_characterise.toml characterise --corner $(LIB_CORNERS) --samples 0" \
 		--derate-run "make lib at commit $(LIB_COMMIT): signoff sim signoff/regfile.toml access --corner $(LIB_CORNERS) --samples 0"
+	$(MAKE) --no-print-directory check-lib-step
+
+# The Liberty's delays and transitions at the grid's lightest point against two read runs at
+# tt with steps of at most 5 ps, outside CI (doc/runs.rst, section Liberty)
+check-lib-step: gds netlist lef
+	signoff sim signoff/regfile_characterise.toml step_check --corner tt --samples 0
+	$(PY) -m rapidports.views.step_check --compare
 
 # The committed Liberty against the access bench of the last signoff run and the built views
 check-liberty: views

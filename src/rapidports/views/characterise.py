@@ -16,8 +16,8 @@
 # the access bench's words, neighbouring bits switch opposite ways, which slows some
 # outputs at light loads. The other words store 0xff, as in the access bench. The stored words, the precharged read bitlines,
 # the input latches and the buses are preloaded with .ic, and the time steps are the
-# access bench's (at most 250 ps with trtol=1), so that at the bench's clk2 transition
-# and load a table gives the access bench's figures on the same netlist.
+# access bench's (at most MAX_STEP_PS with trtol=1), so that at the bench's clk2
+# transition and load a table gives the access bench's figures on the same netlist.
 # Pin capacitance: one run in which each input rises in turn with the block idle.
 # Leakage: one run for each data state of the leakage bench, with both clocks and rfen low.
 
@@ -54,6 +54,7 @@ CLK2 = ((1.0, 5.0), (11.0, 15.0))
 CLK1 = ((7.0, 10.0),)
 CHANGE_NS = 6.0
 STOP_NS = 17.0
+MAX_STEP_PS, PRINT_STEP_PS = 250.0, 50.0
 PATTERNS = ({0: 0x00, 7: 0xFF}, {0: 0x55, 7: 0xAA})
 OTHER = 0xFF
 READS = ({"a": 0, "b": 7}, {"a": 7, "b": 0})
@@ -120,8 +121,11 @@ def head(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
 
 
-def read_deck(header, netlist, slew_ns, load_pf, stored=PATTERNS[0]):
-    """The two evaluations of the read arcs with clk2 at slew_ns, load_pf on every output and words 0 and 7 at stored."""
+def read_deck(header, netlist, slew_ns, load_pf, stored=PATTERNS[0], max_step_ps=MAX_STEP_PS):
+    """The two evaluations of the read arcs with clk2 at slew_ns, load_pf on every output and words 0 and 7 at stored.
+
+    Time steps are at most max_step_ps.
+    """
     first, second = READS
     ramp = slew_ns / (HIGH - LOW)
     title = f"Read arcs of rf_8x8, clk2 transition {slew_ns} ns, load {load_pf} pF, words 0x{stored[0]:02x} and 0x{stored[7]:02x}"
@@ -162,7 +166,7 @@ def read_deck(header, netlist, slew_ns, load_pf, stored=PATTERNS[0]):
         "option klu noopiter trtol=1",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran 50p {ns(STOP_NS)} 0 250p",
+        f"tran {min(PRINT_STEP_PS, max_step_ps):g}p {ns(STOP_NS)} 0 {max_step_ps:g}p",
         *lets,
         f"wrdata read.dat {' '.join(vectors)}",
         "quit",
