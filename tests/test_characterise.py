@@ -2,6 +2,7 @@
 
 import json
 import re
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -448,6 +449,24 @@ def test_read_deck_buses_start_opposite_and_read_both_values(stored):
             read = [levels[f"xdut.xarray_xs{bit}_xw{word}_q"] for word in words]
             assert sorted(read) == [0, 1], f"Q{port.upper()}[{bit}] reads {read}"
             assert levels[f"q{port}{bit}"] == 1 - read[0]
+
+
+def solver_lines(text):
+    return [line for line in text.splitlines() if line.startswith(("option ", "tran "))]
+
+
+def test_read_deck_takes_the_access_bench_solver_settings():
+    print("read_deck: the solver's options and time steps of benches/access.sp")
+    bench = (Path(__file__).resolve().parents[1] / "benches" / "access.sp").read_text()
+    assert solver_lines(deck()) == solver_lines(bench)
+    assert solver_lines(deck()) == ["option klu noopiter trtol=0.1", "tran 50p 17n 0 250p"]
+
+
+@pytest.mark.parametrize("step, line", [(5, "tran 5p 17n 0 5p"), (100, "tran 50p 17n 0 100p")])
+def test_read_deck_with_a_shorter_longest_step(step, line):
+    print(f"read_deck: steps of at most {step} ps")
+    text = characterise.read_deck("header.spice", "rf_8x8.spice", 0.05, 0.01, max_step_ps=step)
+    assert solver_lines(text) == ["option klu noopiter trtol=0.1", line]
 
 
 # Runs and main

@@ -14,10 +14,12 @@
 # B word 7, and then the other way round, so that every one of the 16 outputs reads a 0
 # and a 1 in each run. With 0x00 and 0xff each bus switches as one; with 0x55 and 0xaa,
 # the access bench's words, neighbouring bits switch opposite ways, which slows some
-# outputs at light loads. The other words store 0xff, as in the access bench. The stored words, the precharged read bitlines,
-# the input latches and the buses are preloaded with .ic, and the time steps are the
-# access bench's (at most MAX_STEP_PS with trtol=1), so that at the bench's clk2
-# transition and load a table gives the access bench's figures on the same netlist.
+# outputs at light loads. The other words store 0xff, as in the access bench. The stored
+# words, the precharged read bitlines, the input latches and the buses are preloaded with
+# .ic, and the solver's settings are the access bench's, so that at the bench's clk2
+# transition and load a table gives the access bench's figures on the same netlist: steps
+# of at most 250 ps, and a truncation-error tolerance (trtol=0.1) that shortens them
+# across every edge.
 # Pin capacitance: one run in which each input rises in turn with the block idle.
 # Leakage: one run for each data state of the leakage bench, with both clocks and rfen low.
 
@@ -55,6 +57,7 @@ CLK1 = ((7.0, 10.0),)
 CHANGE_NS = 6.0
 STOP_NS = 17.0
 MAX_STEP_PS, PRINT_STEP_PS = 250.0, 50.0
+SOLVER = "option klu noopiter trtol=0.1"
 PATTERNS = ({0: 0x00, 7: 0xFF}, {0: 0x55, 7: 0xAA})
 OTHER = 0xFF
 READS = ({"a": 0, "b": 7}, {"a": 7, "b": 0})
@@ -163,7 +166,7 @@ def read_deck(header, netlist, slew_ns, load_pf, stored=PATTERNS[0], max_step_ps
                      f"let ng{port}{bit} = v(xdut.xarray_xs{bit}_xr{port}_ng)"]
     lines += [
         ".control",
-        "option klu noopiter trtol=1",
+        SOLVER,
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran {min(PRINT_STEP_PS, max_step_ps):g}p {ns(STOP_NS)} 0 {max_step_ps:g}p",
