@@ -281,11 +281,11 @@ Findings of the pattern step
      - tests/test_measure_pattern.py fails the deck of commit 8b87ec3 (tests/cases/pattern/preloaded_pattern.sp), a deck with any one .ic, .nodeset or probe inside the block, and a deck script that would write one. ``make release-check`` at commit 145500e ran the entry read_bitlines_shorted_pattern through signoff's fault mechanism: caught, with 8 bits of bit 3 wrong at tt (doc/runs.rst, section The pattern on the block's pins).
    * - X3. The pattern takes long steps with ngspice's default trtol, and its release figure reads late against the access bench's: with steps of at most 250 ps, 0.865 against 0.728 ns at ss_hot and 0.638 against 0.550 ns at tt in 10 ns cycles.
      - Low
-     - The pattern judges levels at its samples and the release only against the next clk1, 1 ns after clk2 falls, so it keeps the cheaper steps; the late reading is on the safe side of pattern_release. The access bench's bus_release, with steps of at most 250 ps at trtol=1, is the figure for the datasheet.
+     - The pattern judges levels at its samples and the release only against the next clk1, 1 ns after clk2 falls, so it keeps the cheaper steps; the late reading is on the safe side of pattern_release. The access bench's bus_release, with steps of at most 250 ps at trtol=0.1, is the figure for the datasheet.
      - doc/runs.rst, section Pattern and all-words run, compares the settings at tt.
    * - X4. With the pattern at five corners and the all-words run, CI took more than 50 minutes on two cores: each rc run factors its 10,000-node matrix about 5,700 times at about 0.1 s each, whatever the length of its cycles, and the access and write benches at 50 ps steps took 3.6 CPU-minutes a run.
      - High
-     - The access and write benches take steps of at most 250 ps with trtol=1 and start the operating point from gmin stepping (noopiter): their figures move by at most 13 ps, and write_completion reads up to 50 ps late. The pattern and the all-words run take tstep 200 ps, steps of at most 1 ns and looser abstol and vntol, and the all-words run trtol=20; their verdicts do not change. The pattern's 7 ns cycle removes one clock edge of five from each cycle. The three timing faults run at a release.
+     - The access and write benches take steps of at most 250 ps with trtol=1 (the access bench trtol=0.1 from Y8) and start the operating point from gmin stepping (noopiter): their figures move by at most 13 ps, and write_completion reads up to 50 ps late. The pattern and the all-words run take tstep 200 ps, steps of at most 1 ns and looser abstol and vntol, and the all-words run trtol=20; their verdicts do not change. The pattern's 7 ns cycle removes one clock edge of five from each cycle. The three timing faults run at a release.
      - ``taskset -c 0,1 bash .ci/run`` at commit 7eb1e16 ended green in 47 min 21 s and 90.8 CPU-minutes, 2 min 39 s inside the bound; doc/runs.rst, sections Pattern and all-words run and CI time on two cores, compares the settings.
 
 Fourth review
@@ -351,7 +351,7 @@ Findings of the pattern's repair and the sign-off cost
      - Medium
      - Open: the search's values stay out of the Liberty until a read passes only when its last output is valid no later than a set share after the same read with the input settled long before (a push-out criterion), and its write cases are run with the least clk2 pulse width. Listed in signoff/pending as views:liberty.
      - The search's run and its second calculation of the ADA setup (doc/runs.rst, section Setup and hold search); tests/test_constraints.py holds the judging of a step and the bisection.
-   * - Y6. Liberty transitions came from the capacitance-only block, up to 1.47 times too fast.
+   * - Y6. Liberty transitions came from the capacitance-only block, 12 to 23% below the rc figures.
      - High
      - Characterised on the rc block, slower of two data patterns.
      - make check-liberty holds each transition within 5% of the rc access bench.
@@ -359,3 +359,7 @@ Findings of the pattern's repair and the sign-off cost
      - Medium
      - The README states the pattern's verified timing; doc/runs.rst marks the values.
      - The pattern at the five table corners in CI.
+   * - Y8. Read runs let steps grow across fast edges: light-load transitions read up to 12.5% slow.
+     - Low
+     - Read runs and access bench take trtol=0.1.
+     - make check-lib-step: tt table within 5% of 5 ps steps at 0.05 ns, 10 fF.

@@ -481,9 +481,9 @@ At the crossings (``signoff sim signoff/regfile_study.toml leakage --corner CORN
 Read access, write and bus release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/access.sp and benches/write.sp run on rf_8x8 as signoff extracts it with wire resistance, under ngspice's KLU solver, with the stored words, bitlines, input latches and buses preloaded by .ic and a time step of 50 ps. Each runs two evaluations with clk2 high for 4 ns and the inputs changing 1 ns after clk2 falls, and puts 50 fF on every output. read_access is the latest of eight reads (read 0 and read 1 on words 0 and 7, bits 0 and 7, both ports) from clk2 at 50% to the output past 90% or 10% of VDD. bus_release is clk2 falling at 50% to both output devices of every measured bit off (pull-up gate above 90% and pull-down gate below 10% of VDD until the window ends), and wordline_fall clk2 falling to every addressed read wordline below 10%. write_completion is the write wordline at 50% to the later stored node within 10% of its rail.
+benches/access.sp and benches/write.sp run on rf_8x8 as signoff extracts it with wire resistance, under ngspice's KLU solver, with the stored words, bitlines, input latches and buses preloaded by .ic and steps of at most 250 ps, with trtol=0.1 in the access bench and trtol=1 in the write bench (sections Sign-off cost and Liberty). Each runs two evaluations with clk2 high for 4 ns and the inputs changing 1 ns after clk2 falls, and puts 50 fF on every output. read_access is the latest of eight reads (read 0 and read 1 on words 0 and 7, bits 0 and 7, both ports) from clk2 at 50% to the output past 90% or 10% of VDD. bus_release is clk2 falling at 50% to both output devices of every measured bit off (pull-up gate above 90% and pull-down gate below 10% of VDD until the window ends), and wordline_fall clk2 falling to every addressed read wordline below 10%. write_completion is the write wordline at 50% to the later stored node within 10% of its rail.
 
-At a step of 10 ps the access bench took 10 min 22 s of CPU for one corner. At tt it gave 1.933 ns and a release of 0.840 ns where the 50 ps step gives 1.936 and 0.848 ns (the layout of commit 0005669), so the benches step at 50 ps (doc/design_review.rst, W1).
+At a step of 10 ps the access bench took 10 min 22 s of CPU for one corner. At tt it gave 1.933 ns and a release of 0.840 ns where the 50 ps step gives 1.936 and 0.848 ns (the layout of commit 0005669), so the benches then stepped at 50 ps (doc/design_review.rst, W1).
 
 Attempts at the read path
 ^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -993,7 +993,7 @@ For the access bench, on copies of the CI run at commit bfe3522:
      - 174
      - 1.546, 0.549, 0.588, 0.557
 
-At ss_hot, steps of at most 250 ps with trtol=1 and noopiter give read_access 2.130, bus_release 0.740 and wordline_fall 0.764 ns in 144 s, against 2.112, 0.728 and 0.756 ns in the CI run's 232 s. noopiter, which starts the operating point from gmin stepping where KLU's first Newton solve fails anyway, changes no figure and saves about 20 s a run. So from commit 545667f the access and write benches take steps of at most 250 ps with trtol=1 and noopiter. In the CI runs at commits 043b3e6 and bfe3522 the two settings give the figures below (each pair is the new setting at commit 043b3e6, then 50 ps steps at commit bfe3522):
+At ss_hot, steps of at most 250 ps with trtol=1 and noopiter give read_access 2.130, bus_release 0.740 and wordline_fall 0.764 ns in 144 s, against 2.112, 0.728 and 0.756 ns in the CI run's 232 s. noopiter, which starts the operating point from gmin stepping where KLU's first Newton solve fails anyway, changes no figure and saves about 20 s a run. So from commit 545667f the access and write benches took steps of at most 250 ps with trtol=1 and noopiter; from commit de646ff the access bench takes trtol=0.1 (section Liberty). In the CI runs at commits 043b3e6 and bfe3522 the two settings give the figures below (each pair is the new setting at commit 043b3e6, then 50 ps steps at commit bfe3522):
 
 .. list-table::
    :header-rows: 1
@@ -1176,7 +1176,7 @@ Hand-over views
 Liberty
 ~~~~~~~
 
-``make lib`` at commit 85ad83c (on eight cores) wrote lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib and their late derates in lib/rf_8x8__CORNER.sdc, in 35 min 32 s of wall time and 222 CPU-minutes (/usr/bin/time), two short ngspice runs of the step study below sharing its last minutes. ``signoff sim signoff/regfile_characterise.toml characterise`` ran rapidports.views.characterise on rf_8x8 extracted with wire resistance, the netlist of the block benches. At each corner it runs eighteen read runs, one for each clk2 transition (0.05, 0.1 and 0.4 ns from 10% to 90%), load on every output (0.01, 0.05 and 0.15 pF) and pair of stored words. Each is the access bench's two evaluations with the time steps of the access bench. Words 0 and 7 hold 0x00 and 0xff in one run of each pair and the access bench's 0x55 and 0xaa in the other, and the ports read them one way and then the other, so that each of the 16 outputs reads a 0 and a 1 in every run. Each table takes the later of the two runs. One more run raises each input in turn with the block idle, for the pin capacitances, and one run for each data state of the leakage bench gives the leakage. The ngspice runs of the characteriser took 4216.1 s of CPU at tt, 3903.1 s at ss_hot and 4560.1 s at ff_cold.
+``make lib`` at commit de646ff (on eight cores) wrote lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib and their late derates in lib/rf_8x8__CORNER.sdc, and ran make check-lib-step on them (below), in 63 min 53 s of wall time and 321 CPU-minutes (/usr/bin/time). ``signoff sim signoff/regfile_characterise.toml characterise`` ran rapidports.views.characterise on rf_8x8 extracted with wire resistance, the netlist of the block benches. At each corner it runs eighteen read runs, one for each clk2 transition (0.05, 0.1 and 0.4 ns from 10% to 90%), load on every output (0.01, 0.05 and 0.15 pF) and pair of stored words. Each is the access bench's two evaluations with the access bench's solver settings, steps of at most 250 ps and trtol=0.1 (below). Words 0 and 7 hold 0x00 and 0xff in one run of each pair and the access bench's 0x55 and 0xaa in the other, and the ports read them one way and then the other, so that each of the 16 outputs reads a 0 and a 1 in every run. Each table takes the later of the two runs. One more run raises each input in turn with the block idle, for the pin capacitances, and one run for each data state of the leakage bench gives the leakage. The ngspice runs of the characteriser took 5406.8 s of CPU at tt, 4855.4 s at ss_hot and 5785.3 s at ff_cold.
 
 The Liberty's values at the access bench's clk2 transition (0.1 ns) and load (50 fF), the later of QA and QB, against the access bench of the same ``make lib`` (``signoff sim signoff/regfile.toml access``), and the derates, each the access bench's figure over the Liberty's value, 50% to 50%, raised by 2%, rounded up to a thousandth and at least 1:
 
@@ -1191,36 +1191,122 @@ The Liberty's values at the access bench's clk2 transition (0.1 ns) and load (50
      - Access bench transition rise / fall (ns)
      - Late derates rise / fall / disable
    * - tt
-     - 1.350 / 1.064
-     - 0.349 / 0.312
-     - 0.563
-     - 1.342 / 1.063 / 0.550
-     - 0.348 / 0.308
-     - 1.014 / 1.020 / 1.000
+     - 1.343 / 1.055
+     - 0.345 / 0.298
+     - 0.550
+     - 1.332 / 1.054 / 0.539
+     - 0.343 / 0.294
+     - 1.012 / 1.020 / 1.001
    * - ss_hot
-     - 1.885 / 1.537
-     - 0.432 / 0.455
-     - 0.758
-     - 1.870 / 1.539 / 0.740
-     - 0.432 / 0.449
-     - 1.012 / 1.022 / 1.000
+     - 1.869 / 1.532
+     - 0.428 / 0.433
+     - 0.732
+     - 1.856 / 1.531 / 0.721
+     - 0.427 / 0.429
+     - 1.014 / 1.020 / 1.005
    * - ff_cold
-     - 0.959 / 0.738
-     - 0.275 / 0.229
-     - 0.408
-     - 0.951 / 0.738 / 0.400
-     - 0.275 / 0.226
-     - 1.012 / 1.021 / 1.001
+     - 0.955 / 0.732
+     - 0.271 / 0.219
+     - 0.401
+     - 0.946 / 0.732 / 0.393
+     - 0.272 / 0.217
+     - 1.011 / 1.020 / 1.000
 
-Over the grid the clk2-to-output rise at tt runs from 1.191 ns (0.05 ns transition, 10 fF) to 1.667 ns (0.4 ns, 150 fF), and the rise transition from 0.117 to 0.903 ns. The two pairs of words differ by at most 8%, at the lightest load: at tt, 0.05 ns and 10 fF, QB falls in 0.149 ns with 0x55 and 0xaa against 0.138 ns with 0x00 and 0xff, while QA's fall is the other way round (0.169 against 0.178 ns). A third arrangement, both ports reading word 0 at 0x55 in the first evaluation, gave QB's rise at that point as 0.113 ns, inside the table. The pin capacitances are 2.7 to 3.0 fF on MD, 5.7 to 6.4 fF on Y, 9.6 to 9.7 fF on CLK2 and 14.2 to 14.3 fF on CLK1. The leakage with every bit at 0 and at 1 is 2.075 and 2.083 nA at tt, 47.75 and 49.48 nA at ss_hot and 2.280 and 2.231 nA at ff_cold. OpenSTA (read_liberty) and Yosys (read_liberty -lib) read all three files with no warning.
+Over the grid the clk2-to-output rise at tt runs from 1.216 ns (0.05 ns transition, 10 fF) to 1.665 ns (0.4 ns, 150 fF), and the rise transition from 0.129 to 0.900 ns. The two pairs of words differ by at most 5.4%, in QB's fall transition at the lightest load, where with 0x55 and 0xaa neighbouring bits switch opposite ways: at tt, 0.05 ns and 10 fF, QB falls in 0.140 ns with 0x55 and 0xaa against 0.133 ns with 0x00 and 0xff, while QA's falls agree within 0.2% (0.160 ns). The pin capacitances are 2.7 to 3.0 fF on MD, 5.7 to 6.4 fF on Y, 9.6 to 9.7 fF on CLK2 and 14.2 to 14.3 fF on CLK1. The leakage with every bit at 0 and at 1 is 2.075 and 2.083 nA at tt, 47.75 and 49.48 nA at ss_hot and 2.280 and 2.231 nA at ff_cold. OpenSTA (read_liberty) and Yosys (read_liberty -lib) read all three files with no warning.
 
-The read runs take steps of up to 250 ps with trtol=1, as the access bench does. A copy of the tt run at 0.05 ns and 10 fF with 0x55 and 0xaa, cut after the first evaluation and run with steps of at most 10 ps (``ngspice -b`` in a copy of the run folder, with signoff's start-up file), gives every output transition 3 to 7% shorter and every delay 0.2 to 0.7% shorter, so the table's fastest entries read slow by that much.
+The read runs and the access bench take steps of at most 250 ps with trtol=0.1, which makes ngspice's truncation-error control shorten the steps across every edge. With trtol=1 the steps grew to 90 to 220 ps across the output edges, and the transitions at the grid's lightest point read up to 12% long (doc/design_review.rst, Y8). Copies of the characteriser's read deck at tt, 0.05 ns and 10 fF, for both pairs of words, ran on one extraction of the design (``signoff sim`` of a bench that copies its netlist, at commit e76e482), six or eight at a time on eight cores with rapidports.views.characterise.simulate. The wall time is that of the run with 0x00 and 0xff, a rough guide to CPU on a shared machine; each figure is the later of the two pairs:
 
-Second simulation: at tt the Liberty's later rise of 1.350 ns at the bench's point and the access bench's read_rise50_ns of 1.342 ns agree within 0.6%, its fall of 1.064 ns and read_fall50_ns of 1.063 ns within 0.1%, and its rise and fall transitions of 0.349 and 0.312 ns and the bench's 0.348 and 0.308 ns within 1.3%. The two runs come from separate extractions, and the Liberty takes the latest of all 16 outputs where the bench times bits 0 and 7 (tests/test_liberty.py holds the numbers). A swapped edge would be 10 to 27% off.
+.. list-table::
+   :header-rows: 1
+
+   * - Steps
+     - Time points
+     - Wall (s)
+     - QA / QB fall transition (ns)
+     - QA / QB rise transition (ns)
+   * - At most 250 ps, trtol=1 (the setting of make lib at commit 85ad83c)
+     - 227
+     - 181
+     - 0.1773 / 0.1500
+     - 0.1335 / 0.1169
+   * - At most 25 ps, trtol=1
+     - 734
+     - 349
+     - 0.1626 / 0.1418
+     - 0.1320 / 0.1161
+   * - At most 10 ps, trtol=1
+     - 1747
+     - 654
+     - 0.1592 / 0.1391
+     - 0.1287 / 0.1127
+   * - At most 5 ps, trtol=1
+     - 3434
+     - 1186
+     - 0.1585 / 0.1384
+     - 0.1282 / 0.1122
+   * - At most 250 ps, trtol=0.2
+     - 369
+     - 292
+     - 0.1612 / 0.1407
+     - 0.1297 / 0.1135
+   * - At most 250 ps, trtol=0.1 (taken)
+     - 461
+     - 346
+     - 0.1600 / 0.1395
+     - 0.1291 / 0.1128
+   * - At most 250 ps, trtol=0.05
+     - 579
+     - 387
+     - 0.1594 / 0.1392
+     - 0.1287 / 0.1128
+   * - At most 250 ps, trtol=1, reltol=1e-4
+     - 464
+     - 355
+     - 0.1600 / 0.1395
+     - 0.1291 / 0.1128
+
+With trtol=0.1 every transition at that point lies within 1% of the run with steps of at most 5 ps, which itself lies within 0.5% of 10 ps, and every delay within 0.1%. With trtol=1 the two pairs of words seemed to differ in QA's fall (0.168 against 0.177 ns); at 10 ps and with trtol=0.1 they agree within 0.3%. The slower entries were never far off: at 0.4 ns and 150 fF with 0x00 and 0xff, trtol=1 gave the transitions within 0.5% (rise) and 1.1% (fall) of steps of at most 10 ps, and trtol=0.2 within 0.2%. The delays there moved by at most 0.7%.
+
+The access bench at tt, in copies of the run folder of ``signoff sim signoff/regfile.toml access`` on the design of commit e76e482 (``ngspice -b`` with signoff's start-up file, CPU from /usr/bin/time, beside other runs), and its post script:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps
+     - CPU (s)
+     - read_access (ns)
+     - Transition rise / fall (ns)
+     - bus_release (ns)
+   * - At most 250 ps, trtol=1
+     - 143
+     - 1.545
+     - 0.348 / 0.308
+     - 0.550
+   * - At most 250 ps, trtol=0.2
+     - 214
+     - 1.539
+     - 0.345 / 0.295
+     - 0.540
+   * - At most 250 ps, trtol=0.1 (taken)
+     - 251
+     - 1.537
+     - 0.343 / 0.294
+     - 0.539
+   * - At most 10 ps, trtol=1
+     - 614
+     - 1.536
+     - 0.343 / 0.292
+     - 0.539
+
+trtol=0.1 puts the bench within 0.7% of 10 ps steps for 1.75 times the CPU of trtol=1, some 108 s a corner at tt on this machine; CI runs the bench at five corners. trtol=0.2 would have cost 15% less CPU for a fall 0.8% longer at 10 fF in the read runs; one setting for both keeps the table at the bench's point on the bench's figures. The write bench keeps trtol=1.
+
+make check-lib-step (``signoff sim signoff/regfile_characterise.toml step_check --corner tt``, then ``python -m rapidports.views.step_check --compare``) runs the read deck at 0.05 ns and 10 fF with steps of at most 5 ps for both pairs of words and holds the tt Liberty's delays and transitions there within 5% of the later pair. On the Liberty of make lib at commit 85ad83c it failed 3 of 8: QA's fall transition 0.1784 against 0.1586 ns (1.125 times), QB's fall 0.1486 against 0.1384 ns (1.074) and QB's rise 0.1182 against 0.1123 ns (1.053), where the delays lay within 0.7% (19 min 32 s of wall time and 2222 s of CPU, /usr/bin/time, on the tree committed as 2122aa2). On these files it passes 8 of 8 in the make lib run above, the table lying 0.999 to 1.009 times the run.
+
+Second simulation: at tt the Liberty's later rise of 1.343 ns at the bench's point and the access bench's read_rise50_ns of 1.332 ns agree within 0.9%, its fall of 1.055 ns and read_fall50_ns of 1.054 ns within 0.1%, and its rise and fall transitions of 0.345 and 0.298 ns and the bench's 0.343 and 0.294 ns within 1.4%. The two runs come from separate extractions, and the Liberty takes the latest of all 16 outputs where the bench times bits 0 and 7 (tests/test_liberty.py holds the numbers). A swapped edge would be 13 to 27% off.
 
 Each Liberty carries the digest of the views it came from (rapidports.views.digest: the shapes and instances of every cell under rf_8x8 in build/gds/rf_8x8.gds read with klayout.db, and the schematic netlists ``build/netlist/rf_*.spice`` without their comment lines, which hold the schematic's absolute path). It was sha256:c6d569e3...7500b768 in this worktree, in a clean clone of commit b0a7878 (the same design) built on its own, and in a copy of the GDS written again by klayout; a copy with one box of rf_bitcell moved by 5 nm gave another.
 
-``make check-liberty``, run on these files against the rc access runs of the same ``make lib`` (its post script run again on their access.dat for the transitions), passes with every derated delay between 1.020 and 1.024 times the rc figure and every transition between 0.9995 and 1.015 times it. In the clean clone of the CI run at commit 0938130, after that run, ``python -m rapidports.views.check_liberty`` took 0.19 s of CPU (/usr/bin/time). The disable arc sits highest, because the Liberty's release of all 16 outputs switching together is 1.9 to 2.4% later than the access bench's; with the spread of the rc figures between CI runs (doc/design_review.rst, Y4) it keeps about 2.6% below the bound of 5%.
+``make check-liberty``, run on these files against the rc access runs of the same ``make lib`` (``python -m rapidports.views.check_liberty --access 'build/signoff/regfile.sim.access/spec/access/{corner}/post.log'``), passes with every derated delay between 1.020 and 1.021 times the rc figure and every transition between 0.996 and 1.013 times it. In the clean clone of the CI run at commit 0938130, after that run, ``python -m rapidports.views.check_liberty`` took 0.19 s of CPU (/usr/bin/time). Each derate puts its delay 2% above the rc figure of the same make lib, and ff_cold's disable derate, clamped at 1, does the same, since the Liberty's release of all 16 outputs switching together lies 2.0% after the access bench's; with the spread of the rc figures between CI runs (doc/design_review.rst, Y4) each keeps about 3% below the bound of 5%.
 
 Setup and hold search
 ^^^^^^^^^^^^^^^^^^^^^
@@ -1281,7 +1367,7 @@ Each lever ran alone on one core of an otherwise idle machine, on a copy of the 
      - Newton iterations
      - Figures
      - Taken
-   * - access, steps of at most 250 ps with trtol=1 (as in CI)
+   * - access, steps of at most 250 ps with trtol=1 (CI's setting at that commit)
      - 135.2
      - 1079
      - read_access 1.546, bus_release 0.551, wordline_fall 0.557 ns

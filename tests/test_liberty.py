@@ -406,23 +406,23 @@ def test_main_with_characterisation_of_another_corner(tmp_path, monkeypatch, cap
 # Second simulation
 
 # Values at clk2 transition 0.1 ns and load 0.05 pF, from
-# build/signoff/regfile_characterise.sim.characterise/spec/characterise/tt/liberty.json of make lib at commit 85ad83c
+# build/signoff/regfile_characterise.sim.characterise/spec/characterise/tt/liberty.json of make lib at commit de646ff
 CHARACTERISED = {
-    "delay_rise": {"QA": 1.31758, "QB": 1.34995}, "delay_fall": {"QA": 1.06364, "QB": 1.03089},
-    "transition_rise": {"QA": 0.34861, "QB": 0.33744}, "transition_fall": {"QA": 0.31195, "QB": 0.29764},
+    "delay_rise": {"QA": 1.30726, "QB": 1.34307}, "delay_fall": {"QA": 1.05479, "QB": 1.0214},
+    "transition_rise": {"QA": 0.3449, "QB": 0.3316}, "transition_fall": {"QA": 0.29789, "QB": 0.28679},
 }
 
 # The access bench on the rc block at tt in the same make lib: read_rise50_ns and read_fall50_ns of
 # build/signoff/regfile.sim.access/spec/access/tt/post.log, and the transitions that the post script
 # prints from its access.dat
-ACCESS = {"delay_rise": 1.342, "delay_fall": 1.063, "transition_rise": 0.348, "transition_fall": 0.308}
+ACCESS = {"delay_rise": 1.332, "delay_fall": 1.054, "transition_rise": 0.343, "transition_fall": 0.294}
 
 
 @pytest.mark.parametrize("edge, other", [("delay_rise", "delay_fall"), ("transition_rise", "transition_fall")])
 def test_characterised_value_agrees_with_access_bench(edge, other):
     # The access bench runs at the table's middle point on the same netlist, and its figure is the
     # later of the two ports, so the later bus of the table must agree with it within 5%. The
-    # falls are 11 to 21% shorter, so the same check tells a swapped edge apart.
+    # falls are 14 to 21% shorter, so the same check tells a swapped edge apart.
     print(f"tt: {edge} {max(CHARACTERISED[edge].values())} ns against {ACCESS[edge]} ns of the access bench")
     for name in (edge, other):
         assert max(CHARACTERISED[name].values()) / ACCESS[name] == pytest.approx(1, abs=0.05)

@@ -27,8 +27,8 @@ You need the EDA tools and the process kit of the machine: Magic, netgen, xschem
 | `make test` | Builds everything from source, runs pytest, the own checks and `signoff run` on signoff/regfile.toml and signoff/primitives.toml side by side, then `make check-verilog` and `make check-liberty`, and prints signoff/pending |
 | `make check-verilog` | Runs the pattern file and the all-words sequence on the behavioural Verilog in Icarus and compares every sampled bit, z included, with the samples that the transistor runs of the last signoff run wrote to build/samples |
 | `make check-liberty` | Holds each committed Liberty (lib/rf_8x8__tt.lib, __ss_hot.lib, __ff_cold.lib) against the access bench of the last signoff run and the built views: it fails when a file, its run, its digest, a derate, a table or a figure is missing or garbled, when the digest of the built layout and schematic netlists differs from the one the Liberty was characterised from, when a clk2-to-output delay or the disable arc, at the access bench's clk2 transition and load and times its late derate, lies below the rc figure of the same corner or more than 5% above it, or when the output transition there lies more than 5% either side of the rc figure. It takes under a second of CPU |
-| `make lib` | Characterises rf_8x8 at tt, ss_hot and ff_cold and writes lib/rf_8x8__CORNER.lib and the late derates in lib/rf_8x8__CORNER.sdc: signoff runs rapidports.views.characterise (signoff/regfile_characterise.toml) on the block extracted with wire resistance, then the access bench on the same block for the derates, and rapidports.views.liberty writes the files from the template src/rapidports/views/templates/rf_8x8.lib.j2. It took 35 min 32 s of wall time and 222 CPU-minutes on eight cores at commit 85ad83c, so CI does not run it; a design change fails make check-liberty until it runs again |
-| `make check-lib-step` | Runs at the end of make lib, or alone: signoff runs rapidports.views.step_check at tt (bench step_check of signoff/regfile_characterise.toml), the characteriser's read deck at the grid's lightest point (clk2 transition 0.05 ns, 0.01 pF on every output) for both pairs of words with steps of at most 5 ps, and the check fails when a clk2-to-output delay or transition of lib/rf_8x8__tt.lib at that point lies more than 5% either side of the later of the two runs, or when a figure or table is missing or garbled. It took 19 min 32 s of wall time and 37 CPU-minutes, so CI does not run it |
+| `make lib` | Characterises rf_8x8 at tt, ss_hot and ff_cold and writes lib/rf_8x8__CORNER.lib and the late derates in lib/rf_8x8__CORNER.sdc: signoff runs rapidports.views.characterise (signoff/regfile_characterise.toml) on the block extracted with wire resistance, then the access bench on the same block for the derates, and rapidports.views.liberty writes the files from the template src/rapidports/views/templates/rf_8x8.lib.j2. Last it runs make check-lib-step. It took 63 min 53 s of wall time and 321 CPU-minutes on eight cores at commit de646ff, so CI does not run it; a design change fails make check-liberty until it runs again |
+| `make check-lib-step` | Runs at the end of make lib, or alone: signoff runs rapidports.views.step_check at tt (bench step_check of signoff/regfile_characterise.toml), the characteriser's read deck at the grid's lightest point (clk2 transition 0.05 ns, 0.01 pF on every output) for both pairs of words with steps of at most 5 ps, and the check fails when a clk2-to-output delay or transition of lib/rf_8x8__tt.lib at that point lies more than 5% either side of the later of the two runs, or when a figure or table is missing or garbled. Alone it took 19 min 32 s of wall time and 37 CPU-minutes on the tree of commit 2122aa2, and 20 min 45 s of wall time within make lib at commit de646ff, so CI does not run it |
 | `make check-layout` | Checks the latch-up taps of rf_8x8, rf_array_8x8 and rf_slice_8: every diffusion within 15 um of a tap of its own well, taps of both kinds inside every slice outline, and on rf_8x8 a closed p+ guard ring around everything else |
 | `make check-fanout` | Checks the schematics of rf_decoder_8 and rf_control: every inner net that drives more than five gates is driven by an inverter |
 | `make release-check` | Runs `signoff run signoff/regfile.toml --release`, which adds every planted fault that runs only at a release (the read-stack and write-access timing faults and the bitline short's pattern entry) and fails while signoff/pending holds a row. It took 178 CPU-minutes at commit 145500e, about twice the signoff runs of make test, so CI does not run it (doc/runs.rst, section The pattern on the block's pins) |
@@ -146,7 +146,7 @@ The block is verified with every input changing as clk1 rises, in the 7 ns cycle
 
 ### Liberty
 
-lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib are generated views, committed with their generator (make lib, above) and named after the corners that static timing uses. They come from the block extracted with wire resistance, the netlist of the block benches, with words 0 and 7 at 0x00 and 0xff and again at 0x55 and 0xaa, each table taking the slower of the two. They hold the three-state enable arcs of clk2 to QA and QB (delay and transition, by clk2 transition and output load), the disable arcs of clk2 falling, the capacitance of every input pin and the leakage; setup and hold, pulse widths, the gaps between the clocks and the energy are not characterised yet (signoff/pending). signoff extracts the block anew in every run, and the access bench's delays move by about 1% between runs, so each Liberty's header gives late derates for a rising and a falling output and for the disable arc (1.000 to 1.022, doc/runs.rst, section Liberty), and lib/rf_8x8__CORNER.sdc sets them with set_timing_derate on the instances that you name in rf_8x8_instances. The transition tables take no derate. The behavioural Verilog carries the same delays in a specify block, min:typ:max from ff_cold, tt and ss_hot.
+lib/rf_8x8__tt.lib, lib/rf_8x8__ss_hot.lib and lib/rf_8x8__ff_cold.lib are generated views, committed with their generator (make lib, above) and named after the corners that static timing uses. They come from the block extracted with wire resistance, the netlist of the block benches, with words 0 and 7 at 0x00 and 0xff and again at 0x55 and 0xaa, each table taking the slower of the two. The read runs take the access bench's solver settings, steps of at most 250 ps with a truncation-error tolerance (trtol=0.1) that shortens them across every edge, and make check-lib-step holds the tt file's delays and transitions at the grid's lightest point, where the edges are fastest, within 5% of runs with steps of at most 5 ps. They hold the three-state enable arcs of clk2 to QA and QB (delay and transition, by clk2 transition and output load), the disable arcs of clk2 falling, the capacitance of every input pin and the leakage; setup and hold, pulse widths, the gaps between the clocks and the energy are not characterised yet (signoff/pending). signoff extracts the block anew in every run, and the access bench's delays move by about 1% between runs, so each Liberty's header gives late derates for a rising and a falling output and for the disable arc (1.000 to 1.020, doc/runs.rst, section Liberty), and lib/rf_8x8__CORNER.sdc sets them with set_timing_derate on the instances that you name in rf_8x8_instances. The transition tables take no derate. The behavioural Verilog carries the same delays in a specify block, min:typ:max from ff_cold, tt and ss_hot.
 
 ### Block benches
 
