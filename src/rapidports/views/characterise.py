@@ -56,8 +56,14 @@ CLK2 = ((1.0, 5.0), (11.0, 15.0))
 CLK1 = ((7.0, 10.0),)
 CHANGE_NS = 6.0
 STOP_NS = 17.0
+
+# Solver of the read runs, as in the access bench: the longest time step and the print
+# step (ps), and the options
 MAX_STEP_PS, PRINT_STEP_PS = 250.0, 50.0
 SOLVER = "option klu noopiter trtol=0.1"
+
+# Words 0 and 7 in the two runs of each point, the other words, and the words that
+# ports A and B read in the two evaluations
 PATTERNS = ({0: 0x00, 7: 0xFF}, {0: 0x55, 7: 0xAA})
 OTHER = 0xFF
 READS = ({"a": 0, "b": 7}, {"a": 7, "b": 0})
