@@ -17,7 +17,8 @@ BENCH_SLEW_NS = 0.1
 BENCH_LOAD_PF = 0.05
 
 # Each derated delay may read up to this share above the rc figure of the bench, and each
-# transition this share either side of it
+# transition this share either side of it; rapidports.views.step_check holds each table at its
+# point this share either side of its run
 MARGIN = 0.05
 
 # The derated value is the product of two decimals, so a value on a bound can land a
@@ -357,6 +358,25 @@ def figure(found, name, path):
     return values[0]
 
 
+def judge(value, low, high, below, above):
+    """'pass', or the failure below or above when value lies outside low to high by more than ROUNDING_NS."""
+    if value < low - ROUNDING_NS:
+        return below
+    if value > high + ROUNDING_NS:
+        return above
+    return "pass"
+
+
+def summary(tool, made, expected, failed, problems):
+    """Print the last line of a check and return its exit code: 0 only when every expected comparison was made and passed."""
+    if made == expected and not failed and not problems:
+        print(f"{tool}: passed, {made} of {expected} comparisons in bounds")
+        return 0
+    print(f"{tool}: FAILED, {failed} of {made} comparisons out of bounds, "
+          f"{expected - made} of {expected} not made and {problems} other {'failure' if problems == 1 else 'failures'}")
+    return 1
+
+
 def check_corner(corner, lib_path, log_path, built_digest):
     """Print the comparisons of one corner; return (made, out of bounds, problems)."""
     try:
@@ -402,12 +422,7 @@ def check_corner(corner, lib_path, log_path, built_digest):
             derate, derated = None, value
             low = (1 - MARGIN) * rc
             below = f"FAIL, more than {MARGIN:.0%} below the rc figure"
-        if derated < low - ROUNDING_NS:
-            verdict = below
-        elif derated > (1 + MARGIN) * rc + ROUNDING_NS:
-            verdict = f"FAIL, more than {MARGIN:.0%} above the rc figure"
-        else:
-            verdict = "pass"
+        verdict = judge(derated, low, (1 + MARGIN) * rc, below, f"FAIL, more than {MARGIN:.0%} above the rc figure")
         shown = f"{derate:7.3f}" if derate_name else f"{'-':>7}"
         print(f"{corner:<8} {name:<23} {arc:<18} {value:8.4f} {shown} {derated:8.4f} {rc:7.3f} {derated / rc:7.4f}  {verdict}")
         made += 1
@@ -443,14 +458,7 @@ def main(argv=None):
                               built_digest)
         made, failed, problems = made + counts[0], failed + counts[1], problems + counts[2]
 
-    # Sum up
-    expected = len(CORNERS) * len(FIGURES)
-    if made == expected and not failed and not problems:
-        print(f"check-liberty: passed, {made} of {expected} comparisons in bounds")
-        return 0
-    print(f"check-liberty: FAILED, {failed} of {made} comparisons out of bounds, "
-          f"{expected - made} of {expected} not made and {problems} other {'failure' if problems == 1 else 'failures'}")
-    return 1
+    return summary("check-liberty", made, len(CORNERS) * len(FIGURES), failed, problems)
 
 
 if __name__ == "__main__":

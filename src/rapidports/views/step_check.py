@@ -11,7 +11,8 @@
 # take them.
 #
 # Compare (--compare): the Liberty's tables of the clk2-to-output arcs at that point
-# against those figures; the check fails where a table lies more than MARGIN from the run.
+# against those figures; the check fails where a table lies more than check-liberty's
+# MARGIN either side of the run.
 
 import argparse
 import sys
@@ -19,15 +20,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 from rapidports.measure.wrdata import MeasureError
 from rapidports.views import characterise
-from rapidports.views.check_liberty import LibertyError, figure, read_figures, read_liberty
+from rapidports.views.check_liberty import MARGIN, LibertyError, figure, judge, read_figures, read_liberty, summary
 
 # The grid's lightest point, and the longest time step of the check's runs
 SLEW_NS, LOAD_PF = characterise.SLEWS_NS[0], characterise.LOADS_PF[0]
 STEP_PS = 5.0
-
-# Each table may lie this share either side of the run's figure
-MARGIN = 0.05
-ROUNDING_NS = 1e-9
 
 # The characteriser's arc and the Liberty table of three_state_enable that holds it
 ARCS = (
@@ -94,12 +91,8 @@ def compare(lib_path, log_path, corner=CORNER):
                 print(f"step_check: {error}")
                 problems += 1
                 continue
-            if value < (1 - MARGIN) * run_value - ROUNDING_NS:
-                verdict = f"FAIL, more than {MARGIN:.0%} below the run"
-            elif value > (1 + MARGIN) * run_value + ROUNDING_NS:
-                verdict = f"FAIL, more than {MARGIN:.0%} above the run"
-            else:
-                verdict = "pass"
+            verdict = judge(value, (1 - MARGIN) * run_value, (1 + MARGIN) * run_value,
+                            f"FAIL, more than {MARGIN:.0%} below the run", f"FAIL, more than {MARGIN:.0%} above the run")
             print(f"{corner:<6} {bus:<3} {table_name:<16} {value:8.4f} {run_value:8.4f} {value / run_value:7.4f}  {verdict}")
             made += 1
             failed += verdict != "pass"
@@ -119,13 +112,7 @@ def main(argv=None):
           f"must lie within {MARGIN:.0%} of the run with steps of at most {STEP_PS:g} ps")
     print(f"{'corner':<6} {'bus':<3} {'table':<16} {'liberty':>8} {'run':>8} {'ratio':>7}  result")
     made, failed, problems = compare(arguments.lib, arguments.log)
-    expected = len(BUSES) * len(ARCS)
-    if made == expected and not failed and not problems:
-        print(f"step_check: passed, {made} of {expected} comparisons in bounds")
-        return 0
-    print(f"step_check: FAILED, {failed} of {made} comparisons out of bounds, {expected - made} of {expected} not made "
-          f"and {problems} other {'failure' if problems == 1 else 'failures'}")
-    return 1
+    return summary("step_check", made, len(BUSES) * len(ARCS), failed, problems)
 
 
 if __name__ == "__main__":
